@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Run kirlock bench decks in ngspice at one corner and collect their figures.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from
+$SIGNOFF_NETLIST. Outside it (block work only) the kit's combined library is
+loaded at the corner that signoff/kirlock.limits.toml names.
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
+         "divider", "monitor"]
+PREFIXES = set(CELLS) | {"supply", "loop"}
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|"
+                    r"timestep too small|singular matrix|doAnalyses: |simulation\(s\) aborted|"
+                    r"could not find a valid modelname)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff" / "kirlock.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
+
+
+def corner_text(corner):
+    pdk = os.environ.get("PDK_ROOT", "")
+    lines = []
+    if os.environ.get("SIGNOFF_HEADER"):
+        lines.append(f".include {os.environ['SIGNOFF_HEADER']}")
+        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    else:
+        if not pdk:
+            raise BenchError("PDK_ROOT is not set")
+        spec = corners()[corner]
+        lines.append(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {spec['process']}")
+        lines.append(f".temp {spec['temp']}")
+        lines.append(f".param vdd={spec['vdd']}")
+        for cell in CELLS:
+            path = ROOT / "spice" / f"{cell}.spice"
+            if path.exists():
+                lines.append(f".include {path}")
+    lines.append(".include stdcells.spice")
+    return "\n".join(lines) + "\n"
+
+
+def stdcell_text(deck_text):
+    """The kit's standard-cell subcircuits that a deck names, and nothing else,
+    because parsing the whole library costs about 20 s a run."""
+    names = set(re.findall(r"sky130_fd_sc_hd__\w+", deck_text))
+    if not names:
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "")) / STDCELLS
+    if not library.exists():
+        raise BenchError(f"{library} is missing")
+    found, keep, out = set(), False, []
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            keep = words[1] in names
+            if keep:
+                found.add(words[1])
+        if keep:
+            out.append(line)
+        if keep and words and words[0].lower() == ".ends":
+            keep = False
+    if found != names:
+        raise BenchError(f"no standard cell {', '.join(sorted(names - found))}")
+    return "\n".join(out) + "\n"
+
+
+def current_corner(requested):
+    if os.environ.get("SIGNOFF_CORNER"):
+        return os.environ["SIGNOFF_CORNER"]
+    return requested
+
+
+def corner_values(corner):
+    """vdd and temperature of the corner being run."""
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    spec = corners()[corner]
+    return float(spec["vdd"]), float(spec["temp"])
+
+
+def parse_figures(text):
+    """Figures a deck printed; ngspice's own measure printout is not one,
+    so only names that start with a cell or bench name are taken."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).split("_")[0] in PREFIXES:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        if FAILED.search(line):
+            raise BenchError(f"{deck}: {line.strip()}")
+
+
+def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=True):
+    """Run one deck in its own folder and return the figures it printed."""
+    deck = Path(deck)
+    run = Path(workdir) / deck.stem
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    (run / ".spiceinit").write_text("set num_threads=1\n")
+    (run / "corner.spice").write_text(corner_text(corner))
+    (run / "top.spice").write_text(f".include {ROOT / 'spice' / 'kirlock.spice'}\n")
+    text = deck.read_text()
+    for key, value in (params or {}).items():
+        text = text.replace("{{" + key + "}}", str(value))
+    if "{{" in text:
+        missing = re.findall(r"\{\{(\w+)\}\}", text)
+        raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")
+    (run / deck.name).write_text(text)
+    (run / "stdcells.spice").write_text(stdcell_text(text))
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{deck.name}: no result after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    (run / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}, see {run / 'run.log'}")
+    check_log(log, deck.name)
+    figures = parse_figures(proc.stdout)
+    if require_figures and not figures:
+        raise BenchError(f"{deck.name}: printed no figure")
+    return figures, run
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("decks", nargs="+")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--out", default=str(ROOT / "build" / "bench"))
+    args = parser.parse_args()
+    corner = current_corner(args.corner)
+    figures = {}
+    for deck in args.decks:
+        result, _ = run_deck(deck, Path(args.out) / corner, corner)
+        figures.update(result)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    json.dump(figures, sys.stderr, indent=1)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print(f"bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,37 @@
+vco and clkbuf under supply ripple
+.include corner.spice
+
+* supply with ripple after start-up
+vsupply vdd 0 sin({vdd} {{ripple}} 10meg 100n)
+ven en 0 {vdd}
+vb0 b0 0 {{{b0}}*vdd}
+vb1 b1 0 {{{b1}}*vdd}
+vb2 b2 0 {{{b2}}*vdd}
+iib ib 0 10u
+
+* control voltage held on the precharged loop filter
+xfilter vctrl vint 0 loopfilter
+cwvctrl vctrl 0 40f $ wire
+
+xvco vctrl en b0 b1 b2 ib ring vdd 0 vco
+cwring ring 0 20f $ wire
+xdivin ring divclk vdd 0 divider_inv wn=1 wp=2
+xdivck divclk divck vdd 0 divider_inv wn=2.5 wp=5
+cdivck divck 0 40f
+xbuf ring out vdd 0 clkbuf
+cwout out 0 50f $ wire
+xfabric out 0 0 vdd vdd fabric sky130_fd_sc_hd__clkbuf_16
+cfabric fabric 0 20f
+
+.ic v(vctrl)={{vctrl}} v(vint)={{vctrl}} v(xvco.n1)=0
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option method=trap
+tran 5p 400n 0 5p
+wrdata supply_out.txt v(out)
+echo "supply_tstop_ns = 400"
+.endc
+.end

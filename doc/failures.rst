@@ -1,0 +1,191 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and fix. Figures come from schematic runs of the block's own testbench at tt_025C_1v80 unless a corner is named.
+
+vco and clkbuf
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VREG latched at 1.74 V with VCTRL at 1.25 V.
+     - The error amplifier's l = 0.5 PMOS loads needed about 1.4 V of VSG and pushed the input pair into triode.
+     - Short, wide loads (l = 0.15, w = 40 and 38).
+   * - Every band spans 140 to 190 % of its mid-window frequency and Kvco at 1 GHz is about 4.3 GHz/V, against 50 % and 1.15 GHz/V in the plan.
+     - With VREG = VCTRL the ring runs from 0.85 to 1.25 V, close to the pfet_01v8 threshold of 0.7 to 0.9 V. A series resistor, a resistive pull-up and longer pfets did not flatten the low end.
+     - None in this cut. A compressed mapping (VREG about 1.15 to 1.35 V over the window) needs an architecture change and its review. Calibration scales the pump code down to about 3.
+   * - Added time-interval error of 39.6 ps from 20 mV of supply ripple.
+     - The l = 0.15 pass device passed too much of VDD to VREG.
+     - l = 0.2 on the pass device, -38.9 dB at 10 MHz and 22.5 ps.
+   * - Regulator bandwidth of 25 MHz at ff_n40C_1v89.
+     - 20 pF on VREG put the dominant pole too low.
+     - 12.8 pF, 42 MHz at ff_n40C_1v89.
+   * - RING stopped toggling at VWL at ff_n40C_1v89.
+     - The restorer's input inverters on VREG had too little drive near threshold.
+     - Low-threshold NMOS in the restorer's input inverters.
+   * - Start-up became unreliable with a larger restorer coupling capacitor and bias resistor.
+     - The self-biased input took longer to reach its trip point than the ring took to start.
+     - Back to 50 fF and about 600 kOhm.
+   * - Bands 6 and 7 read twice their frequency at VWL.
+     - A restorer with a heavier pfet in its second inverter produced extra edges on slow ring edges.
+     - The lighter inverter was restored. RING's duty cycle stays at 39 to 42 %.
+
+pfd, chargepump and loopfilter
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Reset pulse of 578 ps with a delay chain in the reset path.
+     - The NAND flops and the reset NAND alone take about 280 ps.
+     - Delay chain removed and the clear path upsized, 140 to 222 ps over the corners.
+   * - Pump drew no bias.
+     - A PMOS enable switch in series with the IB diode cannot pass 0.66 V with a threshold near 1 V.
+     - NMOS enable switch gated by EN.
+   * - Dump offset of 28 mV at VCTRL = 1.4 V.
+     - The mirror-loaded NMOS pair went into triode under its 1.1 V PMOS diode load.
+     - Folded-cascode amplifier with one high-impedance node.
+   * - Dump amplifier oscillated at about 25 MHz.
+     - A level-shifting follower inside the load loop made a two-pole high-gain loop.
+     - Same folded cascode.
+   * - Static phase offset of about 38 ps.
+     - Body effect raised the up switches' threshold close to their source, so the up pulse was late on and early off.
+     - Up switches in a well tied to their common source.
+   * - Up to 10 % mismatch between up and down currents in mismatch samples.
+     - Small 4/2 and 2/2 mirror units.
+     - 8/4 PMOS and 4/8 NMOS units in strong inversion, 2.3 % at most in eight samples.
+   * - Charge per cycle 5.8 % low after the upsizing.
+     - The up source node was charged from the up current while VCTRL moved, and the down source node was much smaller.
+     - 64 fF on the down source node.
+   * - Both PFD outputs high in the operating point.
+     - The PFD's latches settle in a metastable state in the dc solution.
+     - The flop nodes are preset (all reset) in every deck that holds the PFD.
+
+bias and refrx
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias core relaxation-oscillated, 7.2 uA on average against 9.7 uA at the operating point.
+     - Three poles between 10 and 30 MHz.
+     - Lower gain in the feedback device, a faster mirror and 2 pF on the loop node.
+   * - The bias settled at 7.7 uA with the start-up still on.
+     - The feedback device could not carry the branch current, so the start-up sense never tripped.
+     - Feedback device w = 1 l = 2 and a stronger sense device.
+   * - Bias start-up took 154 ns.
+     - The start-up kick pulled the mirror gate down, which held the loop node at ground.
+     - The kick lifts the loop node through a follower instead, about 100 ns.
+   * - Output current 3.8 % low at 0.3 V on the pin.
+     - Output conductance of the l = 2 output devices.
+     - Outputs at w = 16 l = 4, 1.9 % low.
+   * - Receiver power of 1.17 mW at tt and 1.45 mW at ff.
+     - The differential-to-single-ended PMOS (w = 20) conducted about 0.7 mA in their on half cycle.
+     - w = 8, 0.77 mW.
+
+divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The count started one edge early after reset.
+     - RSTB rose 70 ps after a CLK rising edge, while the master still held the sampled 1.
+     - RSTB is released in the low phase of CLK in the bench. In the closed loop the divider starts from a preset state, because RSTB from the logic is not synchronised to CLK.
+   * - The recovery bench saw 23 of 32 illegal states.
+     - A state tag was read as a number, so one divider was forced twice and another never.
+     - Non-numeric tags. All 32 states are now seen and every one recovers within 5 edges.
+
+monitor
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DAC buffer 22 to 28 mV below its tap.
+     - Single-stage amplifier with a loop gain of 60 to 150.
+     - Wide-swing cascoded mirrors and cascoded output devices.
+   * - 5 to 8 mV of systematic buffer offset.
+     - Mirror pairs of unequal finger width, whose thresholds differ in the kit.
+     - Identical unit fingers with m multipliers.
+   * - The low comparator decided the wrong way and its reference moved 27 mV a clock.
+     - Latch kickback straight onto the high-impedance string taps.
+     - A resistor-loaded preamplifier ahead of each latch.
+   * - Comparator decisions wrong with correct inputs.
+     - With the default trtol the whole clock edge and the regeneration fell inside one 190 ps step.
+     - trtol = 1 in the monitor benches.
+   * - 15 mV of hysteresis in the low comparator.
+     - The hold latch loaded the two sense outputs differently depending on the held state.
+     - Equal inverters on both sense outputs ahead of a NOR latch.
+   * - SAR trip 80 mV from the settled tap.
+     - A 0.2 pF capacitor on the reference charge-shared with the DAC node when SAR rose.
+     - Capacitor removed, the preamplifier already isolates kickback.
+   * - Precharge 12 mV off the tap after 300 ns.
+     - Switching the buffer's bias disturbed the string current by about 1 %, which recovers with the string's 100 ns time constant.
+     - The buffer's bias runs whenever EN is high and only its tail switches with DRIVE.
+
+Block swaps
+-----------
+
+Each block was swapped on its own into the loop of behavioural blocks (`make loop-swaps`, tt_025C_1v80, 2.5 us from a 1 ns phase error, band 0 and pump code 3). The behavioural loop and the swaps of bias, refrx, pfd, loopfilter, clkbuf and divider settled within 5 ps and held. The monitor swap was not run, because its 2.5 us run would take about 29 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The chargepump swap settled near -23 ps but wandered by about 10 ps peak-to-peak, so it never held within 5 ps for 20 cycles.
+     - The offset matches the pump's fixed charge error divided by the low pump current of code 3. The wander is not traced: the 20 ps time step and the pump itself are both candidates.
+     - Open. A larger pump current, which a flatter ring gain would allow, shrinks both in proportion.
+   * - The vco swap preset from the band curve did not settle in 2.5 us.
+     - The band points read about 2 % fast, because they are taken a few cycles after start-up while VREG still settles, so the loop started 21 MHz off.
+     - A probe run with the pump off measures the ring's own frequency and trims the preset. The trimmed run passed the lock test but was still drifting by 2.5 us, so the closed loop runs for 3 us.
+   * - In the first behavioural run of the swap deck the loop pumped the wrong way and VCTRL fell to 1017 mV.
+     - The first FB edge came before the first reference edge, so the detector read a 1 ns lag as a 9 ns lead.
+     - The divider is released from reset before the reference starts, and the first reference edge is placed 1 ns ahead of the first FB edge. The transistor loop deck does the same.
+
+Closed loop
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The behavioural loop's phase error moved in steps of about 10 ps.
+     - The behavioural FB edge was a hard step, so its crossing could only be found to one time step.
+     - A steep tanh edge, which the crossing interpolation resolves.
+   * - A 40 ns transistor loop run took 40 s of analysis, about 20 ms a time step, so the whole settling run would take over 50 minutes.
+     - About 850 BSIM4 devices evaluated at every iteration, and 20 s of every run spent parsing the kit's whole standard-cell netlist.
+     - KLU and device bypass in the loop deck (11 ms a step), and only the standard cells that a deck names are passed to ngspice.
+   * - In the first transistor loop run VREG started at 0.28 V and took 28 ns to reach VCTRL, and the ring ran 11 % slow.
+     - The dc solution with one ring node preset found the regulator in its low state.
+     - VREG is preset to VCTRL with the ring node, and a probe run trims the preset to the ring's own frequency before the phase is set.
+   * - VCTRL stepped by about 15 mV at each PFD output edge with the pump disabled.
+     - Not traced yet. The step comes with UP rising while CP_EN is low, so the pump's switches are the first suspect.
+     - Open. The probe runs hold the reference off, so the PFD switches only once in them.
