@@ -27,9 +27,9 @@ WINDOW = (0.85, 1.05, 1.25)
 FREF = 100e6
 RATIO = 10
 LAG = 1e-9
-SETTLE_RUN = 3.0e-6
-PROBE_RUN = 80e-9
-RESET_RELEASE = 20e-9
+SETTLE_RUN = 3.2e-6
+PROBE_RUN = 160e-9
+RESET_RELEASE = 100e-9
 LVDS_EDGE = 100e-12
 PLAN_ICP_UA = 11.0
 LOGIC_BUDGET_MW = 0.5
@@ -91,7 +91,8 @@ def probe(deck, out, corner, params, vdd):
     wave = measure.read_wrdata(run / "loop_out.txt")
     out_edges = edges(wave, "v(clk_out)", vdd)
     fb = edges(wave, "v(fb)", vdd)
-    settled = out_edges[out_edges > PROBE_RUN / 2]
+    # the restorer's self-bias takes tens of ns, so only edges after reset count
+    settled = out_edges[out_edges > RESET_RELEASE]
     if settled.size < 10 or fb.size < 2:
         raise BenchError("probe run: the ring or the divider does not run")
     return measure.frequency(settled), fb
