@@ -23,12 +23,13 @@ BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbu
                "divider", "divider_fmax", "divider_recover", "monitor", "monitor_precharge",
                "monitor_bias"]
 MISMATCH_DECKS = ["chargepump", "monitor"]
+LOOP_DECKS = ["vco", "refrx"]
 WINDOW = (0.85, 1.05, 1.25)
 FREF = 100e6
 RATIO = 10
 LAG = 1e-9
 SETTLE_RUN = 3.2e-6
-PROBE_RUN = 160e-9
+PROBE_RUN = 110e-9
 RESET_RELEASE = 100e-9
 LVDS_EDGE = 100e-12
 PLAN_ICP_UA = 11.0
@@ -91,8 +92,10 @@ def probe(deck, out, corner, params, vdd):
     wave = measure.read_wrdata(run / "loop_out.txt")
     out_edges = edges(wave, "v(clk_out)", vdd)
     fb = edges(wave, "v(fb)", vdd)
-    # the restorer's self-bias takes tens of ns, so only edges after reset count
-    settled = out_edges[out_edges > RESET_RELEASE]
+    # the restorer's self-bias takes tens of ns to settle, and once FB runs the
+    # detector's switching kicks VCTRL with the pump off, so the ring is timed
+    # in between
+    settled = out_edges[(out_edges > RESET_RELEASE / 2) & (out_edges < RESET_RELEASE)]
     if settled.size < 10 or fb.size < 2:
         raise BenchError("probe run: the ring or the divider does not run")
     return measure.frequency(settled), fb
@@ -163,7 +166,8 @@ def main():
             print(f"{name} = {value:.6g}")
         return 0
 
-    figures = run_blocks(out, corner, BLOCK_DECKS)
+    # the loop takes its preset from the ring and receiver benches alone
+    figures = run_blocks(out, corner, BLOCK_DECKS if args.mode == "blocks" else LOOP_DECKS)
     figures.update(measure.band_figures(band_curves(figures)))
     (out / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
