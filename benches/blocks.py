@@ -107,13 +107,18 @@ def run_loop(out, corner, figures):
     band, vctrl, code, params = loop_params(figures, 0.0)
     kvco = figures[f"vco_kvco_b{band}_mhz_per_v"] * 1e6
 
-    # two probes: trim the preset to the ring's own frequency, then find FB's phase
+    # trim the preset to the ring's own frequency (a Kvco step, then a secant
+    # step), then find FB's phase at the trimmed preset
     target = RATIO * FREF
     first, _ = probe(deck, out / "probe_frequency", corner, params, vdd)
-    vctrl += (target - first) / kvco
-    band, _, code, params = loop_params(figures, 0.0)
+    trimmed = vctrl + (target - first) / kvco
+    params["vctrl"] = f"{trimmed:.4f}"
+    second, _ = probe(deck, out / "probe_trim", corner, params, vdd)
+    if abs(second - first) > 1e-3 * target:
+        trimmed += (target - second) * (trimmed - vctrl) / (second - first)
+    vctrl = trimmed
     params["vctrl"] = f"{vctrl:.4f}"
-    second, fb = probe(deck, out / "probe_phase", corner, params, vdd)
+    third, fb = probe(deck, out / "probe_phase", corner, params, vdd)
     # the first REFCLK edge goes 1 ns ahead of the first FB edge after reset,
     # so that the detector never sees FB first
     first_fb = fb[fb > RESET_RELEASE][0]
@@ -139,7 +144,7 @@ def run_loop(out, corner, figures):
     supply = -float(measure.average(time[inside], wave["i(vsupply)"][inside]))
     power = supply * vdd * 1e3
     summary = {
-        "band": band, "vctrl_preset": vctrl, "probe_mhz": [first / 1e6, second / 1e6],
+        "band": band, "vctrl_preset": vctrl, "probe_mhz": [first / 1e6, second / 1e6, third / 1e6],
         "pump_code": code, "locked": int(result.locked),
         "initial_error_ps": result.initial_error_ps, "final_error_ps": result.final_error_ps,
         "settle_ns": result.settle_ns, "hold_cycles": result.hold_cycles,
@@ -177,7 +182,7 @@ def main():
         print(f"loop_band = {summary['band']}")
         print(f"loop_vctrl_preset_v = {summary['vctrl_preset']:.4f}")
         print(f"loop_pump_code = {summary['pump_code']}")
-        print(f"loop_probe_mhz = {summary['probe_mhz'][1]:.2f}")
+        print(f"loop_probe_mhz = {summary['probe_mhz'][-1]:.2f}")
         print(f"initial_error_ps = {summary['initial_error_ps']:.1f}")
         print(f"settle_ns = {summary['settle_ns']:.1f}")
         print(f"final_error_ps = {summary['final_error_ps']:.2f}")

@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots (doc/*.png) from the results of `make loop`."""
+"""Writes the datasheet plots (doc/*.png) from a loop run's folder.
+
+    python3 doc/plots.py [RUN]
+
+RUN defaults to build/loop/tt_025C_1v80, where `make loop` leaves its results;
+a signoff run leaves them in build/signoff/kirlock/spec/loop/tt_025C_1v80.
+"""
 
 import json
 import sys
@@ -51,7 +57,7 @@ def lock_transient(run, target):
 
 
 def main():
-    run = ROOT / "build" / "loop" / CORNER
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "loop" / CORNER
     tuning_curves(run, ROOT / "doc" / "tuning_curves.png")
     lock_transient(run, ROOT / "doc" / "lock_transient.png")
     return 0
