@@ -96,7 +96,8 @@ def probe(deck, out, corner, params, vdd):
     # detector's switching kicks VCTRL with the pump off, so the ring is timed
     # in between
     settled = out_edges[(out_edges > RESET_RELEASE / 2) & (out_edges < RESET_RELEASE)]
-    if settled.size < 10 or fb.size < 2:
+    fb = fb[fb > RESET_RELEASE]
+    if settled.size < 10 or fb.size < 1:
         raise BenchError("probe run: the ring or the divider does not run")
     return measure.frequency(settled), fb
 
@@ -121,7 +122,7 @@ def run_loop(out, corner, figures):
     third, fb = probe(deck, out / "probe_phase", corner, params, vdd)
     # the first REFCLK edge goes 1 ns ahead of the first FB edge after reset,
     # so that the detector never sees FB first
-    first_fb = fb[fb > RESET_RELEASE][0]
+    first_fb = fb[0]
     delay = figures["refrx_delay_ps"] * 1e-12
     tref = first_fb - LAG - delay - LVDS_EDGE / 2
     if tref < PROBE_RUN / 8:
