@@ -99,7 +99,10 @@ def probe(deck, out, corner, params, vdd):
     fb = fb[fb > RESET_RELEASE]
     if settled.size < 10 or fb.size < 1:
         raise BenchError("probe run: the ring or the divider does not run")
-    return measure.frequency(settled), fb
+    time = wave["time"]
+    inside = (time > settled[0]) & (time < settled[-1])
+    control = measure.average(time[inside], wave["v(vctrl)"][inside])
+    return measure.frequency(settled), control, fb
 
 
 def run_loop(out, corner, figures):
@@ -108,18 +111,22 @@ def run_loop(out, corner, figures):
     band, vctrl, code, params = loop_params(figures, 0.0)
     kvco = figures[f"vco_kvco_b{band}_mhz_per_v"] * 1e6
 
-    # trim the preset to the ring's own frequency (a Kvco step, then a secant
-    # step), then find FB's phase at the trimmed preset
+    # trim the preset to the ring's own frequency, then find FB's phase there.
+    # The start-up kick can leave VCTRL a few mV from its preset, so each step
+    # works from the VCTRL that the probe held while the ring was timed.
     target = RATIO * FREF
-    first, _ = probe(deck, out / "probe_frequency", corner, params, vdd)
-    trimmed = vctrl + (target - first) / kvco
-    params["vctrl"] = f"{trimmed:.4f}"
-    second, _ = probe(deck, out / "probe_trim", corner, params, vdd)
-    if abs(second - first) > 1e-3 * target:
-        trimmed += (target - second) * (trimmed - vctrl) / (second - first)
-    vctrl = trimmed
+    first, held_first, _ = probe(deck, out / "probe_frequency", corner, params, vdd)
+    vctrl = held_first + (target - first) / kvco
     params["vctrl"] = f"{vctrl:.4f}"
-    third, fb = probe(deck, out / "probe_phase", corner, params, vdd)
+    second, held_second, _ = probe(deck, out / "probe_trim", corner, params, vdd)
+    slope = kvco
+    if abs(held_second - held_first) > 1e-3:
+        measured = (second - first) / (held_second - held_first)
+        if 0.5 * kvco < measured < 2 * kvco:
+            slope = measured
+    vctrl = held_second + (target - second) / slope
+    params["vctrl"] = f"{vctrl:.4f}"
+    third, _, fb = probe(deck, out / "probe_phase", corner, params, vdd)
     # the first REFCLK edge goes 1 ns ahead of the first FB edge after reset,
     # so that the detector never sees FB first
     first_fb = fb[0]

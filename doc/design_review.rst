@@ -97,7 +97,7 @@ Second review
      - A window taken from VDD moves VWH to 1.19 V at 1.71 V, and a stored code restores 13 % fast at 1.89 V.
      - serious
      - The monitor's string is fed by a current from the bias block, which is a reference voltage over a res_high_po resistor, so the taps are a resistor ratio times that voltage and do not follow VDD.
-     - monitor_tap_line_mv in the blocks bench (present). The reference voltage's own error over temperature and process has no budget yet (open, listed).
+     - monitor_tap_line_mv (taps from a 10 uA sink) and monitor_bias_tap_line_mv and the tap drift over temperature (taps fed by the bias cell) in the blocks bench (present). With the bias cell the taps still move 13 mV from 1.71 to 1.89 V and 32 to 50 mV from -40 to 105 C, because the IBMON sink is not cascoded and the reference is a VGS. That error has no budget yet (open, listed).
    * - S4
      - A WAKE pulse during the standby conversion is lost, rx_en is cleared at the end of entry and the IP stays off.
      - serious
@@ -107,4 +107,4 @@ Second review
      - The relock budget assumes receiver and bias start-up times and a DAC precharge that no transistor bench measures.
      - minor
      - Bias and receiver start-up and the precharge error after 300 ns from a discharged C1 are measured on transistors at every corner, and feed the wake simulation.
-     - bias_start_ns, refrx_start_ns and monitor_precharge_err_mv in the blocks bench (present). The wake simulation in the model (to come).
+     - bias_start_ns (86 to 124 ns), refrx_start_ns (40 to 51 ns) and monitor_precharge_err_mv (under 1.1 mV at 300 ns) in the blocks bench at every corner (present). The pump takes 0.6 to 0.8 us to reach its current after EN, so cp_en must rise at wake. The wake simulation in the model (to come).
