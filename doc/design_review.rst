@@ -39,7 +39,7 @@ First review
      - A 3-step search can leave only 7.7 % of headroom against 8 to 16 % of drift while heating.
      - serious
      - The band is kept on the side that the ring's measured drift moves toward mid-window.
-     - vco_drift_pct in the blocks bench (present). Rows ramp_tie, ramp_lock_drops and ramp_band_changes (to come).
+     - vco_drift_pct in the blocks bench (present: +20 to +36 % from 25 to 105 C at fixed VCTRL, above the 8 to 16 % the review assumed). Rows ramp_tie, ramp_lock_drops and ramp_band_changes (to come).
    * - R6
      - The lock counter samples FB on the edge it counts, so windows read 15 or 17 at random.
      - serious
@@ -59,7 +59,7 @@ First review
      - A 1.30 V VWH left 0.41 V of headroom against a 0.4 V dropout at 1.71 V.
      - minor
      - VWH is 1.25 V and the regulator's dropout is at most 0.3 V with band 0's load.
-     - vco_dropout_mv at ss_105C_1v71 in the blocks bench, and the supply row (present).
+     - vco_dropout_mv and vco_reg_error_mv in the blocks bench, and the supply row (present). The first cut misses the fix: at 1.71 V with band 0 and VCTRL at 1.25 V, VREG is 49 to 97 mV short (listed as vco_regulator).
    * - R10
      - The ripple budget allowed 0.8 mV on VREG where 30 ps allows 1.64 mV.
      - minor

@@ -33,7 +33,7 @@ def tuning_curves(run, target):
     ax.axhline(1000, color="grey", lw=0.8, ls="--")
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Tuning curves, schematic, {CORNER}")
+    ax.set_title(f"Tuning curves, schematic, {CORNER}, blocks bench")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()

@@ -1,0 +1,82 @@
+kirlock datasheet
+=================
+
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro as built in its first cut. The control logic, the register map and the standby and wake timing are not built yet, so their sections are missing from this edition.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply VDD
+     - 1.71 to 1.89 V
+   * - Junction temperature
+     - -40 to 105 C
+   * - Reference
+     - 100 MHz, 200 mV differential, common mode 1.0 to 1.4 V
+   * - Output
+     - 600, 800 or 1000 MHz (N = 6, 8, 10)
+   * - Control window VWL to VWH
+     - 0.85 to 1.25 V
+
+Pins of the analog macro
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - REFP, REFN
+     - in
+     - LVDS-level reference
+   * - CLK_OUT
+     - out
+     - fabric clock, drives a sky130_fd_sc_hd__clkbuf_16
+   * - REFCLK
+     - out
+     - reference clock for the logic, low until the receiver has settled
+   * - FB
+     - out
+     - divided clock for the logic's counters
+   * - BAND0 to BAND2
+     - in
+     - band code, 0 fastest
+   * - NSEL0, NSEL1
+     - in
+     - 00 for N = 6, 01 for N = 8, 10 for N = 10
+   * - ICP0 to ICP3
+     - in
+     - pump current, code times about 1 uA
+   * - CODE0 to CODE5
+     - in
+     - DAC code, VWL plus code times 6.25 mV
+   * - RX_EN, VCO_EN, CP_EN, MON_EN
+     - in
+     - block enables (RX_EN also enables the bias)
+   * - DAC_DRIVE, SAR_SEL
+     - in
+     - DAC onto VINT, low comparator against the DAC tap
+   * - RSTB
+     - in
+     - divider reset, active low
+   * - CMP_HI, CMP_LO
+     - out
+     - VCTRL above VWH, VCTRL below VWL (or below the DAC tap with SAR_SEL)
+   * - VCTRL, VINT
+     - analog
+     - control voltage and integrating-capacitor node
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+Characteristics
+---------------
+
+The figures are those of the README's results table. Tuning curves at tt_025C_1v80 (schematic, blocks bench):
+
+.. image:: tuning_curves.png

@@ -17,7 +17,38 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-RESULTS_TABLE
+Figures come from schematic netlists (no block is drawn yet) in the signoff run of this commit's CI, unless the run column names another. Model rows wait for the loop model, and the logic and flow rows for the logic.
+
+| Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| ring_low | at most 570 MHz | 107.6 | 183.6 | 29.0 | schematic, blocks | met |
+| ring_high | at least 1030 MHz | 1910 | 1747 | 1998 | schematic, blocks | met |
+| band_overlap | at least 10 % | 96.6 | 91.9 | 99.3 | schematic, blocks | met |
+| calibration | 0 failures | | | | model, blocks | not built |
+| loop_bandwidth | 2 to 6 MHz | | | | model, blocks | not built |
+| loop_peaking | at most 1.5 dB | | | | model, blocks | not built |
+| jitter | at most 10 ps rms (tt) | | | | model, blocks | not built |
+| jitter_stretch | 7 ps rms (tt, stretch) | | | | model, blocks | not built |
+| ramp_tie | at most 100 ps | | | | model, blocks | not built |
+| ramp_lock_drops | 0 | | | | model, blocks | not built |
+| ramp_band_changes | 0 | | | | model, blocks | not built |
+| relock | at most 2 us | | | | model, blocks | not built |
+| relock_mismatch | at most 2 us, 5 samples | | | | model, blocks | not built |
+| spur_mismatch | at most -32 dBc, 5 samples | | | | model, blocks | not built |
+| standby_power | 0.2 mW (stretch) | | | | schematic, blocks | not built |
+| lock_typical | locked (tt) | LOCK_TT | | | schematic, loop | LOCK_TT_STATUS |
+| lock_corners | locked | LOCK_TT | LOCK_SS | LOCK_FF | schematic, loop | LOCK_CORNERS_STATUS |
+| reference_spur | at most -32 dBc (ss) | | SPUR_SS | | schematic, loop | SPUR_STATUS |
+| active_power | at most 12 mW (tt) | POWER_TT | | | schematic, loop (logic at its 0.5 mW budget) | POWER_STATUS |
+| model_agreement | at most 20 % | | | | model and schematic, loop | not built |
+| supply_ripple | at most 30 ps | 22.3 | 16.7 | SUPPLY_FF | schematic, supply | SUPPLY_STATUS |
+| logic_bench | 0 failures | | | | logic | not built |
+| logic_reset | 0 unknown outputs | | | | logic | not built |
+| flow_routed | 0 violations | | | | flow | not built |
+| flow_setup_slack | at least 0 ns | | | | flow | not built |
+| flow_hold_slack | at least 0 ns | | | | flow | not built |
+
+The closed loop at tt_025C_1v80 is described, with its lock transient and CPU time, in doc/loop.rst. Block figures at the three corners are in the logs of the blocks bench. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
 ## Sign-off
 
