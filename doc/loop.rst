@@ -35,4 +35,45 @@ benches/loop.sp instantiates spice/kirlock.spice, with every block on transistor
 4. The settling run starts the reference so that its first REFCLK edge lies 1 ns ahead of FB's first edge, and runs to 3.2 us with a 20 ps step (50 steps a cycle), KLU and device bypass.
 5. Locked is 1 when the REF-to-FB phase error has stayed within 5 ps of its final value for at least 20 reference cycles, with exactly 10 output cycles in every one of them. The spur comes from the periodic part of the output's time-interval error over those cycles, and the power from the supply current over them.
 
-LOOP_RESULTS
+Results of the signoff run of this commit's CI (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+   * - Band and pump code
+     - 0, code 3
+     - 0, code 4
+   * - Ring at the trimmed preset (probe)
+     - 1000.5 MHz at 1.0525 V
+     - 986.9 MHz at 1.0397 V
+   * - Initial phase error
+     - 955 ps
+     - 1030 ps
+   * - Final phase error (mean of the last 20 cycles)
+     - 17.6 ps
+     - -46.3 ps
+   * - Held within 5 ps
+     - never
+     - never
+   * - Locked
+     - 0
+     - 0
+   * - Spur from the last 20 cycles
+     - -56.1 dBc
+     - -58.6 dBc
+   * - Supply power of the blocks
+     - 2.75 mW
+     - 2.39 mW
+
+At tt_025C_1v80 the error falls from 955 ps through zero to about -130 ps within 300 ns and comes back to within 40 ps of zero by about 1.2 us, with exactly 10 output cycles in every reference cycle. From there it wanders by about 31 ps peak-to-peak over 20 cycles instead of settling, so the 5 ps hold is never met and the row lock_typical is missed. The cause is not traced yet. The chargepump swap into the behavioural loop wanders by 10 ps on its own, and with the ring's 4.3 GHz/V a 0.1 mV disturbance on VCTRL held for one reference cycle moves FB by about 4 ps, so the pump's charge per cycle and the monitor's comparator kickback are the first suspects. A flatter ring and a larger pump current would shrink the effect in proportion.
+
+.. image:: lock_transient.png
+
+CPU time
+--------
+
+The tt_025C_1v80 settling run of 3.2 us took 57 to 60 minutes on one core in the signoff run, against the plan's 20-minute budget, about 21 ms for each of its 160,000 time steps with KLU and device bypass. The three probe runs take about 8 minutes more. The two-run form that the specification allows above 30 minutes is not built yet.
+

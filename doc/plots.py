@@ -46,7 +46,7 @@ def lock_transient(run, target):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(summary["times_ns"], summary["errors_ps"], marker=".", lw=0.8)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title(f"Lock from a 1 ns phase error, transistors, {CORNER}, N = 10")
+    top.set_title(f"Lock from a 1 ns phase error, schematic, {CORNER}, N = 10, loop bench")
     top.grid(True, lw=0.3)
     bottom.plot(wave["time"] * 1e9, wave["v(vctrl)"], lw=0.6)
     bottom.set_xlabel("time (ns)")

@@ -36,12 +36,12 @@ Figures come from schematic netlists (no block is drawn yet) in the signoff run 
 | relock_mismatch | at most 2 us, 5 samples | | | | model, blocks | not built |
 | spur_mismatch | at most -32 dBc, 5 samples | | | | model, blocks | not built |
 | standby_power | 0.2 mW (stretch) | | | | schematic, blocks | not built |
-| lock_typical | locked (tt) | LOCK_TT | | | schematic, loop | LOCK_TT_STATUS |
-| lock_corners | locked | LOCK_TT | LOCK_SS | LOCK_FF | schematic, loop | LOCK_CORNERS_STATUS |
-| reference_spur | at most -32 dBc (ss) | | SPUR_SS | | schematic, loop | SPUR_STATUS |
-| active_power | at most 12 mW (tt) | POWER_TT | | | schematic, loop (logic at its 0.5 mW budget) | POWER_STATUS |
+| lock_typical | locked (tt) | 0 (error wanders 31 ps peak-to-peak) | | | schematic, loop | missed |
+| lock_corners | locked | 0 (error wanders 31 ps peak-to-peak) | 0 (final error -46 ps) | 0 (final error -126 ps) | schematic, loop | missed |
+| reference_spur | at most -32 dBc (ss) | | -58.6 | | schematic, loop | met, from cycles that did not hold within 5 ps |
+| active_power | at most 12 mW (tt) | 3.25 | | | schematic, loop (logic at its 0.5 mW budget) | met |
 | model_agreement | at most 20 % | | | | model and schematic, loop | not built |
-| supply_ripple | at most 30 ps | 22.3 | 16.7 | SUPPLY_FF | schematic, supply | SUPPLY_STATUS |
+| supply_ripple | at most 30 ps | 22.3 | 16.7 | 37.6 | schematic, supply | missed at ff |
 | logic_bench | 0 failures | | | | logic | not built |
 | logic_reset | 0 unknown outputs | | | | logic | not built |
 | flow_routed | 0 violations | | | | flow | not built |
