@@ -35,7 +35,7 @@ benches/loop.sp instantiates spice/kirlock.spice, with every block on transistor
 4. The settling run starts the reference so that its first REFCLK edge lies 1 ns ahead of FB's first edge, and runs to 3.2 us with a 20 ps step (50 steps a cycle), KLU and device bypass.
 5. Locked is 1 when the REF-to-FB phase error has stayed within 5 ps of its final value for at least 20 reference cycles, with exactly 10 output cycles in every one of them. The spur comes from the periodic part of the output's time-interval error over those cycles, and the power from the supply current over them.
 
-Results of the signoff run of this commit's CI (schematic):
+Results of the loop bench in a run of .ci/run on a clean clone of this tree (schematic):
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-Figures come from schematic netlists (no block is drawn yet) in the signoff run of this commit's CI, unless the run column names another. Model rows wait for the loop model, and the logic and flow rows for the logic.
+Figures come from schematic netlists, since no block is drawn yet. They were taken from a run of .ci/run on a clean clone of this tree, in which only the supply bench failed (its cell list lacked the divider that its load uses), and the supply figures from signoff sim runs of the corrected supply bench at each corner. Model rows wait for the loop model, and the logic and flow rows for the logic.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ Figures come from schematic netlists (no block is drawn yet) in the signoff run 
 | reference_spur | at most -32 dBc (ss) | | -58.6 | | schematic, loop | met, from cycles that did not hold within 5 ps |
 | active_power | at most 12 mW (tt) | 3.25 | | | schematic, loop (logic at its 0.5 mW budget) | met |
 | model_agreement | at most 20 % | | | | model and schematic, loop | not built |
-| supply_ripple | at most 30 ps | 22.3 | 16.7 | 37.6 | schematic, supply | missed at ff |
+| supply_ripple | at most 30 ps | 22.3 | 16.7 | 37.6 | schematic, supply (signoff sim) | missed at ff |
 | logic_bench | 0 failures | | | | logic | not built |
 | logic_reset | 0 unknown outputs | | | | logic | not built |
 | flow_routed | 0 violations | | | | flow | not built |
