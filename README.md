@@ -38,7 +38,7 @@ Figures come from schematic netlists, since no block is drawn yet. They were tak
 | standby_power | 0.2 mW (stretch) | | | | schematic, blocks | not built |
 | lock_typical | locked (tt) | 0 (error wanders 31 ps peak-to-peak) | | | schematic, loop | missed |
 | lock_corners | locked | 0 (error wanders 31 ps peak-to-peak) | 0 (final error -46 ps) | 0 (final error -126 ps) | schematic, loop | missed |
-| reference_spur | at most -32 dBc (ss) | | -58.6 | | schematic, loop | met, from cycles that did not hold within 5 ps |
+| reference_spur | at most -32 dBc (ss) | | not measured (-58.6 from unlocked cycles) | | schematic, loop | missed, the loop does not lock |
 | active_power | at most 12 mW (tt) | 3.25 | | | schematic, loop (logic at its 0.5 mW budget) | met |
 | model_agreement | at most 20 % | | | | model and schematic, loop | not built |
 | supply_ripple | at most 30 ps | 22.3 | 16.7 | 37.6 | schematic, supply (signoff sim) | missed at ff |
