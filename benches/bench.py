@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
          "divider", "monitor"]
-PREFIXES = set(CELLS) | {"supply", "loop"}
+PREFIXES = set(CELLS) | {"supply", "loop", "pump"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|"
@@ -36,6 +36,35 @@ def corners():
     return {c["name"]: c for c in limits["corner"]}
 
 
+def library_section(path, name):
+    """Cards of one section of the kit's combined library, with whole paths and
+    the sections that it calls written out."""
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise BenchError(f"{path.name} has no section {name}")
+    for line in match.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(folder, spec):
+    """Device models of a corner. The kit pairs its resistor and capacitor
+    corners with typical transistors only, so the corner's own res and cap
+    files replace the nominal ones here."""
+    text = "\n".join(library_section(folder / "sky130.lib.spice", spec["process"]))
+    res, cap = spec.get("res", "typical"), spec.get("cap", "typical")
+    if res != "typical" or cap != "typical":
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return text.splitlines()
+
+
 def corner_text(corner):
     pdk = os.environ.get("PDK_ROOT", "")
     lines = []
@@ -46,7 +75,7 @@ def corner_text(corner):
         if not pdk:
             raise BenchError("PDK_ROOT is not set")
         spec = corners()[corner]
-        lines.append(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {spec['process']}")
+        lines += model_lines(Path(pdk) / "sky130A/libs.tech/combined", spec)
         lines.append(f".temp {spec['temp']}")
         lines.append(f".param vdd={spec['vdd']}")
         for cell in CELLS:
@@ -103,8 +132,18 @@ def parse_figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1).split("_")[0] in PREFIXES:
+            if match.group(1) in figures:
+                raise BenchError(f"figure {match.group(1)} printed twice")
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def merge(figures, more, source):
+    """Add one deck's figures, refusing a name that another deck printed."""
+    twice = sorted(set(figures) & set(more))
+    if twice:
+        raise BenchError(f"{source} prints {', '.join(twice)} again")
+    figures.update(more)
 
 
 def check_log(text, deck):
@@ -157,7 +196,7 @@ def main():
     figures = {}
     for deck in args.decks:
         result, _ = run_deck(deck, Path(args.out) / corner, corner)
-        figures.update(result)
+        merge(figures, result, deck)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     json.dump(figures, sys.stderr, indent=1)

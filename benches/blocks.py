@@ -1,40 +1,62 @@
 #!/usr/bin/env python3
 """Block benches at one corner, and with `loop` the closed loop on transistors.
 
-    python3 benches/blocks.py blocks|loop [--corner NAME]
+    python3 benches/blocks.py blocks|loop|full [--corner NAME]
 
-Under signoff the corner, header and netlist come from the SIGNOFF_* variables
-and the runs go to $SIGNOFF_DIR. Exits non-zero when any simulation fails.
+`loop` is the two-run form: a settling run with the ring and divider replaced by
+a phase integrator fitted at the corner, then ten reference cycles with every
+block on transistors. `full` is the all-transistor settling run. Under signoff
+the corner, header and netlist come from the SIGNOFF_* variables and the runs
+go to $SIGNOFF_DIR. Exits non-zero when any simulation fails.
 """
 
 import argparse
 import json
 import os
+import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bench import ROOT, BenchError, corner_values, current_corner, run_deck  # noqa: E402
-from kirlock import lock, measure  # noqa: E402
+from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
+from kirlock import correction, lock, measure  # noqa: E402
 
-BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
-               "divider", "divider_fmax", "divider_recover", "monitor", "monitor_precharge",
-               "monitor_bias"]
+BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "clkbuf", "divider",
+               "divider_fmax", "divider_recover", "divider_reset", "monitor",
+               "monitor_precharge", "monitor_bias", "vco", "vco_ring", "vco_reference",
+               "pump_transfer"]
 MISMATCH_DECKS = ["chargepump", "monitor"]
-LOOP_DECKS = ["vco", "refrx"]
-WINDOW = (0.85, 1.05, 1.25)
+LOOP_DECKS = ["refrx", "loopfilter", "monitor_bias", "vco", "vco_ring"]
 FREF = 100e6
 RATIO = 10
+NSEL = {"n0": 0, "n1": 1}
 LAG = 1e-9
-SETTLE_RUN = 3.2e-6
-PROBE_RUN = 110e-9
-RESET_RELEASE = 100e-9
+OFFSET = 300e-12
 LVDS_EDGE = 100e-12
+SETTLE_RUN = 3.0e-6
+SETTLE_REFERENCE = 20e-9
+FULL_RUN = 3.2e-6
+PROBE_RUN = 100e-9
+PROBE_TIMED = (50e-9, 100e-9)
+PROBE_LIMIT = 5
+PROBE_TOLERANCE = 1e-4
+RESET_RELEASE = 40e-9
+STEP_CYCLES = 10
 PLAN_ICP_UA = 11.0
-LOGIC_BUDGET_MW = 0.5
 PLAN_KVCO_MHZ_PER_V = 1150.0
+LOGIC_BUDGET_MW = 0.5
+
+
+def taps(figures):
+    """VWL, mid-window and VWH as the monitor's string gives them at this corner."""
+    try:
+        return tuple(figures[f"monitor_bias_{name}_mv"] / 1e3 for name in ("vwl", "vmid", "vwh"))
+    except KeyError as exc:
+        raise BenchError(f"monitor bias bench printed no {exc.args[0]}") from exc
 
 
 def band_curves(figures):
@@ -48,14 +70,48 @@ def band_curves(figures):
     return curves
 
 
+def lock_band(figures):
+    try:
+        band = int(figures["vco_lock_band_1ghz"])
+        vctrl = figures["vco_vctrl_1ghz_mv"] / 1e3
+    except KeyError as exc:
+        raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
+    return band, vctrl
+
+
+def pump_code(figures):
+    """Pump code at N = 10 from the ring's gain at 1 GHz, as calibration sets it:
+    11 uA at 1.15 GHz/V, scaled by Kvco / N."""
+    kvco = figures.get("vco_kvco_1ghz_mhz_per_v")
+    if not kvco or kvco <= 0:
+        raise BenchError("vco bench printed no gain at 1 GHz")
+    return int(min(31, max(1, round(PLAN_ICP_UA * PLAN_KVCO_MHZ_PER_V / kvco))))
+
+
+def bits(prefix, value, width):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def deck_params(name, figures):
+    """Placeholders of the decks that depend on earlier figures."""
+    if name == "vco":
+        vwl, vmid, vwh = taps(figures)
+        return {"vwl": f"{vwl:.4f}", "vmid": f"{vmid:.4f}", "vwh": f"{vwh:.4f}"}
+    if name == "vco_ring":
+        return bits("b", lock_band(figures)[0], 3)
+    if name == "pump_transfer":
+        return bits("i", pump_code(figures), 5)
+    return None
+
+
 def run_blocks(out, corner, decks):
     figures = {}
     for name in decks:
         deck = ROOT / "benches" / f"{name}.sp"
         if not deck.exists():
             raise BenchError(f"bench deck {deck.name} is missing")
-        result, _ = run_deck(deck, out, corner)
-        figures.update(result)
+        result, _ = run_deck(deck, out, corner, deck_params(name, figures))
+        merge(figures, result, deck.name)
     return figures
 
 
@@ -63,109 +119,270 @@ def edges(wave, node, vdd, edge="rise"):
     return measure.crossings(wave["time"], wave[node], vdd / 2, edge)
 
 
-def pump_code(figures, band):
-    """Pump code for N = 10 from the ring's gain at the lock band, as calibration
-    sets it: 11 uA at the plan's 1.15 GHz/V, scaled by Kvco / N."""
-    kvco = figures.get(f"vco_kvco_b{band}_mhz_per_v")
-    if not kvco or kvco <= 0:
-        raise BenchError(f"vco bench printed no gain for band {band}")
-    return int(min(15, max(1, round(PLAN_ICP_UA * PLAN_KVCO_MHZ_PER_V / kvco))))
+def ring_fit(figures):
+    """Ring frequency (cubic) and current from VREG (quadratic) of the lock
+    band, fitted to the ring bench's forced-supply points around 1.25 V."""
+    points = []
+    for k in range(9):
+        try:
+            points.append([figures[f"vco_ring_{name}_k{k}_{unit}"]
+                           for name, unit in (("vreg", "mv"), ("f", "mhz"), ("i", "ua"))])
+        except KeyError as exc:
+            raise BenchError(f"ring bench printed no {exc.args[0]}") from exc
+    vreg, freq, current = np.array(points).T
+    vreg = vreg / 1e3 - 1.25
+    fc = np.polyfit(vreg, freq * 1e6, 3)
+    ic = np.polyfit(vreg, current * 1e-6, 2)
+    worst = np.max(np.abs(np.polyval(fc, vreg) / (freq * 1e6) - 1))
+    if worst > 2e-3:
+        raise BenchError(f"ring frequency fit misses a point by {worst * 100:.2f} %")
+    return {"vfit": "1.25", "fa": f"{fc[3]:.6e}", "fb": f"{fc[2]:.6e}", "fc": f"{fc[1]:.6e}",
+            "fd": f"{fc[0]:.6e}", "ia": f"{ic[2]:.6e}", "ib": f"{ic[1]:.6e}",
+            "ic": f"{ic[0]:.6e}"}
 
 
-def loop_params(figures, tref0):
-    band, vctrl = measure.lock_point(band_curves(figures), RATIO * FREF / 1e6, WINDOW)
-    code = pump_code(figures, band)
-    params = {f"b{i}": (band >> i) & 1 for i in range(3)}
-    params.update({f"i{i}": (code >> i) & 1 for i in range(4)})
-    # nsel 10 selects N = 10
-    params.update({"n0": 0, "n1": 1, "vctrl": f"{vctrl:.4f}", "tref": f"{tref0 * 1e9:.4f}n",
-                   "trst": f"{RESET_RELEASE * 1e9:.3f}n",
-                   "trst_end": f"{(RESET_RELEASE + 50e-12) * 1e9:.3f}n"})
-    return band, vctrl, code, params
+def fitted_preset(figures, fit):
+    """VCTRL at which the fitted ring runs at N times the reference, through the
+    regulator's measured mapping."""
+    coeff = [float(fit[key]) for key in ("fd", "fc", "fb", "fa")]
+    coeff[-1] -= RATIO * FREF
+    roots = [r.real + 1.25 for r in np.roots(coeff) if abs(r.imag) < 1e-9 and abs(r.real) < 0.15]
+    if not roots:
+        raise BenchError("the fitted ring does not reach the target inside its points")
+    try:
+        vreg = [figures[f"vco_vreg_{name}_mv"] / 1e3 for name in ("vwl", "mid", "vwh")]
+    except KeyError as exc:
+        raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
+    return float(np.interp(min(roots, key=lambda r: abs(r - 1.25)), vreg, taps(figures)))
 
 
-def probe(deck, out, corner, params, vdd):
-    """Pump off and no reference edge: the ring's settled frequency and FB's edges."""
-    settings = dict(params, cp_en=0, tref=f"{PROBE_RUN * 1e9 + 100:.0f}n",
-                    tstop=f"{PROBE_RUN * 1e9:.0f}n", tstep="20p")
-    _, run = run_deck(deck, out, corner, settings, require_figures=False)
-    wave = measure.read_wrdata(run / "loop_out.txt")
-    out_edges = edges(wave, "v(clk_out)", vdd)
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def settle(out, corner, figures, code):
+    """Settling run from a 1 ns phase error, ring and divider as the fitted integrator."""
+    vdd, _ = corner_values(corner)
+    delay = figures["refrx_delay_ps"] * 1e-12
+    first_ref = SETTLE_REFERENCE + LVDS_EDGE / 2 + delay
+    fbfirst = first_ref + LAG
+    fit = ring_fit(figures)
+    vctrl = fitted_preset(figures, fit)
+    params = dict(fit, **bits("i", code, 5))
+    params.update({"fnom": f"{RATIO * FREF:.6e}", "ratio": RATIO,
+                   "tref": f"{SETTLE_REFERENCE * 1e9:.4f}n", "vctrl": f"{vctrl:.5f}",
+                   "vint": f"{vctrl:.5f}", "fbfirst": f"{fbfirst:.6e}",
+                   "fbgate": f"{fbfirst - 0.25 / FREF:.6e}", "tstep": "20p",
+                   "tstop": f"{SETTLE_RUN * 1e9:.0f}n", "tmax": "50p"})
+    before = cpu_minutes()
+    _, run = run_deck(ROOT / "benches" / "loop_settle.sp", out / "settle", corner, params,
+                      timeout=3600, require_figures=False)
+    minutes = cpu_minutes() - before
+    wave = measure.read_wrdata(run / "settle_out.txt")
+    ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
-    # the restorer's self-bias takes tens of ns to settle, and once FB runs the
-    # detector's switching kicks VCTRL with the pump off, so the ring is timed
-    # in between
-    settled = out_edges[(out_edges > RESET_RELEASE / 2) & (out_edges < RESET_RELEASE)]
+    # the integrator's own cycles stand for the ring's edges
+    phase = RATIO * FREF * wave["time"] + wave["v(phase)"]
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    ring = np.interp(whole, phase, wave["time"])
+    result = lock.judge(ref, fb, RATIO, ring)
+    held = ref[-result.hold_cycles:] if result.hold_cycles else ref[-lock.HOLD:]
+    window = ring[(ring >= held[0]) & (ring <= held[-1])]
+    time = wave["time"]
+    inside = (time >= held[0]) & (time <= held[-1])
+    return {
+        "result": result,
+        "spur_dbc": measure.spur_dbc(window, RATIO),
+        "vint_offset": measure.average(time[inside], wave["v(vint)"][inside])
+        - measure.average(time[inside], wave["v(vctrl)"][inside]),
+        "vctrl_end": measure.average(time[inside], wave["v(vctrl)"][inside]),
+        "vctrl_preset": vctrl,
+        "cpu_minutes": minutes,
+        "stop_ns": SETTLE_RUN * 1e9,
+    }
+
+
+def probe(out, corner, params, vctrl):
+    """The loaded vco and divider with the pump off: the ring's frequency with
+    VCTRL held, and FB's edges after the divider leaves reset."""
+    vdd, _ = corner_values(corner)
+    settings = dict(params, vctrl=f"{vctrl:.6f}", tstop=f"{PROBE_RUN * 1e9:.0f}n",
+                    tstep="20p")
+    _, run = run_deck(ROOT / "benches" / "loop_probe.sp", out, corner, settings,
+                      require_figures=False)
+    wave = measure.read_wrdata(run / "probe_out.txt")
+    ring = edges(wave, "v(clk_out)", vdd)
+    timed = ring[(ring >= PROBE_TIMED[0]) & (ring <= PROBE_TIMED[1])]
+    fb = edges(wave, "v(fb)", vdd)
     fb = fb[fb > RESET_RELEASE]
-    if settled.size < 10 or fb.size < 1:
+    if timed.size < 20 or fb.size < 2:
         raise BenchError("probe run: the ring or the divider does not run")
     time = wave["time"]
-    inside = (time > settled[0]) & (time < settled[-1])
-    control = measure.average(time[inside], wave["v(vctrl)"][inside])
-    return measure.frequency(settled), control, fb
+    inside = (time >= timed[0]) & (time <= timed[-1])
+    held = measure.average(time[inside], wave["v(vctrl)"][inside])
+    return measure.frequency(timed), held, fb
 
 
-def run_loop(out, corner, figures):
-    vdd, _ = corner_values(corner)
-    deck = ROOT / "benches" / "loop.sp"
-    band, vctrl, code, params = loop_params(figures, 0.0)
-    kvco = figures[f"vco_kvco_b{band}_mhz_per_v"] * 1e6
-
-    # trim the preset to the ring's own frequency, then find FB's phase there.
-    # The start-up kick can leave VCTRL a few mV from its preset, so each step
-    # works from the VCTRL that the probe held while the ring was timed.
+def find_lock_voltage(out, corner, params, vctrl, kvco):
+    """VCTRL at which the loaded transistor vco runs at N times the reference,
+    by secant steps on the voltage that each probe held."""
     target = RATIO * FREF
-    first, held_first, _ = probe(deck, out / "probe_frequency", corner, params, vdd)
-    vctrl = held_first + (target - first) / kvco
-    params["vctrl"] = f"{vctrl:.4f}"
-    second, held_second, _ = probe(deck, out / "probe_trim", corner, params, vdd)
-    slope = kvco
-    if abs(held_second - held_first) > 1e-3:
-        measured = (second - first) / (held_second - held_first)
-        if 0.5 * kvco < measured < 2 * kvco:
-            slope = measured
-    vctrl = held_second + (target - second) / slope
-    params["vctrl"] = f"{vctrl:.4f}"
-    third, _, fb = probe(deck, out / "probe_phase", corner, params, vdd)
-    # the first REFCLK edge goes 1 ns ahead of the first FB edge after reset,
-    # so that the detector never sees FB first
-    first_fb = fb[0]
-    delay = figures["refrx_delay_ps"] * 1e-12
-    tref = first_fb - LAG - delay - LVDS_EDGE / 2
-    if tref < PROBE_RUN / 8:
-        raise BenchError(f"probe run: first FB edge at {first_fb * 1e9:.2f} ns leaves no room")
-    params["tref"] = f"{tref * 1e9:.4f}n"
+    trials = []
+    for count in range(PROBE_LIMIT):
+        frequency, held, fb = probe(out / f"probe_{count}", corner, params, vctrl)
+        trials.append((vctrl, held, frequency))
+        if abs(frequency / target - 1) < PROBE_TOLERANCE:
+            return vctrl, frequency, fb, trials
+        slope = kvco
+        if len(trials) > 1 and abs(trials[-1][1] - trials[-2][1]) > 2e-4:
+            measured = (trials[-1][2] - trials[-2][2]) / (trials[-1][1] - trials[-2][1])
+            if 0.5 * kvco < measured < 2 * kvco:
+                slope = measured
+        vctrl = vctrl + (target - frequency) / slope
+    raise BenchError(f"probe runs: no VCTRL within {PROBE_TOLERANCE * 1e2:.2f} % after "
+                     f"{PROBE_LIMIT} trials, last {trials[-1][2] / 1e6:.3f} MHz")
 
-    main = dict(params, cp_en=1, tstop=f"{SETTLE_RUN * 1e9:.0f}n", tstep="20p")
-    _, run = run_deck(deck, out / "settle", corner, main, timeout=5400,
-                      require_figures=False)
+
+def loop_deck_params(band, code):
+    params = dict(bits("b", band, 3), **bits("i", code, 5), **NSEL)
+    params.update({"trst": f"{RESET_RELEASE * 1e9:.3f}n",
+                   "trst_end": f"{(RESET_RELEASE + 50e-12) * 1e9:.3f}n"})
+    return params
+
+
+def step_run(out, corner, figures, band, code, vctrl, vint_offset):
+    """Ten reference cycles on transistors from the probed lock voltage, with
+    FB about 300 ps behind the reference."""
+    vdd, _ = corner_values(corner)
+    kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
+    params = loop_deck_params(band, code)
+    vctrl, frequency, fb, trials = find_lock_voltage(out, corner, params, vctrl, kvco)
+    delay = figures["refrx_delay_ps"] * 1e-12
+    first_ref = fb[0] - OFFSET
+    tref = first_ref - delay - LVDS_EDGE / 2
+    stop = first_ref + STEP_CYCLES / FREF + LAG
+    main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl + vint_offset:.6f}",
+                tref=f"{tref * 1e9:.4f}n", tstop=f"{stop * 1e9:.1f}n", tstep="20p")
+    before = cpu_minutes()
+    _, run = run_deck(ROOT / "benches" / "loop.sp", out / "step", corner, main,
+                      timeout=3600, require_figures=False)
+    minutes = cpu_minutes() - before
     wave = measure.read_wrdata(run / "loop_out.txt")
     ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
     out_edges = edges(wave, "v(clk_out)", vdd)
-    result = lock.judge(ref, fb, RATIO, out_edges)
-    held = ref[-result.hold_cycles:] if result.hold_cycles else ref[-lock.HOLD:]
-    window = out_edges[(out_edges >= held[0]) & (out_edges <= held[-1])]
-    spur = measure.spur_dbc(window, RATIO)
+    c1 = figures["loopfilter_c1_pf"] * 1e-12
+    c2 = figures["loopfilter_c2_pf"] * 1e-12
+    try:
+        result = correction.judge(ref, fb, out_edges, RATIO, STEP_CYCLES, wave["time"],
+                                  wave["v(vctrl)"], wave["v(vint)"], c1, c2)
+        failure = ""
+    except measure.MeasureError as exc:
+        result, failure = None, str(exc)
     time = wave["time"]
-    inside = (time >= held[0]) & (time <= held[-1])
-    supply = -float(measure.average(time[inside], wave["i(vsupply)"][inside]))
-    power = supply * vdd * 1e3
-    summary = {
-        "band": band, "vctrl_preset": vctrl, "probe_mhz": [first / 1e6, second / 1e6, third / 1e6],
-        "pump_code": code, "locked": int(result.locked),
-        "initial_error_ps": result.initial_error_ps, "final_error_ps": result.final_error_ps,
-        "settle_ns": result.settle_ns, "hold_cycles": result.hold_cycles,
-        "count_ok": result.count_ok, "spur_dbc": spur, "power_mw": power,
-        "errors_ps": list(result.errors * 1e12), "times_ns": list(result.times * 1e9),
+    inside = (time >= ref[0]) & (time <= ref[min(STEP_CYCLES, ref.size - 1)])
+    supply = -measure.average(time[inside], wave["i(vsupply)"][inside])
+    return {
+        "result": result, "failure": failure, "probe_mhz": frequency / 1e6,
+        "probes": len(trials), "vctrl": vctrl, "power_mw": supply * vdd * 1e3,
+        "cpu_minutes": minutes,
     }
+
+
+def run_loop(out, corner, figures):
+    band, _ = lock_band(figures)
+    code = pump_code(figures)
+    first = settle(out, corner, figures, code)
+    second = step_run(out, corner, figures, band, code, first["vctrl_end"],
+                      first["vint_offset"])
+    settled = first["result"]
+    step = second["result"]
+    locked = settled.locked and step is not None and step.passed
+    summary = {
+        "band": band, "pump_code": code, "locked": int(locked),
+        "settle": {"locked": int(settled.locked), "initial_error_ps": settled.initial_error_ps,
+                   "final_error_ps": settled.final_error_ps, "settle_ns": settled.settle_ns,
+                   "hold_cycles": settled.hold_cycles, "spur_dbc": first["spur_dbc"],
+                   "cpu_minutes": first["cpu_minutes"], "stop_ns": first["stop_ns"],
+                   "errors_ps": list(settled.errors * 1e12),
+                   "times_ns": list(settled.times * 1e9)},
+        "step": {"probe_mhz": second["probe_mhz"], "probes": second["probes"],
+                 "vctrl": second["vctrl"], "power_mw": second["power_mw"],
+                 "cpu_minutes": second["cpu_minutes"], "failure": second["failure"]},
+    }
+    if step is not None:
+        summary["step"].update({"errors_ps": list(step.errors * 1e12),
+                                "charges_fc": list(step.charges * 1e15),
+                                "counts": [int(c) for c in step.counts],
+                                "count_ok": step.count_ok, "sign_ok": step.sign_ok})
     (out / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+
+    print(f"loop_band = {band}")
+    print(f"loop_pump_code = {code}")
+    print(f"loop_settle_initial_error_ps = {settled.initial_error_ps:.1f}")
+    print(f"loop_settle_final_error_ps = {settled.final_error_ps:.2f}")
+    if settled.locked:
+        print(f"loop_settle_ns = {settled.settle_ns:.1f}")
+    print(f"loop_settle_hold_cycles = {settled.hold_cycles}")
+    print(f"loop_settle_locked = {int(settled.locked)}")
+    print(f"loop_settle_cpu_min = {first['cpu_minutes']:.2f}")
+    print(f"loop_step_probe_mhz = {second['probe_mhz']:.4f}")
+    print(f"loop_step_vctrl_v = {second['vctrl']:.5f}")
+    if step is None:
+        print(f"loop step run not judged: {second['failure']}", file=sys.stderr)
+    else:
+        print(f"loop_step_initial_error_ps = {step.errors[0] * 1e12:.1f}")
+        print(f"loop_step_final_error_ps = {step.errors[-1] * 1e12:.1f}")
+        print(f"loop_step_count_ok = {int(step.count_ok)}")
+        print(f"loop_step_sign_ok = {int(step.sign_ok)}")
+    print(f"loop_step_cpu_min = {second['cpu_minutes']:.2f}")
+    print(f"locked = {int(locked)}")
+    # the spur row is judged on the settling run's held cycles only
+    if settled.locked:
+        print(f"spur_dbc = {first['spur_dbc']:.1f}")
+    # the logic has no gate netlist yet, so its share is the plan's budget
+    print(f"loop_power_blocks_mw = {second['power_mw']:.3f}")
+    print(f"loop_power_logic_budget_mw = {LOGIC_BUDGET_MW}")
+    print(f"power_mw = {second['power_mw'] + LOGIC_BUDGET_MW:.3f}")
+    return summary
+
+
+def run_full(out, corner, figures):
+    """All-transistor settling run from a 1 ns phase error."""
+    vdd, _ = corner_values(corner)
+    band, vctrl = lock_band(figures)
+    code = pump_code(figures)
+    kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
+    params = loop_deck_params(band, code)
+    vctrl, frequency, fb, _ = find_lock_voltage(out, corner, params, vctrl, kvco)
+    delay = figures["refrx_delay_ps"] * 1e-12
+    tref = fb[0] - LAG - delay - LVDS_EDGE / 2
+    main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl:.6f}",
+                tref=f"{tref * 1e9:.4f}n", tstop=f"{FULL_RUN * 1e9:.0f}n", tstep="20p")
+    before = cpu_minutes()
+    _, run = run_deck(ROOT / "benches" / "loop.sp", out / "full", corner, main,
+                      timeout=4 * 3600, require_figures=False)
+    minutes = cpu_minutes() - before
+    wave = measure.read_wrdata(run / "loop_out.txt")
+    ref = edges(wave, "v(refclk)", vdd)
+    result = lock.judge(ref, edges(wave, "v(fb)", vdd), RATIO, edges(wave, "v(clk_out)", vdd))
+    summary = {"band": band, "pump_code": code, "probe_mhz": frequency / 1e6,
+               "locked": int(result.locked), "initial_error_ps": result.initial_error_ps,
+               "final_error_ps": result.final_error_ps, "settle_ns": result.settle_ns,
+               "hold_cycles": result.hold_cycles, "count_ok": result.count_ok,
+               "cpu_minutes": minutes, "errors_ps": list(result.errors * 1e12),
+               "times_ns": list(result.times * 1e9)}
+    (out / "full_summary.json").write_text(json.dumps(summary, indent=1))
+    for key in ("band", "pump_code", "probe_mhz", "locked", "initial_error_ps",
+                "final_error_ps", "settle_ns", "hold_cycles", "cpu_minutes"):
+        print(f"full_{key} = {summary[key]}")
     return summary
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["blocks", "loop"])
+    parser.add_argument("mode", choices=["blocks", "loop", "full"])
     parser.add_argument("--corner", default="tt_025C_1v80")
     args = parser.parse_args()
     corner = current_corner(args.corner)
@@ -179,32 +396,18 @@ def main():
             print(f"{name} = {value:.6g}")
         return 0
 
-    # the loop takes its preset from the ring and receiver benches alone
+    # the loop takes its preset from the ring, receiver and filter benches alone
     figures = run_blocks(out, corner, BLOCK_DECKS if args.mode == "blocks" else LOOP_DECKS)
-    figures.update(measure.band_figures(band_curves(figures)))
+    if args.mode == "blocks":
+        merge(figures, measure.band_figures(band_curves(figures)), "band curves")
+        figures["vco_pump_code"] = pump_code(figures)
     (out / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.mode == "loop":
-        summary = run_loop(out, corner, figures)
-        print(f"loop_band = {summary['band']}")
-        print(f"loop_vctrl_preset_v = {summary['vctrl_preset']:.4f}")
-        print(f"loop_pump_code = {summary['pump_code']}")
-        print(f"loop_probe_mhz = {summary['probe_mhz'][-1]:.2f}")
-        print(f"initial_error_ps = {summary['initial_error_ps']:.1f}")
-        print(f"settle_ns = {summary['settle_ns']:.1f}")
-        print(f"final_error_ps = {summary['final_error_ps']:.2f}")
-        print(f"hold_cycles = {summary['hold_cycles']}")
-        print(f"locked = {summary['locked']}")
-        # the spur row is judged on locked cycles only
-        if summary["locked"]:
-            print(f"spur_dbc = {summary['spur_dbc']:.1f}")
-        else:
-            print(f"loop_spur_unlocked_dbc = {summary['spur_dbc']:.1f}")
-        # the logic has no gate netlist yet, so its share is the plan's budget
-        print(f"loop_power_blocks_mw = {summary['power_mw']:.3f}")
-        print(f"loop_power_logic_budget_mw = {LOGIC_BUDGET_MW}")
-        print(f"power_mw = {summary['power_mw'] + LOGIC_BUDGET_MW:.3f}")
+        run_loop(out, corner, figures)
+    elif args.mode == "full":
+        run_full(out, corner, figures)
     return 0
 
 

@@ -49,7 +49,7 @@ Xload10 fb10 vdd 0 fb_load
 .control
 set noaskquit
 option method=trap klu
-tran 25p 11.6n 0 20p
+tran 25p 13.6n 0 20p
 let vh = v(vdd)[0]/2
 let period = 1n
 

@@ -28,7 +28,7 @@ Xdrv6 clkin clk6 vdd 0 clock_driver
 Xdrv8 clkin clk8 vdd 0 clock_driver
 Xdrv10 clkin clk10 vdd 0 clock_driver
 
-* reset released before the first clock edge
+* reset released before the first clock edge, the count starts on the third
 Vrst rstb 0 pwl(0 0 0.1n 0 0.15n {vdd})
 
 * one divider per ratio
@@ -46,25 +46,27 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* bisection over one output period after reset
-* The lower bound is the 1 GHz of the main bench, where every ratio is already checked.
-set pass = 1e9
-set fail = 5e9
+* Start at 1 GHz and grow by 1.4 until a run fails (or halve until one passes),
+* then bisect until the bracket is 25 MHz or narrower.
+set low = 0
+set high = 0
+set fnow = 1e9
 set runs = 0
-while $runs < 4
-  let f = ($pass + $fail)/2
-  let tp = 1/f
+set done = 0
+while $runs < 24
+  let tp = 1/$fnow
   let tw = tp/2 - 50p
-  let tstop = 0.9n + 10.5*tp
+  let tstop = 0.45n + 15*tp
   let tstep = tp/40
   let tmax = tp/50
-  set fnow = "$&f"
   set tp = "$&tp"
   alter @vclk[pulse] = [ 0 $supply 0.25n 50p 50p $&tw $&tp ]
   tran $&tstep $&tstop 0 $&tmax
   linearize v(fb6) v(fb8) v(fb10)
   let vh = $supply/2
   let tp = $tp
+
+  * one whole output period with the right length and duty at every ratio
   let good = 1
   let ratio = 6
   foreach out fb6 fb8 fb10
@@ -91,14 +93,46 @@ while $runs < 4
     let ratio = ratio + 2
   end
   if good > 0.5
-    set pass = $fnow
+    set low = $fnow
   else
-    set fail = $fnow
+    set high = $fnow
   end
+
+  * next frequency
+  if $high = 0
+    let f = 1.4*$low
+  else
+    if $low = 0
+      let f = $high/2
+    else
+      let f = ($low + $high)/2
+    end
+  end
+  if $low > 0
+    if $high > 0
+      if $high - $low < 25.001e6
+        set done = 1
+        break
+      end
+    end
+  end
+  if f > 8e9
+    echo "error: divider_fmax passes at $fnow Hz, beyond what the clock drivers can deliver"
+    quit 1
+  end
+  if f < 200e6
+    echo "error: divider_fmax fails at $fnow Hz"
+    quit 1
+  end
+  set fnow = "$&f"
   let next = $runs + 1
   set runs = "$&next"
 end
-let fmax = $pass/1e6
+if $done = 0
+  echo "error: divider_fmax search did not close in 24 runs"
+  quit 1
+end
+let fmax = $low/1e6
 echo "divider_fmax_mhz = $&fmax"
 .endc
 .end

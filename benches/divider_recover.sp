@@ -84,6 +84,16 @@ Vfm10_4 fm10_4 0 0
 Sm10_5 xm10.q5 fm10_5 hold 0 force
 Vfm10_5 fm10_5 0 0
 
+* the reset synchronisers start released as well
+Sn6_r1 xn6.r1 hi hold 0 force
+Sn6_r2 xn6.r2 hi hold 0 force
+Sn8_r1 xn8.r1 hi hold 0 force
+Sn8_r2 xn8.r2 hi hold 0 force
+Sn10_r1 xn10.r1 hi hold 0 force
+Sn10_r2 xn10.r2 hi hold 0 force
+Sm10_r1 xm10.r1 hi hold 0 force
+Sm10_r2 xm10.r2 hi hold 0 force
+
 .control
 set noaskquit
 option method=trap klu
@@ -166,6 +176,12 @@ end
 let states = mean(seen)*length(seen)
 let stuck = tally[1]
 let worst = tally[0]
+
+* a start state that the counter never showed means that the forcing failed
+if states < 32
+  echo "error: divider_recover saw only $&states of the 32 illegal states"
+  quit 1
+end
 echo "divider_illegal_states = $&states"
 echo "divider_unrecovered = $&stuck"
 echo "divider_recover_cycles = $&worst"

@@ -21,7 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import CELLS, ROOT, BenchError, corner_values, run_deck  # noqa: E402
-from blocks import FREF, LAG, RATIO, WINDOW, band_curves, edges, loop_params  # noqa: E402
+from blocks import (FREF, LAG, NSEL, RATIO, band_curves, bits, edges, lock_band,  # noqa: E402
+                    pump_code, run_blocks, taps)
 from kirlock import lock, measure  # noqa: E402
 
 CORNER = "tt_025C_1v80"
@@ -45,7 +46,7 @@ PRESETS = {
         ".ic v(xpfd.xdn.n1)={vdd} v(xpfd.xdn.n2)={vdd} v(xpfd.xdn.n3)={vdd}",
         ".ic v(xpfd.xdn.n4)=0 v(xpfd.xdn.qb)={vdd}",
     ],
-    "vco": [".ic v(xvco.n1)=0"],
+    "vco": [".ic v(xvco.xcore.n1)=0"],
 }
 LOADS = {
     "refrx": ("refclk_load", "xrefroot refclk 0 0 vdd vdd refroot sky130_fd_sc_hd__clkbuf_4\n"
@@ -64,10 +65,19 @@ STAND_IN_PRESETS = {
 
 
 def ring_curve(figures, band):
-    """Quadratic f(VREG) in Hz through the band's three measured points."""
+    """Quadratic f(VCTRL) in Hz through the band's three measured points."""
     points = np.array(band_curves(figures)[band]) * 1e6
-    f2, f1, f0 = np.polyfit(WINDOW, points, 2)
+    f2, f1, f0 = np.polyfit(taps(figures), points, 2)
     return f0, f1, f2
+
+
+def loop_params(figures, tref):
+    band, vctrl = lock_band(figures)
+    code = pump_code(figures)
+    params = dict(bits("b", band, 3), **bits("i", code, 5), **NSEL)
+    params.update({"vctrl": f"{vctrl:.4f}", "tref": f"{tref * 1e9:.4f}n",
+                   "trst": "100.000n", "trst_end": "100.050n"})
+    return band, vctrl, code, params
 
 
 def deck_params(transistor, loop, curve, step=STEP):
@@ -120,7 +130,7 @@ def run_swap(name, transistor, figures, curve, out, vdd, settle_run=SETTLE_RUN, 
         ring = edges(wave, "v(clk_out)", vdd)
         ring = ring[ring > PROBE_RUN / 3]
         error = RATIO * FREF - measure.frequency(ring)
-        move = error / (figures[f"vco_kvco_b{band}_mhz_per_v"] * 1e6)
+        move = error / (figures["vco_kvco_1ghz_mhz_per_v"] * 1e6)
         if abs(move) > 0.02:
             raise BenchError(f"{name} probe: ring {error / 1e6:+.1f} MHz off 1 GHz at the preset")
         vctrl += move
@@ -174,7 +184,7 @@ def main():
     if args.ring:
         figures = json.loads(Path(args.ring).read_text())
     else:
-        figures, _ = run_deck(ROOT / "benches" / "vco.sp", out, CORNER)
+        figures = run_blocks(out, CORNER, ["monitor_bias", "vco"])
     band, vctrl, code, _ = loop_params(figures, 5e-9)
     curve = ring_curve(figures, band)
     print(f"swap_band = {band}")

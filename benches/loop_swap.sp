@@ -33,11 +33,12 @@ aclear [upq dnq] clear swap_reset
 aout [upq upqb dnq dnqb] [UP UPB DN DNB] swap_toanalog
 .ends pfd_ideal
 
-.subckt chargepump_ideal UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 EN IB VCTRL VDD VSS
+.subckt chargepump_ideal UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 EN IB VCTRL VDD VSS
 .param unit=0.99u
 rib IB VDD 100k
 bout VSS VCTRL i = unit*(u(v(ICP0,VSS) - 0.5*v(VDD,VSS)) + 2*u(v(ICP1,VSS) - 0.5*v(VDD,VSS))
-+ + 4*u(v(ICP2,VSS) - 0.5*v(VDD,VSS)) + 8*u(v(ICP3,VSS) - 0.5*v(VDD,VSS)))
++ + 4*u(v(ICP2,VSS) - 0.5*v(VDD,VSS)) + 8*u(v(ICP3,VSS) - 0.5*v(VDD,VSS))
++ + 16*u(v(ICP4,VSS) - 0.5*v(VDD,VSS)))
 + * u(v(EN,VSS) - 0.5*v(VDD,VSS)) * v(UP,DN)/v(VDD,VSS)
 .ends chargepump_ideal
 
@@ -117,6 +118,7 @@ vicp0 icp0 0 {{{i0}}*vdd}
 vicp1 icp1 0 {{{i1}}*vdd}
 vicp2 icp2 0 {{{i2}}*vdd}
 vicp3 icp3 0 {{{i3}}*vdd}
+vicp4 icp4 0 {{{i4}}*vdd}
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
@@ -136,7 +138,7 @@ vrstb rstb 0 pwl(0 0 4n 0 4.05n {vdd})
 xbias rx_en ibcp ibreg ibmon vdd 0 {{bias}}
 xrefrx refp refn rx_en refclk vdd 0 {{refrx}}
 xpfd refclk fb up upb dn dnb vdd 0 {{pfd}}
-xpump up upb dn dnb icp0 icp1 icp2 icp3 cp_en ibcp vctrl vdd 0 {{chargepump}}
+xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 cp_en ibcp vctrl vdd 0 {{chargepump}}
 xfilter vctrl vint 0 {{loopfilter}}
 xvco vctrl vco_en band0 band1 band2 ibreg ring vdd 0 {{vco}}
 xout ring clk_out vdd 0 {{clkbuf}}
@@ -170,7 +172,7 @@ cwire_out clk_out 0 50f
 .ic v(vctrl)={{vctrl}} v(vint)={{vctrl}}
 {{presets}}
 
-.option klu bypass=1
+.option klu
 
 .control
 set wr_singlescale

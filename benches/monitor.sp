@@ -131,34 +131,86 @@ while bits < 6
   let bits = bits + 1
 end
 op
-let lo1 = v(x1.vwl) - 6m
-let lo2 = v(x1.vwl) + 6m
-let hi1 = v(x1.dac) - 6m
-let hi2 = v(x1.vwh) + 6m
-let hi_end = 200n + (hi2 - hi1) / 1m * 10n
-alter @vint[pwl] = [ 0 $&lo1 15n $&lo1 135n $&lo2 140n $&hi1 200n $&hi1 $&hi_end $&hi2 ]
-let stop = hi_end + 5n
+
+* Each ramp spans 40 mV beyond its references at 4 mV a clock cycle, and 1 mV a
+* cycle within 20 mV of them, where the trips of a working comparator fall.
+let fast = 0.4e6
+let slow = 0.1e6
+let lo1 = v(x1.vwl) - 40m
+let lo2 = v(x1.vwl) - 20m
+let lo3 = v(x1.vwl) + 20m
+let lo4 = v(x1.vwl) + 40m
+let t1 = 15n
+let t2 = t1 + (lo2 - lo1)/fast
+let t3 = t2 + (lo3 - lo2)/slow
+let t4 = t3 + (lo4 - lo3)/fast
+let sar_on = t4 + 1n
+let sar_end = sar_on + 100p
+let hi1 = v(x1.dac) - 40m
+let hi2 = v(x1.dac) - 20m
+let hi3 = v(x1.vwh) + 20m
+let hi4 = v(x1.vwh) + 40m
+let t5 = t4 + 5n
+let t6 = t5 + 60n
+let t7 = t6 + (hi2 - hi1)/fast
+let t8 = t7 + (hi3 - hi2)/slow
+let t9 = t8 + (hi4 - hi3)/fast
+alter @vsar[pwl] = [ 0 0 $&sar_on 0 $&sar_end $supply ]
+alter @vint[pwl] = [ 0 $&lo1 $&t1 $&lo1 $&t2 $&lo2 $&t3 $&lo3 $&t4 $&lo4 $&t5 $&hi1 $&t6 $&hi1 $&t7 $&hi2 $&t8 $&hi3 $&t9 $&hi4 ]
+let stop = t9 + 5n
+let kick_from = t7 + 80n
 set stop = "$&stop"
+set kick_from = "$&kick_from"
+set kick_to = "$&t8"
+set lo_from = "$&t1"
+set lo_to = "$&sar_on"
+set hi_from = "$&t6"
+set hi_to = "$&t9"
 save v(clk) v(vctrl) v(vint) v(hi) v(lo) v(x1.vwl) v(x1.vwh) v(x1.dac) i(vdd)
 tran 200p $stop
 let half = $supply / 2
 let tenth = $supply / 10
 let ninety = 0.9 * $supply
+
+* a failed measurement keeps the value set here, which the window checks reject
+let lo_time = -1
+let sar_time = -1
+let hi_time = -1
+let lo_start = -1
+let sar_start = -1
+let hi_start = -1
 meas tran clock_time when v(clk)=half rise=1
 meas tran clock_rise trig v(clk) val=tenth rise=1 targ v(clk) val=ninety rise=1
 meas tran current avg i(vdd) from=20n to=130n
-meas tran lo_time when v(lo)=0.9 fall=1 td=15n
+meas tran lo_start find v(lo) at=$lo_from
+meas tran lo_time when v(lo)=half fall=1 td=$lo_from
 meas tran lo_trip find v(vctrl) at=lo_time
 meas tran lo_ref find v(x1.vwl) at=lo_time
-meas tran sar_time when v(lo)=0.9 fall=1 td=200n
+meas tran sar_start find v(lo) at=$hi_from
+meas tran sar_time when v(lo)=half fall=1 td=$hi_from
 meas tran sar_trip find v(vctrl) at=sar_time
 meas tran sar_ref find v(x1.dac) at=sar_time
-meas tran hi_time when v(hi)=0.9 rise=1 td=200n
+meas tran hi_start find v(hi) at=$hi_from
+meas tran hi_time when v(hi)=half rise=1 td=$hi_from
 meas tran hi_trip find v(vctrl) at=hi_time
 meas tran hi_ref find v(x1.vwh) at=hi_time
 let lag = v(vctrl) - v(vint)
-meas tran kick_max max lag from=320n to=$stop
-meas tran kick_min min lag from=320n to=$stop
+meas tran kick_max max lag from=$kick_from to=$kick_to
+meas tran kick_min min lag from=$kick_from to=$kick_to
+
+* every comparator must start untripped and trip within its own ramp
+if lo_start < half | lo_time < $lo_from | lo_time > $lo_to
+  echo "error: monitor lo comparator did not trip within 40 mV of VWL"
+  quit 1
+end
+if sar_start < half | sar_time < $hi_from | sar_time > $hi_to
+  echo "error: monitor lo comparator did not trip within 40 mV of the DAC at code 63"
+  quit 1
+end
+if hi_start > half | hi_time < $hi_from | hi_time > $hi_to
+  echo "error: monitor hi comparator did not trip within 40 mV of VWH"
+  quit 1
+end
 
 * trips land within 1 mV of the reference, the worst case for delay
 let edge_lo = clock_time + 10n * floor((lo_time - clock_time) / 10n)

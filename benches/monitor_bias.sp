@@ -30,6 +30,14 @@ op
 let level = v(vdd)
 set supply = "$&level"
 
+* window taps at the corner, which the ring bench takes as VWL, mid-window and VWH
+let vwl_mv = 1000 * v(x1.vwl)
+let vmid_mv = 1000 * v(x1.tap32)
+let vwh_mv = 1000 * v(x1.vwh)
+set vwl_mv = "$&vwl_mv"
+set vmid_mv = "$&vmid_mv"
+set vwh_mv = "$&vwh_mv"
+
 * supply
 alter vdd dc = 1.71
 op
@@ -74,6 +82,9 @@ end
 let line_mv = 1000 * $line
 let temp0_mv = 1000 * ($high0 - $lowest0)
 let temp63_mv = 1000 * ($high63 - $lowest63)
+echo "monitor_bias_vwl_mv = $vwl_mv"
+echo "monitor_bias_vmid_mv = $vmid_mv"
+echo "monitor_bias_vwh_mv = $vwh_mv"
 echo "monitor_bias_tap_line_mv = $&line_mv"
 echo "monitor_bias_tap0_temp_mv = $&temp0_mv"
 echo "monitor_bias_tap63_temp_mv = $&temp63_mv"

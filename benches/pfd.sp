@@ -23,12 +23,12 @@ Cw4 dnb 0 5f
 * pump and filter load at code 11
 Iib ib 0 10u
 Vhi hi 0 {vdd}
-Xcp up upb dn dnb hi hi 0 hi hi ib vctrl vdd 0 chargepump
+Xcp up upb dn dnb hi hi 0 hi 0 hi ib vctrl vdd 0 chargepump
 Xlf vctrl vint 0 loopfilter
 .ic v(vctrl)=1.05 v(vint)=1.05
 
 * pfd held in reset at the operating point
-.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.clrb)={vdd}
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.rs)={vdd} v(xpfd.d1)=0 v(xpfd.clrb)={vdd}
 .ic v(xpfd.xup.n1)={vdd} v(xpfd.xup.n2)={vdd} v(xpfd.xup.n3)={vdd} v(xpfd.xup.n4)=0 v(xpfd.xup.qb)={vdd}
 .ic v(xpfd.xdn.n1)={vdd} v(xpfd.xdn.n2)={vdd} v(xpfd.xdn.n3)={vdd} v(xpfd.xdn.n4)=0 v(xpfd.xdn.qb)={vdd}
 
@@ -63,6 +63,7 @@ meas tran df3 when d=0.5 fall=1 from=31n to=40n > /dev/null
 let width100 = 1e12*(uf2 - ur2)
 let net100 = width100 - 1e12*(df2 - dr2)
 let net10 = 1e12*(uf3 - ur3 - df3 + dr3)
+let slope10 = (net10 - net0)/10
 let skew = 1e12*(ubf2 - ur2)
 
 * feedback leading
@@ -79,6 +80,7 @@ echo "pfd_up_width_ps = $&width100"
 echo "pfd_net_aligned_ps = $&net0"
 echo "pfd_net_lead100_ps = $&net100"
 echo "pfd_net_lead10_ps = $&net10"
+echo "pfd_width_slope = $&slope10"
 echo "pfd_dn_width_ps = $&width_dn"
 echo "pfd_up_skew_ps = $&skew"
 echo "pfd_power_mw = $&power"

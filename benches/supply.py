@@ -16,14 +16,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import ROOT, BenchError, corner_values, current_corner, run_deck  # noqa: E402
-from blocks import WINDOW, band_curves  # noqa: E402
+from blocks import bits, lock_band, run_blocks  # noqa: E402
 from kirlock import measure  # noqa: E402
 
 RIPPLE = 0.01
 RIPPLE_START = 100e-9
 RIPPLE_PERIODS = 3
 RIPPLE_FREQ = 10e6
-TARGET_MHZ = 1000.0
 
 
 def main():
@@ -35,13 +34,13 @@ def main():
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "supply" / corner)
     out.mkdir(parents=True, exist_ok=True)
 
-    figures, _ = run_deck(ROOT / "benches" / "vco.sp", out, corner)
-    band, vctrl = measure.lock_point(band_curves(figures), TARGET_MHZ, WINDOW)
-    bits = {f"b{i}": (band >> i) & 1 for i in range(3)}
+    figures = run_blocks(out, corner, ["monitor_bias", "vco"])
+    band, vctrl = lock_band(figures)
     edges = {}
     for name, ripple in (("clean", 0.0), ("rippled", RIPPLE)):
-        params = dict(bits, vctrl=f"{vctrl:.4f}", ripple=ripple)
-        _, run = run_deck(ROOT / "benches" / "supply.sp", out / name, corner, params)
+        params = dict(bits("b", band, 3), vctrl=f"{vctrl:.4f}", ripple=ripple)
+        _, run = run_deck(ROOT / "benches" / "supply.sp", out / name, corner, params,
+                          require_figures=False)
         wave = measure.read_wrdata(run / "supply_out.txt")
         node = [key for key in wave if key != "time"][0]
         edges[name] = measure.crossings(wave["time"], wave[node], vdd / 2)

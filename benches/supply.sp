@@ -7,7 +7,12 @@ ven en 0 {vdd}
 vb0 b0 0 {{{b0}}*vdd}
 vb1 b1 0 {{{b1}}*vdd}
 vb2 b2 0 {{{b2}}*vdd}
-iib ib 0 10u
+
+* bias cell on the rippled supply, its other outputs loaded by their consumers' diodes
+xbias en ibcp ib ibmon vdd 0 bias
+xloadcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadmon ibmon ibmon vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+cwib ib 0 20f $ wire
 
 * control voltage held on the precharged loop filter
 xfilter vctrl vint 0 loopfilter
@@ -23,7 +28,7 @@ cwout out 0 50f $ wire
 xfabric out 0 0 vdd vdd fabric sky130_fd_sc_hd__clkbuf_16
 cfabric fabric 0 20f
 
-.ic v(vctrl)={{vctrl}} v(vint)={{vctrl}} v(xvco.n1)=0
+.ic v(vctrl)={{vctrl}} v(vint)={{vctrl}} v(xvco.xcore.n1)=0
 
 .control
 set noaskquit
@@ -32,6 +37,5 @@ set wr_vecnames
 option method=trap
 tran 5p 400n 0 5p
 wrdata supply_out.txt v(out)
-echo "supply_tstop_ns = 400"
 .endc
 .end

@@ -1,37 +1,36 @@
-.subckt chargepump UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 EN IB VCTRL VDD VSS
+.subckt chargepump UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 EN IB VCTRL VDD VSS
 
-* enable and bias input
-Xen EN enb VDD VSS chargepump_inv
-XMdio pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten 1 uA units
-XMsw pb EN IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens so the bias sink draws nothing while off
-XMpu pb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias input
+XMdio IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten 1 uA units
 
 * sink reference, stacked diodes
-XMref ntop pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMref ntop IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMnc ntop ntop nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the cascode gate
 XMnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMoff1 nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoff2 ntop enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * binary current bits
-Xb0 ICP0 pb nb ntop sp sn VDD VSS chargepump_bit units=1
-Xb1 ICP1 pb nb ntop sp sn VDD VSS chargepump_bit units=2
-Xb2 ICP2 pb nb ntop sp sn VDD VSS chargepump_bit units=4
-Xb3 ICP3 pb nb ntop sp sn VDD VSS chargepump_bit units=8
+Xb0 ICP0 IB nb ntop sp sn VDD VSS chargepump_bit units=1
+Xb1 ICP1 IB nb ntop sp sn VDD VSS chargepump_bit units=2
+Xb2 ICP2 IB nb ntop sp sn VDD VSS chargepump_bit units=4
+Xb3 ICP3 IB nb ntop sp sn VDD VSS chargepump_bit units=8
+Xb4 ICP4 IB nb ntop sp sn VDD VSS chargepump_bit units=16
+
+* switch drive
+* EN gates only the switches, so the mirrors and the follower keep running and
+* a disabled pump sends both currents to the dump node without touching VCTRL
+Xen EN enb VDD VSS chargepump_inv
+Xgu1 UP EN gu1 VDD VSS chargepump_nand2
+Xgu2 UPB enb gu2 VDD VSS chargepump_nor2
+Xgd1 DNB enb gd1 VDD VSS chargepump_nor2
+Xgd2 DN EN gd2 VDD VSS chargepump_nand2
 
 * steering switches
-* the up switches sit in their own well tied to sp. with the well at VDD the body effect
-* lifts their threshold close to sp and the up pulse comes out about 35 ps short.
-XSu1 VCTRL UPB sp sp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSu2 dump UP sp sp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSd1 VCTRL DN sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSd2 dump DNB sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* source node balance
-* sp and sn follow VCTRL during a pulse and return that charge to the dump node after it.
-* the up units load sp far more than the cascodes load sn, so sn gets a matching cap.
-* without it the aligned pump loses about 0.4 fC a cycle (35 ps of static phase offset).
-XCn sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* minimum width, because the channel charge of a wider switch reaches VCTRL as a
+* fixed charge each cycle (w=1 gave 0.13 fC, 11 ps of offset at 11 uA)
+XSu1 VCTRL gu1 sp sp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSu2 dump gu2 sp sp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSd1 VCTRL gd1 sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSd2 dump gd2 sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump follower
 * folded because the pmos threshold (about 1 V) leaves a mirror-loaded nmos pair
@@ -39,13 +38,13 @@ XCn sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XMt tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
 XMa1 f1 VCTRL tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion keeps the input range low
 XMa2 f2 dump tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp1 f1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp2 f2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc1 n1 pc f1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2 dump pc f2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate area keeps the mirror pole above the unity-gain frequency
 XMn2 dump n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCd dump VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the dump node through a lone up or down pulse
+XCd dump VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, a 100 ps lead at 31 uA moves the dump node under 2 mV
 
 * cascode gate bias
 XMpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, sets the top sources' drain voltage
@@ -73,3 +72,17 @@ XMc sn nc kn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m={units} ad=0.58 as=0.58 pd=
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends chargepump_inv
+
+.subckt chargepump_nand2 a b y vdd vss wn=0.84 wp=0.84
+XMn1 y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMn2 m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends chargepump_nand2
+
+.subckt chargepump_nor2 a b y vdd vss wn=0.42 wp=1.68
+XMp1 y a m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp2 m b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends chargepump_nor2

@@ -51,8 +51,10 @@ Xslave_fb qb s1 ckb ck vdd vss divider_tg wn=0.42 wp=0.42
 .subckt divider CLK NSEL0 NSEL1 RSTB FB VDD VSS
 * clock phases
 Xclk_in CLK clkn VDD VSS divider_inv wn=1 wp=2 $ light load on the restorer
-Xclk_true clkn ck VDD VSS divider_inv wn=2.5 wp=5 $ about 40 fF of transmission gates
+Xclk_true clkn ck VDD VSS divider_inv wn=2.5 wp=5 $ about 45 fF of transmission gates and wire
 Xclk_comp ck ckb VDD VSS divider_inv wn=2.5 wp=5
+Cwire_ck ck VSS 6f $ wire along seven flops
+Cwire_ckb ckb VSS 6f $ wire along seven flops
 
 * length select
 Xsel1_inv NSEL1 nsel1b VDD VSS divider_inv
@@ -73,12 +75,24 @@ Xtap_inv tap d1 VDD VSS divider_inv wn=1 wp=2 $ drives stage 1 and the majority 
 Xfix q1 q2 d1 d2b VDD VSS divider_majb
 Xfix_inv d2b d2 VDD VSS divider_inv wn=0.84 wp=1.68
 
+* reset synchroniser
+* RSTB low clears every flop without a clock. Its rise is sampled by sync1, and
+* the counter leaves reset on the second edge after that, so the first FB edge
+* comes on the third CLK edge after the release whatever its phase.
+Xrst_in RSTB rstn VDD VSS divider_inv wn=1 wp=2 $ with rst_buf, matches the clock path so that sync1 samples RSTB within 3 ps of the CLK pin edge
+Xrst_buf rstn rst VDD VSS divider_inv wn=2 wp=4
+Xsync1 VDD ck ckb rst r1 r1b VDD VSS divider_flop
+Xsync2 r1 ck ckb rst r2 r2b VDD VSS divider_flop
+Xrst_pre r2 crstn VDD VSS divider_inv wn=0.84 wp=1.68
+Xrst_drv crstn crst VDD VSS divider_inv wn=2 wp=4 $ ten nand inputs of the counter, about 35 fF
+Cwire_rst crst VSS 5f $ wire
+
 * counter
-Xstage1 d1 ck ckb RSTB q1 qb1 VDD VSS divider_flop
-Xstage2 d2 ck ckb RSTB q2 qb2 VDD VSS divider_flop
-Xstage3 q2 ck ckb RSTB q3 qb3 VDD VSS divider_flop
-Xstage4 q3 ck ckb RSTB q4 qb4 VDD VSS divider_flop
-Xstage5 q4 ck ckb RSTB q5 qb5 VDD VSS divider_flop
+Xstage1 d1 ck ckb crst q1 qb1 VDD VSS divider_flop
+Xstage2 d2 ck ckb crst q2 qb2 VDD VSS divider_flop
+Xstage3 q2 ck ckb crst q3 qb3 VDD VSS divider_flop
+Xstage4 q3 ck ckb crst q4 qb4 VDD VSS divider_flop
+Xstage5 q4 ck ckb crst q5 qb5 VDD VSS divider_flop
 
 * output driver
 Xout_pre q1 fbn VDD VSS divider_inv wn=0.84 wp=1.68

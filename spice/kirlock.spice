@@ -1,7 +1,7 @@
 * kirlock top level
 
 .subckt kirlock REFP REFN CLK_OUT REFCLK FB
-+ BAND0 BAND1 BAND2 NSEL0 NSEL1 ICP0 ICP1 ICP2 ICP3
++ BAND0 BAND1 BAND2 NSEL0 NSEL1 ICP0 ICP1 ICP2 ICP3 ICP4
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + RX_EN VCO_EN CP_EN MON_EN DAC_DRIVE SAR_SEL RSTB CMP_HI CMP_LO
 + VCTRL VINT VDD VSS
@@ -13,7 +13,7 @@ xrefrx REFP REFN RX_EN REFCLK VDD VSS refrx
 
 * phase detector, pump and filter
 xpfd REFCLK FB UP UPB DN DNB VDD VSS pfd
-xpump UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 CP_EN IBCP VCTRL VDD VSS chargepump
+xpump UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 CP_EN IBCP VCTRL VDD VSS chargepump
 xfilter VCTRL VINT VSS loopfilter
 
 * oscillator, output and feedback

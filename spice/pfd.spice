@@ -5,7 +5,12 @@ Xup REF clrb qup VDD VSS pfd_flop
 Xdn FB clrb qdn VDD VSS pfd_flop
 
 * reset
-Xrst qup qdn clrb VDD VSS pfd_nand2 wn=3 wp=2 $ sized for six flop inputs
+* two inverters of delay let the later flop settle before the clear, because a
+* flop cleared while its output still rises resets sooner and the detector's
+* gain near zero rose by a quarter
+Xrst qup qdn rs VDD VSS pfd_nand2 wn=0.84 wp=0.84
+Xd1 rs d1 VDD VSS pfd_inv wn=0.42 wp=0.42 l=0.15
+Xd2 d1 clrb VDD VSS pfd_inv wn=1.26 wp=2.5 l=0.15 $ sized for six flop inputs
 
 * output drivers
 Xou qup UP UPB VDD VSS pfd_out

@@ -31,9 +31,7 @@ def judge(ref_edges, fb_edges, ratio, out_edges=None, tolerance=TOLERANCE, hold=
     held = 0 if start is None else errors.size - start
     count_ok = True
     if start is not None and out_edges is not None:
-        marks = times[start:]
-        counts = measure.cycles_between(out_edges, marks)
-        count_ok = bool(counts.size >= hold - 1 and np.all(counts == ratio))
+        count_ok = _counts_ok(times[start:], out_edges, ratio, hold)
     return Lock(
         locked=bool(start is not None and held >= hold and count_ok),
         cycles=int(errors.size),
@@ -45,3 +43,23 @@ def judge(ref_edges, fb_edges, ratio, out_edges=None, tolerance=TOLERANCE, hold=
         errors=errors,
         times=times,
     )
+
+
+def _counts_ok(marks, out_edges, ratio, hold):
+    counts = cycle_counts(marks, out_edges, ratio)
+    return bool(counts is not None and counts.size >= hold - 1 and np.all(counts == ratio))
+
+
+def cycle_counts(marks, out_edges, ratio):
+    """Output edges in each reference cycle, or None with no output edge at all."""
+    out = np.asarray(out_edges, dtype=float)
+    if out.size == 0:
+        return None
+
+    # an output edge close to a reference edge can fall on either side of it from
+    # cycle to cycle, so count between points midway between output edges instead
+    marks = np.asarray(marks, dtype=float)
+    step = float(np.median(np.diff(marks))) / ratio
+    nearest = out[np.argmin(np.abs(out - marks[0]))]
+    shift = (nearest - marks[0] + 0.5 * step) % step - step
+    return measure.cycles_between(out, marks + shift)

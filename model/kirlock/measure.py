@@ -10,6 +10,17 @@ class MeasureError(ValueError):
     pass
 
 
+def _ordered(values, what="edges"):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasureError(f"{what} must be a flat list of times")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} hold a non-finite time")
+    if np.any(np.diff(values) < 0):
+        raise MeasureError(f"{what} are out of order")
+    return values
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -51,7 +62,7 @@ def crossings(t, v, level, edge="rise"):
 
 
 def periods(edges):
-    edges = np.asarray(edges, dtype=float)
+    edges = _ordered(edges)
     if edges.size < 2:
         raise MeasureError("fewer than two edges")
     return np.diff(edges)
@@ -59,7 +70,7 @@ def periods(edges):
 
 def frequency(edges):
     """Mean frequency over whole periods between the first and last edge."""
-    edges = np.asarray(edges, dtype=float)
+    edges = _ordered(edges)
     if edges.size < 2:
         raise MeasureError("fewer than two edges")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -71,7 +82,7 @@ def tie(edges, period=None):
     With no period given, the ideal clock is the least-squares fit of the
     edges themselves, so a constant frequency offset is not counted.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _ordered(edges)
     if edges.size < 3:
         raise MeasureError("fewer than three edges")
     k = np.arange(edges.size)
@@ -89,8 +100,8 @@ def phase_errors(ref_edges, fb_edges):
 
     A positive value means FB lags REF.
     """
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
+    ref = _ordered(ref_edges, "reference edges")
+    fb = _ordered(fb_edges, "feedback edges")
     if ref.size < 2:
         raise MeasureError("too few reference edges")
     half = 0.5 * float(np.median(np.diff(ref)))
@@ -105,8 +116,8 @@ def phase_errors(ref_edges, fb_edges):
 
 def cycles_between(edges, marks):
     """Count of edges in each interval [marks[i], marks[i+1])."""
-    edges = np.asarray(edges, dtype=float)
-    marks = np.asarray(marks, dtype=float)
+    edges = _ordered(edges)
+    marks = _ordered(marks, "marks")
     if marks.size < 2:
         raise MeasureError("fewer than two marks")
     counts = np.searchsorted(edges, marks[1:]) - np.searchsorted(edges, marks[:-1])
@@ -122,6 +133,8 @@ def settling(errors, tolerance, hold):
     errors = np.asarray(errors, dtype=float)
     if errors.size < hold or hold < 1:
         raise MeasureError(f"{errors.size} cycles, fewer than the {hold} to hold")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase error holds a non-finite value")
     final = float(np.mean(errors[-hold:]))
     outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
     start = 0 if outside.size == 0 else int(outside[-1]) + 1
@@ -139,7 +152,7 @@ def spur_dbc(edges, ratio):
     deviation beta = 2 pi A / T, and a small sinusoidal phase modulation puts
     each sideband at beta / 2 of the carrier.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _ordered(edges)
     if ratio < 2 or edges.size < 2 * ratio + 1:
         raise MeasureError("fewer than two reference cycles of edges")
     cycles = (edges.size - 1) // ratio
@@ -210,6 +223,9 @@ def average(t, v):
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2 or t[-1] <= t[0]:
         raise MeasureError("need two or more samples over a span of time")
+    _ordered(t, "sample times")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds a non-finite value")
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
@@ -221,8 +237,8 @@ def added_tie(clean, rippled, start, stop, ripple_period):
     removed. The line is fitted together with the ripple's first two
     harmonics, so that the ripple itself does not tilt it.
     """
-    clean = np.asarray(clean, dtype=float)
-    rippled = np.asarray(rippled, dtype=float)
+    clean = _ordered(clean, "clean edges")
+    rippled = _ordered(rippled, "disturbed edges")
     clean = clean[(clean >= start) & (clean < stop)]
     if clean.size < 10 or rippled.size < 10:
         raise MeasureError("too few edges in the window")
