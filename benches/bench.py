@@ -10,6 +10,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -170,13 +171,16 @@ def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=T
         raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")
     (run / deck.name).write_text(text)
     (run / "stdcells.spice").write_text(stdcell_text(text))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{deck.name}: no result after {timeout} s") from exc
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = proc.stdout + proc.stderr
-    (run / "run.log").write_text(log)
+    (run / "run.log").write_text(log + f"\nngspice cpu seconds: {cpu:.1f}\n")
     if proc.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}, see {run / 'run.log'}")
     check_log(log, deck.name)

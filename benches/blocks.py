@@ -37,7 +37,7 @@ NSEL = {"n0": 0, "n1": 1}
 LAG = 1e-9
 OFFSET = 300e-12
 LVDS_EDGE = 100e-12
-SETTLE_RUN = 3.0e-6
+SETTLE_RUN = 2.4e-6
 SETTLE_REFERENCE = 20e-9
 FULL_RUN = 3.2e-6
 PROBE_RUN = 100e-9
@@ -92,11 +92,13 @@ def bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def deck_params(name, figures):
-    """Placeholders of the decks that depend on earlier figures."""
+def deck_params(name, figures, whole):
+    """Placeholders of the decks that depend on earlier figures. The vco bench
+    leaves out its regulator and drift runs unless the whole bench is wanted."""
     if name == "vco":
         vwl, vmid, vwh = taps(figures)
-        return {"vwl": f"{vwl:.4f}", "vmid": f"{vmid:.4f}", "vwh": f"{vwh:.4f}"}
+        return {"vwl": f"{vwl:.4f}", "vmid": f"{vmid:.4f}", "vwh": f"{vwh:.4f}",
+                "regulator": int(whole)}
     if name == "vco_ring":
         return bits("b", lock_band(figures)[0], 3)
     if name == "pump_transfer":
@@ -104,13 +106,13 @@ def deck_params(name, figures):
     return None
 
 
-def run_blocks(out, corner, decks):
+def run_blocks(out, corner, decks, whole=False):
     figures = {}
     for name in decks:
         deck = ROOT / "benches" / f"{name}.sp"
         if not deck.exists():
             raise BenchError(f"bench deck {deck.name} is missing")
-        result, _ = run_deck(deck, out, corner, deck_params(name, figures))
+        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole))
         merge(figures, result, deck.name)
     return figures
 
@@ -174,7 +176,7 @@ def settle(out, corner, figures, code):
                    "tref": f"{SETTLE_REFERENCE * 1e9:.4f}n", "vctrl": f"{vctrl:.5f}",
                    "vint": f"{vctrl:.5f}", "fbfirst": f"{fbfirst:.6e}",
                    "fbgate": f"{fbfirst - 0.25 / FREF:.6e}", "tstep": "20p",
-                   "tstop": f"{SETTLE_RUN * 1e9:.0f}n", "tmax": "50p"})
+                   "tstop": f"{SETTLE_RUN * 1e9:.0f}n", "tmax": "200p"})
     before = cpu_minutes()
     _, run = run_deck(ROOT / "benches" / "loop_settle.sp", out / "settle", corner, params,
                       timeout=3600, require_figures=False)
@@ -397,7 +399,10 @@ def main():
         return 0
 
     # the loop takes its preset from the ring, receiver and filter benches alone
-    figures = run_blocks(out, corner, BLOCK_DECKS if args.mode == "blocks" else LOOP_DECKS)
+    if args.mode == "blocks":
+        figures = run_blocks(out, corner, BLOCK_DECKS, whole=True)
+    else:
+        figures = run_blocks(out, corner, LOOP_DECKS)
     if args.mode == "blocks":
         merge(figures, measure.band_figures(band_curves(figures)), "band curves")
         figures["vco_pump_code"] = pump_code(figures)

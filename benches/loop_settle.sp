@@ -82,7 +82,9 @@ rdivide fbsource fb 500 $ output driver of the divider
 .ic v(xpfd.xdn.n1)={vdd} v(xpfd.xdn.n2)={vdd} v(xpfd.xdn.n3)={vdd}
 .ic v(xpfd.xdn.n4)=0 v(xpfd.xdn.qb)={vdd}
 
-.option klu
+* trtol=1 holds the edges to about a picosecond with a 200 ps step ceiling, where the
+* default with a 50 ps ceiling wanders by 10 ps and costs more
+.option klu trtol=1
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ vb1 b1 0 0
 vb2 b2 0 0
 
 * bias cell, its other outputs loaded by their consumers' diodes
-xbias en ibcp ib ibmon vddvco 0 bias
+xbias vddvco ibcp ib ibmon vddvco 0 bias
 xloadcp ibcp ibcp vddvco vddvco sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xloadmon ibmon ibmon vddvco vddvco sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cwib ib 0 20f $ wire
@@ -42,7 +42,7 @@ cstep vctrlreg 0 1.2p
 xenbreg vddreg enbreg vddreg 0 vco_inv wn=0.5 wp=1
 
 * bias cell, its other outputs loaded by their consumers' diodes
-xbiasreg en ibcpreg ibreg ibmonreg vddreg 0 bias
+xbiasreg vddreg ibcpreg ibreg ibmonreg vddreg 0 bias
 xloadcpreg ibcpreg ibcpreg vddreg vddreg sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xloadmonreg ibmonreg ibmonreg vddreg vddreg sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cwibreg ibreg 0 20f $ wire
@@ -234,13 +234,21 @@ while b < 8
   end
   let b = b + 1
 end
-let kbest = (fband[24 + best] - fband[8 + best])/(2*dv)
+* quadratic through the band's window points, which the loop's pump code also uses,
+* because the settling tail of a 10 mV step reads up to half the gain at ss
+let hw = (vwh - vwl)/2
+let slope1 = (fband[32 + best] - fband[best])/(2*hw)
+let slope2 = (fband[32 + best] + fband[best] - 2*fband[16 + best])/(2*hw*hw)
+let x = (1e9 - fband[16 + best])/slope1
+let x = x - (fband[16 + best] + slope1*x + slope2*x*x - 1e9)/(slope1 + 2*slope2*x)
+let x = x - (fband[16 + best] + slope1*x + slope2*x*x - 1e9)/(slope1 + 2*slope2*x)
+let kbest = slope1 + 2*slope2*x
 if kbest <= 0
   echo "error: no gain at mid-window on band $&best"
   let bad = 1
   let kbest = 1e9
 end
-let vlock = vmid + (1e9 - fband[16 + best])/kbest
+let vlock = vmid + x
 alter vb0 dc = vsup*(best % 2)
 alter vb1 dc = vsup*(floor(best/2) % 2)
 alter vb2 dc = vsup*(floor(best/4) % 2)
@@ -273,82 +281,84 @@ if iavg >= 0
   let iavg = -1
 end
 
+* regulator alone and drift, left out where only the lock point is wanted
+if {{regulator}} = 1
 * regulator alone on each measured load, with the vco shut down to keep these runs short
-alter ven dc = 0
-let k = 0
-while k < 4
-  let rk = vload[k]/iload[k]
-  let vbase = vctrlload[k]
-  let vtopstep = vbase + 2*dv
-  alter rring = $&rk
-  alter @vstep[pwl] = [ 0 $&vbase 20e-9 $&vbase 20.1e-9 $&vtopstep ]
-  alter vstep ac = 1
-  ac dec 40 1e5 1e9
-  let hreg = mag(v(vregonly)/v(vctrlreg))
-  let hcut = db(hreg/hreg[0])
-  let regbw = 0
-  let peaking = -100
-  meas ac regbw when hcut=-3 fall=1
-  meas ac peaking max hcut
-  if (regbw <= 0) | (peaking < -50)
-    echo "error: no regulator bandwidth on load $&k"
-    let bad = 1
+  alter ven dc = 0
+  let k = 0
+  while k < 4
+    let rk = vload[k]/iload[k]
+    let vbase = vctrlload[k]
+    let vtopstep = vbase + 2*dv
+    alter rring = $&rk
+    alter @vstep[pwl] = [ 0 $&vbase 20e-9 $&vbase 20.1e-9 $&vtopstep ]
+    alter vstep ac = 1
+    ac dec 40 1e5 1e9
+    let hreg = mag(v(vregonly)/v(vctrlreg))
+    let hcut = db(hreg/hreg[0])
+    let regbw = 0
+    let peaking = -100
+    meas ac regbw when hcut=-3 fall=1
+    meas ac peaking max hcut
+    if (regbw <= 0) | (peaking < -50)
+      echo "error: no regulator bandwidth on load $&k"
+      let bad = 1
+    end
+    if regbw < regbwv
+      let regbwv = regbw
+    end
+    if peaking > peakingv
+      let peakingv = peaking
+    end
+    alter vstep ac = 0
+    alter vsupreg ac = 1
+    ac lin 3 9.99e6 10.01e6
+    let psrr = db(mag(v(vregonly)))
+    if psrr[1] > psrrv
+      let psrrv = psrr[1]
+    end
+    alter vsupreg ac = 0
+    tran 20p 40n 0 50p
+    let vlow = 0
+    let vtop = 0
+    let vfinal = 0
+    meas tran vlow avg v(vregonly) from=15n to=20n
+    meas tran vtop max v(vregonly) from=20n to=40n
+    meas tran vfinal avg v(vregonly) from=32n to=40n
+    if (vlow <= 0) | (vfinal - vlow < 1e-3)
+      echo "error: no regulator step on load $&k"
+      let bad = 1
+      let vfinal = vlow + 1
+    end
+    let os = 100*(vtop - vfinal)/(vfinal - vlow)
+    if os > overshoot
+      let overshoot = os
+    end
+    let k = k + 1
   end
-  if regbw < regbwv
-    let regbwv = regbw
-  end
-  if peaking > peakingv
-    let peakingv = peaking
-  end
-  alter vstep ac = 0
-  alter vsupreg ac = 1
-  ac lin 3 9.99e6 10.01e6
-  let psrr = db(mag(v(vregonly)))
-  if psrr[1] > psrrv
-    let psrrv = psrr[1]
-  end
-  alter vsupreg ac = 0
-  tran 20p 40n 0 50p
-  let vlow = 0
-  let vtop = 0
-  let vfinal = 0
-  meas tran vlow avg v(vregonly) from=15n to=20n
-  meas tran vtop max v(vregonly) from=20n to=40n
-  meas tran vfinal avg v(vregonly) from=32n to=40n
-  if (vlow <= 0) | (vfinal - vlow < 1e-3)
-    echo "error: no regulator step on load $&k"
-    let bad = 1
-    let vfinal = vlow + 1
-  end
-  let os = 100*(vtop - vfinal)/(vfinal - vlow)
-  if os > overshoot
-    let overshoot = os
-  end
-  let k = k + 1
-end
-alter ven dc = vsup
-
+  alter ven dc = vsup
 * drift from 25 to 105 C at mid-window, band nearest 1 GHz
-alter vb0 dc = vsup*(best % 2)
-alter vb1 dc = vsup*(floor(best/2) % 2)
-alter vb2 dc = vsup*(floor(best/4) % 2)
-alter @vsrc[pwl] = [ 0 $&vmid 1e-9 $&vmid 2e-9 $&vmid 3e-9 $&vmid 4e-9 $&vmid 5e-9 $&vmid 6e-9 $&vmid 7e-9 $&vmid 8e-9 $&vmid 9e-9 $&vmid ]
-option temp=25
-tran 20p 44n 0 20p
-let tcold = 0
-meas tran tcold trig v(ring) val=half rise=1 td=37n targ v(ring) val=half rise=6 td=37n
-let tcoldv = tcold
-option temp=105
-tran 20p 44n 0 20p
-let thot = 0
-meas tran thot trig v(ring) val=half rise=1 td=37n targ v(ring) val=half rise=6 td=37n
-if (tcoldv <= 0) | (thot <= 0)
-  echo "error: no ring period in the drift runs"
-  let bad = 1
-  let thot = 1
-  let tcoldv = 1
+  alter vb0 dc = vsup*(best % 2)
+  alter vb1 dc = vsup*(floor(best/2) % 2)
+  alter vb2 dc = vsup*(floor(best/4) % 2)
+  alter @vsrc[pwl] = [ 0 $&vmid 1e-9 $&vmid 2e-9 $&vmid 3e-9 $&vmid 4e-9 $&vmid 5e-9 $&vmid 6e-9 $&vmid 7e-9 $&vmid 8e-9 $&vmid 9e-9 $&vmid ]
+  option temp=25
+  tran 20p 44n 0 20p
+  let tcold = 0
+  meas tran tcold trig v(ring) val=half rise=1 td=37n targ v(ring) val=half rise=6 td=37n
+  let tcoldv = tcold
+  option temp=105
+  tran 20p 44n 0 20p
+  let thot = 0
+  meas tran thot trig v(ring) val=half rise=1 td=37n targ v(ring) val=half rise=6 td=37n
+  if (tcoldv <= 0) | (thot <= 0)
+    echo "error: no ring period in the drift runs"
+    let bad = 1
+    let thot = 1
+    let tcoldv = 1
+  end
+  let drift = 100*(tcoldv/thot - 1)
 end
-let drift = 100*(tcoldv/thot - 1)
 
 * figures
 if bad = 0
@@ -358,7 +368,7 @@ if bad = 0
     let fl = fband[b]/1e6
     let fm = fband[16 + b]/1e6
     let fh = fband[32 + b]/1e6
-    let k = (fband[24 + b] - fband[8 + b])/(2*dv)/1e6
+    let k = (fband[32 + b] - fband[b])/(vwh - vwl)/1e6
     let span = 100*(fband[32 + b] - fband[b])/fband[16 + b]
     echo "vco_f_b{$bn}_vwl_mhz = $&fl"
     echo "vco_f_b{$bn}_mid_mhz = $&fm"
@@ -384,13 +394,15 @@ if bad = 0
   echo "vco_vreg_mid_mv = $&vregmv"
   let vregmv = 1e3*vregband[4]
   echo "vco_vreg_vwh_mv = $&vregmv"
-  echo "vco_reg_bw_mhz = $&regbwmhz"
-  echo "vco_reg_peaking_db = $&peakingv"
-  echo "vco_reg_overshoot_pct = $&overshoot"
-  echo "vco_psrr_10mhz_db = $&psrrv"
   echo "vco_reg_error_mv = $&regerror"
   echo "vco_dropout_mv = $&dropout"
-  echo "vco_drift_pct = $&drift"
+  if {{regulator}} = 1
+    echo "vco_reg_bw_mhz = $&regbwmhz"
+    echo "vco_reg_peaking_db = $&peakingv"
+    echo "vco_reg_overshoot_pct = $&overshoot"
+    echo "vco_psrr_10mhz_db = $&psrrv"
+    echo "vco_drift_pct = $&drift"
+  end
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro as built in its first cut. The control logic, the register map and the standby and wake timing are not built yet, so their sections are missing from this edition.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic, the register map and the standby and wake timing are not built yet, so their sections are missing from this edition.
 
 Operating conditions
 --------------------
@@ -49,21 +49,21 @@ Pins of the analog macro
    * - NSEL0, NSEL1
      - in
      - 00 for N = 6, 01 for N = 8, 10 for N = 10
-   * - ICP0 to ICP3
+   * - ICP0 to ICP4
      - in
-     - pump current, code times about 1 uA
+     - pump current, code times about 1 uA (about 11 uA at N = 10, set by calibration from the ring's gain)
    * - CODE0 to CODE5
      - in
      - DAC code, VWL plus code times 6.25 mV
    * - RX_EN, VCO_EN, CP_EN, MON_EN
      - in
-     - block enables (RX_EN also enables the bias)
+     - block enables (RX_EN also enables the bias, and the pump's mirrors run with the bias while CP_EN gates only its switches)
    * - DAC_DRIVE, SAR_SEL
      - in
      - DAC onto VINT, low comparator against the DAC tap
    * - RSTB
      - in
-     - divider reset, active low
+     - divider reset, active low, cleared at once and released through a two-flop synchroniser on the ring clock, so FB rises on the third ring edge after RSTB rises
    * - CMP_HI, CMP_LO
      - out
      - VCTRL above VWH, VCTRL below VWL (or below the DAC tap with SAR_SEL)

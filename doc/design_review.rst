@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. A cover marked "to come" belongs to a part that is not built yet, and that part stands in signoff/pending.
+The plan was reviewed against the specification before any circuit was drawn, again by a second reading of the plan, and a third time after the first transistor loop, when the ring's supply mapping was revised. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. A cover marked "to come" belongs to a part that is not built yet, and that part stands in signoff/pending.
 
 First review
 ------------
@@ -108,3 +108,58 @@ Second review
      - minor
      - Bias and receiver start-up and the precharge error after 300 ns from a discharged C1 are measured on transistors at every corner, and feed the wake simulation.
      - bias_start_ns (86 to 124 ns), refrx_start_ns (40 to 51 ns) and monitor_precharge_err_mv (under 1.1 mV at 300 ns) in the blocks bench at every corner (present). The pump takes 0.6 to 0.8 us to reach its current after EN, so cp_en must rise at wake. The wake simulation in the model (to come).
+
+Review of the revised ring and loop
+-----------------------------------
+
+After the first transistor loop failed to hold lock, the plan moved the ring to a compressed mapping, VREG = VR0 + 0.5 (VCTRL - VMID), made in a two-stage Miller regulator, with more ring capacitance, a pump transfer target, a synchronised divider reset and the two-run loop bench. The revised plan was reviewed again against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R12
+     - A schematic ring sized 5 % above 1030 MHz at ss_105C_1v71 gives about 864 MHz once extracted at 0.8 of its speed, so N = 10 cannot lock, and the pump code for the lower gain passes a 4-bit setting.
+     - serious
+     - 15 fF of estimated wire on each ring node, most of the node in the bank, band 0 at VWH of at least 1270 MHz at ss_105C_1v71 in the schematic, and a 5-bit pump setting.
+     - vco_ring bench: band 0 at VREG 1.35 V gives 1308 MHz at ss_105C_1v71 (present). Range rows on the extracted ring (to come with the layout).
+   * - R13
+     - cp_en rose only after 16 clean cycles while the pump's mirrors need 0.6 to 0.8 us, the divider's phase at closure was arbitrary, and the lock windows were not aligned with closure, so relock took 1.85 to 2.63 us.
+     - serious
+     - The pump's mirrors follow the bias and EN gates only its switches, the divider is held in reset through the precharge and released through its synchroniser, and the lock windows start at closure.
+     - chargepump bench: VCTRL moves 0.001 mV at the PFD's edges with EN low, and the pump reaches its current 8.5 to 11.2 ns after EN (present). divider_reset bench: first FB edge on the third CLK edge at every release phase (present). Logic bench wake case and rows relock and relock_mismatch (to come, listed).
+   * - R14
+     - A ten-cycle run started where the behavioural ring ran at N times the reference walks 10 ps a cycle from a 0.1 % fit error, so its sign test fails on a healthy loop or passes by chance.
+     - serious
+     - A probe finds the VCTRL at which the loaded transistor vco runs at N times 100 MHz within 0.01 %, the run starts there with about 300 ps of offset, and each cycle's pump charge is judged against the error at that edge.
+     - Loop bench, second run (present). Comparison with the model, row model_agreement (to come, listed).
+   * - R15
+     - The settling run stopped at 5 ps from zero while up to 10 ps of static offset is allowed, and still carried the 1 GHz clock through clkbuf.
+     - serious
+     - The error must stay within 5 ps of its own mean for 20 reference cycles, and ring and divider become one phase integrator that emits only FB and draws the ring's current from VREG.
+     - Loop bench, first run, and its CPU time in the loop documentation (present).
+   * - R16
+     - -32 dB of 20 mV is 0.50 mV on VREG, 20 ps at 2.5 GHz/V, so the split left too little for the direct paths.
+     - minor
+     - -36 dB including the VR0 path, and the datasheet states that the locked loop shows about 20 % more than the bench.
+     - Row supply_ripple and vco_psrr_10mhz_db (present). The regulator reaches -34 to -35.5 dB (listed).
+   * - R17
+     - The regulator noise line was under-counted.
+     - minor
+     - 6.5 nV/sqrt(Hz) at VREG from 0.1 to 30 MHz.
+     - Row jitter with the per-source table (to come). A .noise estimate of the regulator as built gives about 70 nV/sqrt(Hz) (listed).
+   * - R18
+     - VR0 shared a tap with the clocked HI comparator, so kickback reached VREG.
+     - minor
+     - The regulator takes VR0 and VMID from a string of its own behind an RC filter.
+     - vco_reference bench: VR0 moves 0 to 3 uV peak-to-peak with the comparators clocked (present). Row reference_spur (present).
+   * - R19
+     - With the drift positive at VREG 1.15 V, band 7 at VWL is fastest fast and hot, not at ff_n40C_1v89.
+     - minor
+     - Band 7 at VWL is sized against ff at 105 C and 1.71 V.
+     - vco_ring run at ff_105C_1v71: band 7 at 1.15 V is 518 MHz against 540 MHz (present, run outside CI and recorded in the loop documentation).

@@ -108,7 +108,7 @@ divider
      - Fix
    * - The count started one edge early after reset.
      - RSTB rose 70 ps after a CLK rising edge, while the master still held the sampled 1.
-     - RSTB is released in the low phase of CLK in the bench. In the closed loop the divider starts from a preset state, because RSTB from the logic is not synchronised to CLK.
+     - RSTB was released in the low phase of CLK in the bench. The divider now synchronises RSTB to its own clock (see the last section).
    * - The recovery bench saw 23 of 32 illegal states.
      - A state tag was read as a number, so one divider was forced twice and another never.
      - Non-numeric tags. All 32 states are now seen and every one recovers within 5 edges.
@@ -159,7 +159,7 @@ Each block was swapped on its own into the loop of behavioural blocks (`make loo
      - Fix
    * - The chargepump swap settled near -23 ps but wandered by about 10 ps peak-to-peak, so it never held within 5 ps for 20 cycles.
      - The offset matches the pump's fixed charge error divided by the low pump current of code 3. The wander is not traced: the 20 ps time step and the pump itself are both candidates.
-     - Open. A larger pump current, which a flatter ring gain would allow, shrinks both in proportion.
+     - Traced to device bypass in the deck (see the last section), which no loop deck uses now.
    * - The vco swap preset from the band curve did not settle in 2.5 us.
      - The band points read about 2 % fast, because they are taken a few cycles after start-up while VREG still settles, so the loop started 21 MHz off.
      - A probe run with the pump off measures the ring's own frequency and trims the preset. The trimmed run passed the lock test but was still drifting by 2.5 us, so the closed loop runs for 3 us.
@@ -187,5 +187,87 @@ Closed loop
      - The dc solution with one ring node preset found the regulator in its low state.
      - VREG is preset to VCTRL with the ring node, and a probe run trims the preset to the ring's own frequency before the phase is set.
    * - VCTRL stepped by about 15 mV at each PFD output edge with the pump disabled.
-     - Not traced yet. The step comes with UP rising while CP_EN is low, so the pump's switches are the first suspect.
-     - Open. The probe runs hold the reference off, so the PFD switches only once in them.
+     - Charge sharing between the floating up source node and VCTRL, traced later (see the last section).
+     - EN now gates only the switch drive.
+
+Flattened ring, Miller regulator and two-run loop
+-------------------------------------------------
+
+These failures were met while the ring was moved to the compressed mapping (VREG 1.15 to 1.35 V over the control window), the regulator became a two-stage Miller amplifier, the pump's transfer was repaired, the divider's reset was synchronised and the loop bench took its two-run form. Figures are schematic runs of the named bench at tt_025C_1v80 unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first-cut ring ran 1.6 to 1.9 times too fast at VREG 1.15 to 1.35 V.
+     - It was sized for VREG 0.85 to 1.25 V.
+     - Bank doubled, 15 fF of wire on each ring node, inverter widths cut by 18 %.
+   * - Band 7 at VREG 1.15 V reached 580 MHz fast and hot (ff, 105 C, 1.71 V).
+     - The ring's drift is positive at low VREG, so band 7 at VWL is fastest fast and hot.
+     - Inverter drive cut by 10 % and the bank raised by about 3 %, 518 MHz.
+   * - The step from band 0 to band 1 was 30 % at ss_105C_1v71.
+     - A binary bank is linear in capacitance, not geometric.
+     - LSB capacitor under binary and MSB over, largest step 25 %.
+   * - The ring drifts 6.6 to 9.3 % from 25 to 105 C at ss_105C_1v71 with VREG fixed.
+     - With most of the node in MIM capacitance, the frequency follows the pfet's drive, whose temperature coefficient is positive at this VREG.
+     - Open. A stronger pfet with a weaker nfet cut it by about 1.3 % at a 9 % cost in speed and was not taken.
+   * - The regulator latched with VREG at VDD.
+     - The drains of the two input pairs sat on the wrong side of the mirror, since the second stage and the pass device together do not invert.
+     - Drains swapped.
+   * - The mapping slope was about 4 % high.
+     - The l = 1 tails left saturation at VWL, and the pair drains neared triode at VREG 1.35 V under standard pfet loads with a threshold near 1 V.
+     - Tails at w = 32 l = 2 and low-threshold pfet mirror loads.
+   * - Regulator step overshoot of 15 to 20 % and PSRR at 10 MHz of -34 to -35.5 dB, against the plan's clean step and -36 dB.
+     - A pole pair near 100 MHz from the local loop around the second stage. Every compensation tried that reached 60 degrees of margin lost 2 to 5 dB of rejection.
+     - Open, listed. The supply-ripple row is judged on its own bench.
+   * - The regulator's output noise is about 70 nV/sqrt(Hz) against the plan's 6.5 nV/sqrt(Hz).
+     - Each of the three degenerated input pairs has its own tail and 20 kOhm of degeneration, whose noise appears differentially.
+     - Open, listed. It bears on the jitter row, which waits for the model.
+   * - The vco bench with an ideal 10 uA on IB put VREG about 0.12 V above the mapping at ss_105C_1v71.
+     - The regulator's own string scales with its bias current, and an ideal current ignores that the bias cell's current follows the resistor corner.
+     - The vco, tuning-curve and supply benches feed IB from the bias cell.
+   * - The PFD's UP minus DN width grew 1.27 times as fast as the input time difference.
+     - The later flop was cleared while its output was still rising, so its reset came early.
+     - Two inverters of delay after the reset NAND, slope 1.02 to 1.05.
+   * - The pump's charge near zero was 1.6 times Icp times the error.
+     - The PFD's width slope above, a dump capacitor close in size to the source nodes, and wide switches.
+     - 1.8 pF on the dump node, minimum-width switches and no capacitor on the down source node, gain ratio 1.02 to 1.05 over the corners.
+   * - VCTRL stepped by about 12 mV at each UP rise with the pump disabled.
+     - With EN low the follower was off, the up source node floated near 0.8 V, and the up switch joined it to VCTRL.
+     - Mirrors and follower run with the bias, and EN gates only the switch drive, 0.001 mV.
+   * - Static phase offset of 37 to 40 ps after the gain repair.
+     - Channel charge of w = 1 switches, about 0.43 fC a cycle.
+     - Minimum-width switches, 9.3 ps at tt, 11.2 ps at ss_105C_1v71 (still over the plan's 10 ps).
+   * - Code 31 up and down currents differ by 3.3 % at ss_105C_1v71.
+     - The minimum-width up switch drops about 0.2 V at 30 uA.
+     - Open. Codes used at N = 10 lie between 8 and 21.
+   * - The transfer bench's charges jumped between cycles.
+     - Trapezoidal integration rang on the ammeter current.
+     - Gear integration in that deck.
+   * - The divider's count started one edge early for RSTB rising just after a CLK edge.
+     - RSTB went straight to the counter's flops, which sample it at the buffered clock.
+     - Two-flop synchroniser on the counter's own clock, first FB rising edge on the third CLK edge after release at every phase.
+   * - The first synchroniser counted 4 edges instead of 3 for a release 20 ps before an edge.
+     - The RSTB path was 34 ps slower than CLK to the flops' clock.
+     - RSTB input inverters resized so that RSTB is sampled within 3 ps of the CLK edge.
+   * - The recovery bench saw 14 of 32 illegal states and reported recovery in one edge.
+     - The synchroniser came up cleared at the operating point and reset the forced states.
+     - The bench forces the synchroniser released and fails below 32 states.
+   * - The monitor bench printed comparator offsets of 382 to 396 mV in mismatch samples 1, 3 and 4.
+     - Its trip ramps spanned 6 mV each side of the reference, so a comparator that never tripped was measured at a later crossing.
+     - Ramps of 40 mV each side, and a ramp that never trips fails the run.
+   * - Comparator offsets reach 14.7 mV in mismatch samples, beyond a 6.25 mV DAC step.
+     - Matching of the comparators' input pairs.
+     - Open, listed with the relock rows.
+   * - The chargepump swap into the behavioural loop wandered by 12 ps peak-to-peak and settled at -21.6 ps.
+     - Device bypass in the deck made the pump's charge jump from cycle to cycle. The same run without bypass settled at -9.9 ps with 5.9 ps peak-to-peak over its last 60 cycles.
+     - No loop deck uses bypass.
+   * - The first settling run started 2 % fast, so the error swung from 621 ps to -1.35 ns before it settled.
+     - The preset VCTRL came from the vco bench's 1 GHz point, while the stand-in follows its own fit of the ring at forced VREG, which differs by about 10 mV of VREG.
+     - The preset is solved on the fit and mapped through the regulator's measured VREG.
+   * - Settling-run edges wandered by up to 12 ps against a 20 ps-step reference.
+     - The default trtol lets the step grow across the stand-in's FB edge.
+     - trtol = 1 with a 200 ps ceiling, within 2 ps of the reference run.

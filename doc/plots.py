@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots (doc/*.png) from a loop run's folder.
+"""Writes the datasheet plots (doc/*.png) from the results of make tuning, make loop
+and make loop-full at the typical corner.
 
-    python3 doc/plots.py [RUN]
+    python3 doc/plots.py [--tuning FILE] [--loop RUN] [--full RUN]
 
-RUN defaults to build/loop/tt_025C_1v80, where `make loop` leaves its results;
-a signoff run leaves them in build/signoff/kirlock/spec/loop/tt_025C_1v80.
+The defaults are where those targets leave their results under build/.
 """
 
+import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -15,51 +17,104 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-from kirlock import measure  # noqa: E402
-
 CORNER = "tt_025C_1v80"
-WINDOW = (0.85, 1.05, 1.25)
+TOLERANCE_PS = 5.0
+HOLD = 20
+SWEEP = re.compile(r"^vco_sweep_(?:b(\d)_)?k(\d)_(mhz|vctrl_mv)\s*=\s*(\S+)")
 
 
-def tuning_curves(run, target):
-    figures = json.loads((run / "figures.json").read_text())
+def tuning_curves(sweep, target):
+    curves, vctrl = {}, {}
+    for line in sweep.read_text().splitlines():
+        match = SWEEP.match(line)
+        if not match:
+            continue
+        band, point, unit, value = match.groups()
+        if unit == "vctrl_mv":
+            vctrl[int(point)] = float(value) / 1e3
+        else:
+            curves.setdefault(int(band), {})[int(point)] = float(value)
+    if sorted(curves) != list(range(8)) or len(vctrl) < 9:
+        raise SystemExit(f"{sweep}: the sweep is incomplete")
+    points = sorted(vctrl)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(8):
-        points = [figures[f"vco_f_b{band}_{p}_mhz"] for p in ("vwl", "mid", "vwh")]
-        ax.plot(WINDOW, points, marker="o", label=f"band {band}")
+        ax.plot([vctrl[k] for k in points], [curves[band][k] for k in points], marker=".",
+                label=f"band {band}")
     ax.axhline(1000, color="grey", lw=0.8, ls="--")
+    ax.axhspan(570, 1030, color="grey", alpha=0.08, lw=0)
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Tuning curves, schematic, {CORNER}, blocks bench")
+    ax.set_title(f"Tuning curves, schematic, {CORNER}, make tuning", fontsize=10)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(target)
 
 
-def lock_transient(run, target):
-    summary = json.loads((run / "loop_summary.json").read_text())
-    wave = measure.read_wrdata(run / "settle" / "loop" / "loop_out.txt")
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(summary["times_ns"], summary["errors_ps"], marker=".", lw=0.8)
-    top.set_ylabel("FB - REF (ps)")
-    top.set_title(f"Lock from a 1 ns phase error, schematic, {CORNER}, N = 10, loop bench")
-    top.grid(True, lw=0.3)
-    bottom.plot(wave["time"] * 1e9, wave["v(vctrl)"], lw=0.6)
-    bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("VCTRL (V)")
-    bottom.grid(True, lw=0.3)
+def settle_panel(ax, times, errors, title):
+    times, errors = np.asarray(times), np.asarray(errors)
+    final = float(np.mean(errors[-HOLD:]))
+    ax.plot(times, errors, marker=".", ms=3, lw=0.7)
+    ax.axhspan(final - TOLERANCE_PS, final + TOLERANCE_PS, color="green", alpha=0.15, lw=0,
+               label="5 ps about the held mean")
+    ax.axvspan(times[-HOLD], times[-1], color="orange", alpha=0.12, lw=0,
+               label="last 20 reference cycles")
+    ax.set_ylabel("FB - REF (ps)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, lw=0.3)
+    return final
+
+
+def lock_transient(loop, full, target):
+    summary = json.loads((loop / "loop_summary.json").read_text())
+    settle, step = summary["settle"], summary["step"]
+    fig, axes = plt.subplots(2, 2, figsize=(10, 6.5), dpi=100)
+    (whole, zoom), (ten, allfets) = axes
+
+    settle_panel(whole, settle["times_ns"], settle["errors_ps"],
+                 "Settling run, ring and divider fitted, schematic, make loop")
+    whole.legend(fontsize=7)
+    final = settle_panel(zoom, settle["times_ns"][-60:], settle["errors_ps"][-60:],
+                         "Settling run, last 60 reference cycles")
+    zoom.set_ylim(final - 4 * TOLERANCE_PS, final + 4 * TOLERANCE_PS)
+
+    cycles = np.arange(len(step.get("errors_ps", [])))
+    ten.bar(cycles - 0.2, step.get("errors_ps", []), width=0.4, label="FB - REF (ps)")
+    ten.bar(cycles + 0.2, np.asarray(step.get("charges_fc", [])) * 100, width=0.4,
+            label="pump charge (fC x 100)")
+    ten.axhline(0, color="black", lw=0.6)
+    ten.set_xlabel("reference cycle")
+    ten.set_title("Ten cycles on transistors from 300 ps, schematic, make loop", fontsize=9)
+    ten.legend(fontsize=7)
+    ten.grid(True, lw=0.3)
+
+    full_summary = full / "full_summary.json"
+    if full_summary.exists():
+        data = json.loads(full_summary.read_text())
+        settle_panel(allfets, data["times_ns"], data["errors_ps"],
+                     "All-transistor settling run, schematic, make loop-full")
+    else:
+        allfets.text(0.5, 0.5, "make loop-full not run", ha="center", va="center")
+        allfets.set_axis_off()
+    for ax in (whole, zoom, allfets):
+        ax.set_xlabel("time (ns)")
+    fig.suptitle(f"Lock at {CORNER}, N = 10", fontsize=10)
     fig.tight_layout()
     fig.savefig(target)
 
 
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "loop" / CORNER
-    tuning_curves(run, ROOT / "doc" / "tuning_curves.png")
-    lock_transient(run, ROOT / "doc" / "lock_transient.png")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tuning", default=str(ROOT / "build" / "tuning" / f"{CORNER}.txt"))
+    parser.add_argument("--loop", default=str(ROOT / "build" / "loop" / CORNER))
+    parser.add_argument("--full", default=str(ROOT / "build" / "full" / CORNER))
+    args = parser.parse_args()
+    tuning_curves(Path(args.tuning), ROOT / "doc" / "tuning_curves.png")
+    lock_transient(Path(args.loop), Path(args.full), ROOT / "doc" / "lock_transient.png")
     return 0
 
 

@@ -1,19 +1,23 @@
 # kirlock
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V. It clocks the network-on-chip of a packet switch at 600, 800 or 1000 MHz from a 100 MHz LVDS-level reference. A three-stage inverter ring runs from its own regulator, whose reference is the control voltage VCTRL, so the ring is tuned through its supply. A 3-bit switched capacitor bank sets the band. A clocked monitor with a 6-bit resistor-string DAC lets the control logic search the band, flag a control voltage that leaves its window, store VCTRL before standby and restore it on wake.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V. It clocks the network-on-chip of a packet switch at 600, 800 or 1000 MHz from a 100 MHz LVDS-level reference. A three-stage inverter ring runs from its own two-stage Miller regulator, which maps the control voltage VCTRL onto the ring supply as VREG = VR0 + 0.5 (VCTRL - VMID), so the ring is tuned through its supply between 1.15 and 1.35 V, well above the pfet threshold. A 3-bit switched capacitor bank sets the band. A clocked monitor with a 6-bit resistor-string DAC lets the control logic search the band, flag a control voltage that leaves its window, store VCTRL before standby and restore it on wake.
 
 ```
-REFP,REFN -> refrx -> REFCLK ---------------------------------------------> logic (100 MHz)
-                        |                                                     |  ^
-                        v                                                     v  |
-                       pfd -> chargepump -> VCTRL --> vco -> RING -> clkbuf -> CLK_OUT
-                        ^                    |  \       (regulator, ring, bank, restorer)
-                        |               loopfilter \                     |
-                        |                   VINT <- monitor (comparators, DAC, precharge)
-                        +--- FB <------------------------------ divider <+
+REFP,REFN -> refrx --REFCLK--+-------------------------------------------------> logic (100 MHz)
+                             |                                  FB, CMP_HI, CMP_LO ^   |  BAND, NSEL, ICP, CODE,
+                             v                                                     |   v  enables, RSTB
+                            pfd -> chargepump -> VCTRL --+--> vco --RING--+--> clkbuf -> CLK_OUT
+                             ^                     |     |  (regulator,   |
+                             |                loopfilter |   ring, bank,  |
+                             |                     |     |   restorer)    |
+                             |                    VINT <-+- monitor       |
+                             |                         (window, DAC,      |
+                             |                          comparators)      |
+                             +---------- FB <--------------- divider <----+
+bias (enabled with RX_EN): IBCP to chargepump, IBREG to vco, IBMON to monitor
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, connected by `spice/kirlock.spice`. Their testbenches are in `benches/`. The measurement code and, later, the loop model are the Python package in `model/kirlock`. The design is described in `doc/`.
+The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, connected by `spice/kirlock.spice`. Their testbenches are in `benches/`. The codes, enables and RSTB are held by sources in the loop benches until the logic exists. The measurement code and, later, the loop model are the Python package in `model/kirlock`. The design is described in `doc/`.
 
 ## Results
 
