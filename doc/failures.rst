@@ -271,3 +271,9 @@ These failures were met while the ring was moved to the compressed mapping (VREG
    * - Settling-run edges wandered by up to 12 ps against a 20 ps-step reference.
      - The default trtol lets the step grow across the stand-in's FB edge.
      - trtol = 1 with a 200 ps ceiling, within 2 ps of the reference run.
+   * - The pump code came out 26 at ss_105C_1v71, twice what the ring's gain asks.
+     - The vco bench took Kvco from 10 mV steps around mid-window, read while VREG still settled through its slow tail, which gave 490 MHz/V at ss against a window slope near 1 GHz/V.
+     - Kvco comes from the quadratic through the band's points at VWL, mid-window and VWH, 975 MHz/V and code 13.
+   * - The vco bench's regulator runs found no bandwidth and no step once the bias cell fed IB.
+     - The bias cells took the vco's EN, which those runs pull low to stop the ring, so the regulator lost its bias.
+     - The bias cells in the bench are enabled from their own supply.
