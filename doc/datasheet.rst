@@ -80,3 +80,51 @@ Characteristics
 The figures are those of the README's results table. Tuning curves at tt_025C_1v80 (schematic, blocks bench):
 
 .. image:: tuning_curves.png
+
+The vco bench was also run once outside CI at the crossings of the specification's ranges, with the window taps that the monitor's string gives at each (schematic, benches/blocks.py's monitor-bias and vco benches with hand-made corners). Every crossing keeps the range and the overlap. Band 7 at VWL fast and hot stays under the 540 MHz that the plan asks of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VWL to VWH (V)
+     - Band 7 at VWL (MHz)
+     - Band 0 at VWH (MHz)
+     - Least overlap (%)
+     - Kvco at 1 GHz (MHz/V)
+     - PSRR at 10 MHz (dB)
+     - Regulator overshoot (%)
+   * - ss, -40 C, 1.71 V, passives high
+     - 0.870 to 1.280
+     - 199.9
+     - 1300.5
+     - 73.1
+     - 1582
+     - -36.7
+     - 13.7
+   * - ff, 105 C, 1.71 V, passives low
+     - 0.822 to 1.209
+     - 481.3
+     - 1699.7
+     - 36.5
+     - 853
+     - -33.6
+     - 17.9
+   * - ss, 105 C, 1.71 V, passives low
+     - 0.898 to 1.319
+     - 414.9
+     - 1463.9
+     - 43.6
+     - 865
+     - -35.5
+     - 14.4
+   * - ff, -40 C, 1.89 V, passives high
+     - 0.818 to 1.204
+     - 275.3
+     - 1641.7
+     - 61.7
+     - 1436
+     - -35.3
+     - 26.2
+
+The window taps move by up to 80 mV between these crossings, because the string current follows the bias reference and the resistor corner, which the window's error budget does not cover yet.

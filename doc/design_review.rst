@@ -162,4 +162,4 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - With the drift positive at VREG 1.15 V, band 7 at VWL is fastest fast and hot, not at ff_n40C_1v89.
      - minor
      - Band 7 at VWL is sized against ff at 105 C and 1.71 V.
-     - vco_ring run at ff_105C_1v71: band 7 at 1.15 V is 518 MHz against 540 MHz (present, run outside CI and recorded in the loop documentation).
+     - vco bench at the crossing ff, 105 C, 1.71 V: band 7 at VWL is 481 MHz against 540 MHz, and 518 MHz with VREG forced to 1.15 V (present, runs outside CI recorded in the datasheet). No CI row keeps the crossing yet (listed).

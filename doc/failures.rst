@@ -277,3 +277,6 @@ These failures were met while the ring was moved to the compressed mapping (VREG
    * - The vco bench's regulator runs found no bandwidth and no step once the bias cell fed IB.
      - The bias cells took the vco's EN, which those runs pull low to stop the ring, so the regulator lost its bias.
      - The bias cells in the bench are enabled from their own supply.
+   * - The first signoff run of this tree failed its supply bench at every corner.
+     - The supply bench now takes the window taps from the monitor-bias deck, and its cell list lacked the monitor, so signoff's netlist had no monitor cell.
+     - The monitor joined the supply bench's cell list.

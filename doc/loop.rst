@@ -16,7 +16,7 @@ locked is 1 only when both runs hold. The reference spur comes from the settling
 Results
 -------
 
-Results of `benches/blocks.py loop` at each corner on this tree, outside signoff but with the corner's own models, passives, temperature and supply (schematic). The settling runs in the table lasted 3 us; the bench now stops at 2.4 us, by which time every corner had held for 25 cycles or more.
+Results of the loop bench in the run of .ci/run on a clean clone of commit ba27bc4 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -38,25 +38,25 @@ Results of `benches/blocks.py loop` at each corner on this tree, outside signoff
      - 1098 ps
      - 942 ps
    * - Settling run, held within 5 ps of its mean from
-     - 2351 ns
-     - 2581 ns
-     - 1981 ns
+     - 2061 ns
+     - 2051 ns
+     - 1911 ns
    * - Settling run, static phase error (mean of the held cycles)
-     - 14.0 ps
-     - 30.1 ps
-     - 11.0 ps
-   * - Settling run, cycles held
-     - 65
-     - 42
-     - 102
+     - 8.3 ps
+     - 38.4 ps
+     - 9.4 ps
+   * - Settling run, cycles held by 2.4 us
+     - 34
+     - 35
+     - 49
    * - Ring at the probed VCTRL
-     - 999.9993 MHz at 1.01312 V
-     - 1000.0073 MHz at 0.97528 V
-     - 999.9714 MHz at 1.01146 V
+     - 999.904 MHz at 1.01304 V
+     - 1000.007 MHz at 0.97528 V
+     - 999.990 MHz at 1.01147 V
    * - Ten-cycle run, error at the first and tenth edge
-     - 305 ps, 79 ps
-     - 303 ps, 161 ps
-     - 304 ps, 60 ps
+     - 303 ps, 79 ps
+     - 305 ps, 170 ps
+     - 303 ps, 58 ps
    * - Ten-cycle run, N output edges and correcting charge in every cycle
      - yes
      - yes
@@ -66,13 +66,15 @@ Results of `benches/blocks.py loop` at each corner on this tree, outside signoff
      - 1
      - 1
    * - Reference spur, settling run's held cycles
-     - -70.1 dBc
-     - -89.8 dBc
-     - -62.7 dBc
+     - -68.3 dBc
+     - -95.7 dBc
+     - -61.9 dBc
    * - Supply power of the blocks, ten-cycle run
      - 3.44 mW
      - 2.87 mW
      - 4.11 mW
+
+Runs of the same bench outside signoff with a 3 us settling run held from 2351, 2581 and 1981 ns at static errors of 14.0, 30.1 and 11.0 ps, so the static error of the settling run moves by several picoseconds with the length of the held window, as the error still creeps by a few tenths of a picosecond a cycle.
 
 The static phase error of the settling run is larger than the pump's own offset (6.7, 1.1 and 13.0 ps in the transfer bench at the same codes), so the rest comes from the REF and FB paths into the PFD, whose edges differ. The ten-cycle run corrects more slowly than the plan's nominal trajectory (300 ps to about 45 ps in ten cycles), most of all at ss_105C_1v71. The regulator's response to a 10 mV step of VCTRL settles with a slow tail (the ten-millivolt slope read half the window's slope at ss), so the ring's gain seen within a reference cycle is lower than its static gain. The comparison with the model, which must explain it, is not built yet.
 
@@ -88,7 +90,7 @@ FULL_TABLE
 CPU time
 --------
 
-CPU time of the corner runs above on one core each, with up to twelve simulations sharing the machine's eight cores:
+CPU time of the loop bench in the same CI run, each run on one core while up to eleven simulations shared the machine's eight cores:
 
 .. list-table::
    :header-rows: 1
@@ -97,20 +99,20 @@ CPU time of the corner runs above on one core each, with up to twelve simulation
      - tt_025C_1v80
      - ss_105C_1v71
      - ff_n40C_1v89
-   * - Settling run, 3 us, about 53,000 time points
-     - 21.1 min
-     - 20.1 min
-     - 20.3 min
+   * - Settling run, 2.4 us
+     - 16.7 min
+     - 16.4 min
+     - 16.5 min
    * - Probes and ten-cycle run
      - 4.0 min
-     - 3.9 min
-     - 5.1 min
-   * - vco bench, with its regulator runs
-     - 5.8 min
-     - 4.4 min
-     - 6.0 min
+     - 3.4 min
+     - 4.6 min
+   * - Whole loop bench, every ngspice run
+     - 29.5 min
+     - 28.0 min
+     - 30.5 min
 
-The loop bench now runs the vco bench without its regulator and drift runs (4.4 minutes at tt_025C_1v80 in a run of its own). With the settling run cut to 2.4 us and the ring, receiver and filter benches (about 1 minute), the loop bench takes about 26 minutes a corner, against the plan's 15. About half of every settling step goes to the monitor, whose 128 tap switches are evaluated at every iteration although they do not move in the run. The miss is listed in signoff/pending. The first cut's all-transistor settling run of 3.2 us took 57 to 60 minutes with device bypass.
+The loop bench misses the plan's 15 minutes a corner, and the miss is listed in signoff/pending. About half of every settling step goes to the monitor, whose 128 tap switches are evaluated at every iteration although they do not move in the run, and the vco bench ahead of the loop takes about 4.4 minutes. The first cut's all-transistor settling run of 3.2 us took 57 to 60 minutes with device bypass.
 
 Behavioural loop
 ----------------

@@ -21,7 +21,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The block, loop and supply figures were taken from runs of the signoff benches' own scripts (benches/blocks.py blocks and loop, benches/supply.py) at each corner on this tree, with the corner's models, passives, temperature and supply. Model rows wait for the loop model, and the logic and flow rows for the logic.
+No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ba27bc4, which ended SIGNOFF OPEN with every failing row on signoff/pending (doc/ci.rst). Model rows wait for the loop model, and the logic and flow rows for the logic.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -42,10 +42,10 @@ No block is drawn yet, so every transistor figure comes from schematic netlists 
 | standby_power | 0.2 mW (stretch) | | | | schematic, blocks | not built |
 | lock_typical | locked (tt) | 1 | | | schematic, loop (two runs) | met |
 | lock_corners | locked | 1 | 1 | 1 | schematic, loop (two runs) | met |
-| reference_spur | at most -32 dBc (ss) | | -89.8 | | schematic, loop (settling run, held cycles) | met |
+| reference_spur | at most -32 dBc (ss) | | -95.7 | | schematic, loop (settling run, held cycles) | met |
 | active_power | at most 12 mW (tt) | 3.94 | | | schematic, loop (ten-cycle run, 3.44 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
 | model_agreement | at most 20 % | | | | model and schematic, loop | not built |
-| supply_ripple | at most 30 ps | 15.06 | 16.66 | 15.08 | schematic, supply | met |
+| supply_ripple | at most 30 ps | 15.16 | 16.13 | 15.31 | schematic, supply | met |
 | logic_bench | 0 failures | | | | logic | not built |
 | logic_reset | 0 unknown outputs | | | | logic | not built |
 | flow_routed | 0 violations | | | | flow | not built |
