@@ -77,7 +77,7 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The figures are those of the README's results table. Tuning curves at tt_025C_1v80 (schematic, blocks bench):
+The figures are those of the README's results table, from the CI run of commit ba27bc4 on schematic netlists. Tuning curves at tt_025C_1v80 (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell):
 
 .. image:: tuning_curves.png
 

@@ -147,7 +147,7 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - -32 dB of 20 mV is 0.50 mV on VREG, 20 ps at 2.5 GHz/V, so the split left too little for the direct paths.
      - minor
      - -36 dB including the VR0 path, and the datasheet states that the locked loop shows about 20 % more than the bench.
-     - Row supply_ripple and vco_psrr_10mhz_db (present). The regulator reaches -34 to -35.5 dB (listed).
+     - Row supply_ripple, 15.2 to 16.1 ps, and vco_psrr_10mhz_db (present). The regulator reaches -35.0 to -36.6 dB at the three corners and -33.6 dB at the crossing ff, 105 C, 1.71 V (listed).
    * - R17
      - The regulator noise line was under-counted.
      - minor
