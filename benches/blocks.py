@@ -163,6 +163,14 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def timed_run(deck, folder, corner, params, output, timeout=3600):
+    """A waveform deck's written columns and the CPU minutes it took."""
+    before = cpu_minutes()
+    _, run = run_deck(ROOT / "benches" / deck, folder, corner, params, timeout=timeout,
+                      require_figures=False)
+    return measure.read_wrdata(run / output), cpu_minutes() - before
+
+
 def settle(out, corner, figures, code):
     """Settling run from a 1 ns phase error, ring and divider as the fitted integrator."""
     vdd, _ = corner_values(corner)
@@ -177,11 +185,7 @@ def settle(out, corner, figures, code):
                    "vint": f"{vctrl:.5f}", "fbfirst": f"{fbfirst:.6e}",
                    "fbgate": f"{fbfirst - 0.25 / FREF:.6e}", "tstep": "20p",
                    "tstop": f"{SETTLE_RUN * 1e9:.0f}n", "tmax": "200p"})
-    before = cpu_minutes()
-    _, run = run_deck(ROOT / "benches" / "loop_settle.sp", out / "settle", corner, params,
-                      timeout=3600, require_figures=False)
-    minutes = cpu_minutes() - before
-    wave = measure.read_wrdata(run / "settle_out.txt")
+    wave, minutes = timed_run("loop_settle.sp", out / "settle", corner, params, "settle_out.txt")
     ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
     # the integrator's own cycles stand for the ring's edges
@@ -266,11 +270,7 @@ def step_run(out, corner, figures, band, code, vctrl, vint_offset):
     stop = first_ref + STEP_CYCLES / FREF + LAG
     main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl + vint_offset:.6f}",
                 tref=f"{tref * 1e9:.4f}n", tstop=f"{stop * 1e9:.1f}n", tstep="20p")
-    before = cpu_minutes()
-    _, run = run_deck(ROOT / "benches" / "loop.sp", out / "step", corner, main,
-                      timeout=3600, require_figures=False)
-    minutes = cpu_minutes() - before
-    wave = measure.read_wrdata(run / "loop_out.txt")
+    wave, minutes = timed_run("loop.sp", out / "step", corner, main, "loop_out.txt")
     ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
     out_edges = edges(wave, "v(clk_out)", vdd)
@@ -362,11 +362,8 @@ def run_full(out, corner, figures):
     tref = fb[0] - LAG - delay - LVDS_EDGE / 2
     main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl:.6f}",
                 tref=f"{tref * 1e9:.4f}n", tstop=f"{FULL_RUN * 1e9:.0f}n", tstep="20p")
-    before = cpu_minutes()
-    _, run = run_deck(ROOT / "benches" / "loop.sp", out / "full", corner, main,
-                      timeout=4 * 3600, require_figures=False)
-    minutes = cpu_minutes() - before
-    wave = measure.read_wrdata(run / "loop_out.txt")
+    wave, minutes = timed_run("loop.sp", out / "full", corner, main, "loop_out.txt",
+                              timeout=4 * 3600)
     ref = edges(wave, "v(refclk)", vdd)
     result = lock.judge(ref, edges(wave, "v(fb)", vdd), RATIO, edges(wave, "v(clk_out)", vdd))
     summary = {"band": band, "pump_code": code, "probe_mhz": frequency / 1e6,
