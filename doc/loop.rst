@@ -85,7 +85,7 @@ All-transistor settling run
 
 `make loop-full CORNER=...` runs every block on transistors from a 1 ns phase error for 3.2 us with a 20 ps step, after the same probes. It is not part of CI.
 
-Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (schematic, run outside CI while the CI run shared the machine). A run marked not finished was still in its 3.2 us transient when these documents were written.
+Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (schematic, run outside CI while the CI run shared the machine).
 
 .. list-table::
    :header-rows: 1
@@ -97,41 +97,41 @@ Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (sc
    * - Band and pump code
      - 1, code 12
      - 0, code 13
-     - not finished
+     - 2, code 10
    * - Ring at the probed VCTRL
      - 1000.002 MHz
      - 999.994 MHz
-     - not finished
+     - 1000.006 MHz
    * - Initial error
      - 1007 ps
      - 1000 ps
-     - not finished
+     - 1005 ps
    * - Held within 5 ps of its mean from
      - 2752 ns
      - 2642 ns
-     - not finished
+     - 2012 ns
    * - Static phase error (mean of the last 20 cycles)
      - -2.1 ps
      - -24.3 ps
-     - not finished
+     - -0.1 ps
    * - Cycles held by 3.2 us
      - 45
      - 56
-     - not finished
+     - 119
    * - N output edges in every held cycle
      - yes
      - yes
-     - not finished
+     - yes
    * - locked
      - 1
      - 1
-     - not finished
+     - 1
    * - CPU time of the 3.2 us run
      - 82.5 min
      - 75.9 min
-     - not finished
+     - 91.2 min
 
-Every finished corner locked on transistors alone with its own output cycles counted, so the all-transistor loop settles from 1 ns without the integrator, though 0.6 to 0.7 us later than the settling run and with the static error moved by up to 63 ps, since the error still creeps by a few tenths of a picosecond a cycle in both.
+Every corner locked on transistors alone with its own output cycles counted, so the all-transistor loop settles from 1 ns without the integrator, though 0.1 to 0.7 us later than the settling run and with the static error moved by up to 63 ps, since the error still creeps by a few tenths of a picosecond a cycle in both.
 
 CPU time
 --------
