@@ -13,7 +13,9 @@ go to $SIGNOFF_DIR. Exits non-zero when any simulation fails.
 import argparse
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
-from kirlock import correction, lock, measure  # noqa: E402
+from kirlock import correction, lock, measure, plant_params  # noqa: E402
 
 BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "clkbuf", "divider",
                "divider_fmax", "divider_recover", "divider_reset", "monitor",
@@ -379,6 +381,33 @@ def run_full(out, corner, figures):
     return summary
 
 
+def run_calibration(out, corner, figures):
+    """kirlock_ctrl's cold-start calibration at N = 6, 8 and 10 around the plant
+    fitted to this corner's figures."""
+    vdd, temp = corner_values(corner)
+    process = os.environ.get("SIGNOFF_PROCESS") or corner.split("_")[0]
+    try:
+        params = plant_params.from_figures(
+            figures, {"name": corner, "process": process, "vdd": vdd, "temp": temp})
+    except ValueError as exc:
+        raise BenchError(f"plant parameters: {exc}") from exc
+    folder = out / "calibration"
+    folder.mkdir(exist_ok=True)
+    plant = folder / "plant.toml"
+    plant_params.write(params, plant, f"blocks bench of this run, corner {corner}")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "logic.py"), "calibration", str(plant)],
+        capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    match = re.search(r"^cal_failures = (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode or not match:
+        raise BenchError(f"calibration run failed (see {folder / 'run.log'})")
+    for line in result.stdout.splitlines():
+        if line.startswith("cold start"):
+            print(line)
+    print(f"cal_failures = {match.group(1)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["blocks", "loop", "full"])
@@ -406,7 +435,9 @@ def main():
     (out / "figures.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if args.mode == "loop":
+    if args.mode == "blocks":
+        run_calibration(out, corner, figures)
+    elif args.mode == "loop":
         run_loop(out, corner, figures)
     elif args.mode == "full":
         run_full(out, corner, figures)

@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic, the register map and the standby and wake timing are not built yet, so their sections are missing from this edition.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from the logic bench around the plant fitted to the tt_025C_1v80 blocks figures (model). Its gate netlist and layout are not built yet.
 
 Operating conditions
 --------------------
@@ -128,3 +128,116 @@ The vco bench was also run once outside CI at the crossings of the specification
      - 26.2
 
 The window taps move by up to 80 mV between these crossings, because the string current follows the bias reference and the resistor corner, which the window's error budget does not cover yet.
+
+Register map
+------------
+
+The registers are eight bits wide, written on REFCLK's rising edge with reg_we and read combinationally. Reset sets N = 10, heat_faster and a pump gain of 81, and clears the overrides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - CONTROL
+     - read, write
+     - [1:0] N select (0 for 6, 1 for 8, 2 or 3 for 10); [2] heat_faster, the ring runs faster when hot; [3] recalibrate, write 1, reads 0. A write that changes N also recalibrates.
+   * - 1
+     - BAND_SET
+     - read, write
+     - [7] override, [2:0] band used by the next calibration in place of the search
+   * - 2
+     - PUMP_SET
+     - read, write
+     - [7] override, [4:0] pump code that replaces the calibrated one at once
+   * - 3
+     - PUMP_GAIN
+     - read, write
+     - pump code times count difference per segment code, in quarter units
+   * - 4
+     - STATUS
+     - read
+     - [7:4] sequencer state, [3] lost reference since the last calibration, [2] cal_fail, [1] oow, [0] lock
+   * - 5
+     - BAND
+     - read
+     - [2:0] band in use
+   * - 6
+     - PUMP
+     - read
+     - [4:0] pump code in use
+   * - 7
+     - CODE
+     - read
+     - [5:0] stored DAC code, from calibration or from the last standby conversion
+
+Calibration and lock timing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - REFCLK cycles
+     - Time (us)
+   * - clean cycles after reset
+     - 16
+     - 0.16
+   * - VINT to mid-window
+     - 30
+     - 0.30
+   * - band search, three trials of 16 and 64
+     - 240
+     - 2.40
+   * - counts at VWL, mid-window and VWH, three of 32 and 256
+     - 864 (1,728 with the neighbouring band)
+     - 8.64 (17.28)
+   * - lock and pump codes, precharge to the lock code
+     - 65
+     - 0.65
+   * - lock detector, two windows of 16 after four cycles
+     - at least 36
+     - 0.36
+   * - reset to lock, logic bench on the tt, ss and ff plants at N = 6, 8 and 10
+     -
+     - 12.7 to 13.0
+
+Standby and wake timing
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - REFCLK cycles
+     - Time (us)
+   * - standby request through its synchroniser
+     - 3
+     - 0.03
+   * - conversion of VCTRL, six trials of six cycles
+     - 36
+     - 0.36
+   * - pump, vco and monitor off, then the receiver
+     - 2
+     - 0.02
+   * - WAKE to REFCLK, bias and receiver start (blocks bench at tt_025C_1v80)
+     -
+     - 0.14
+   * - wake latch through its synchroniser, 16 clean cycles
+     - 19
+     - 0.19
+   * - precharge of VINT to the stored code
+     - 30
+     - 0.30
+   * - loop settling and two lock windows
+     - at least 36
+     - at least 0.36
+   * - wake to lock, logic bench on the tt plant at N = 10
+     -
+     - 1.17
+
+A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. The relock row of the specification is judged by the model, which is not built yet.
+

@@ -24,12 +24,12 @@ First review
      - Standby clears rx_en, REFCLK stops, and WAKE waits in a synchroniser clocked by REFCLK.
      - serious
      - rx_en is set asynchronously by reset and WAKE, and the receiver holds REFCLK low until its amplifier has settled.
-     - Receiver start-up gate and refrx_start_ns in the blocks bench (present). Logic bench cases with clk stopped while rx_en is low (to come).
+     - Receiver start-up gate and refrx_start_ns in the blocks bench. Logic bench cases standby_wake and reset_in_standby, whose REFCLK is stopped whenever rx_en is low.
    * - R3
      - At ss_105C_1v71 and ff_n40C_1v89 calibration fails on a ring that only just meets the range rows.
      - serious
      - Bands about 14 % apart with a 50 % span, corner targets of 540 and 1080 MHz, reachability judged at VWL, mid-window and VWH with the neighbouring band tried.
-     - Rows ring_low, ring_high and band_overlap from the vco bench (present). Row calibration (to come).
+     - Rows ring_low, ring_high and band_overlap from the vco bench. Row calibration from the blocks bench at every corner, logic bench cases cold_start_tt, cold_start_ss, cold_start_ff and bands_miss.
    * - R4
      - One pump code per N leaves the loop gain 2.4 times high where ff_n40C_1v89 locks near VWL at N = 6.
      - serious
@@ -39,22 +39,22 @@ First review
      - A 3-step search can leave only 7.7 % of headroom against 8 to 16 % of drift while heating.
      - serious
      - The band is kept on the side that the ring's measured drift moves toward mid-window.
-     - vco_drift_pct in the blocks bench (present: +20 to +36 % from 25 to 105 C at fixed VCTRL, above the 8 to 16 % the review assumed). Rows ramp_tie, ramp_lock_drops and ramp_band_changes (to come).
+     - vco_drift_pct in the blocks bench (present: +20 to +36 % from 25 to 105 C at fixed VCTRL, above the 8 to 16 % the review assumed). The search's side rule runs in every cold start of the logic bench. Rows ramp_tie, ramp_lock_drops and ramp_band_changes (to come).
    * - R6
      - The lock counter samples FB on the edge it counts, so windows read 15 or 17 at random.
      - serious
      - FB is counted on its falling edge, half a divided period from REFCLK, and windows accept a difference of one.
-     - divider_duty_pct in the blocks bench (present). Logic bench case with FB within 0.5 ns of REFCLK (to come).
+     - divider_duty_pct in the blocks bench. Logic bench case feedback_at_reference (1,000 cycles with FB rising from 450 ps before to 450 ps after REFCLK).
    * - R7
      - A lost reference leaves lock asserted while the pump drives VCTRL down and the ring stops.
      - serious
      - A counter in the FB domain clears lock and cp_en after four FB edges with no reference edge.
-     - chargepump_leak_off_na, the pump's hold with EN low (present). Logic bench lost-reference case (to come).
+     - chargepump_leak_off_na, the pump's hold with EN low. Logic bench case lost_reference (lock and cp_en fall at the fourth FB edge, VCTRL moves 7.7 mV and then holds).
    * - R8
      - The standby conversion reads the low comparator, so lock drops and OOW rises during entry.
      - minor
      - The window check is frozen during conversion.
-     - Logic bench standby case (to come).
+     - Logic bench case standby_entry.
    * - R9
      - A 1.30 V VWH left 0.41 V of headroom against a 0.4 V dropout at 1.71 V.
      - minor
@@ -87,12 +87,12 @@ Second review
      - A register write that changes N from 10 to 6 starts no band search, so 600 MHz needs VCTRL below VWL and lock never comes.
      - serious
      - Any register write that changes N clears lock, turns the pump off and starts calibration again.
-     - Logic bench selecting each N through the registers (to come, the logic is not built).
+     - Logic bench case ratio_change, and every cold start, which selects N through the register block.
    * - S2
      - With the pump dead and the ring 5 % fast, 16-cycle FB counts still agree within one, so lock is asserted on a free-running clock.
      - serious
      - Lock also requires REF and FB edges to agree within 0.5 ns throughout both windows, and the model's relock and ramp figures use the same rule.
-     - Logic bench case with an open loop and the relock and ramp rows (to come, the logic and the model are not built).
+     - Logic bench case free_running, in which no lock is asserted through 2,000 cycles. The relock and ramp rows, which will run the same RTL, are to come.
    * - S3
      - A window taken from VDD moves VWH to 1.19 V at 1.71 V, and a stored code restores 13 % fast at 1.89 V.
      - serious
@@ -102,7 +102,7 @@ Second review
      - A WAKE pulse during the standby conversion is lost, rx_en is cleared at the end of entry and the IP stays off.
      - serious
      - WAKE is latched in an asynchronously set flop that only a completed wake clears. It forces rx_en, and standby entry goes straight to wake when it is set.
-     - Logic bench case with WAKE pulsed during entry (to come, the logic is not built).
+     - Logic bench case wake_during_entry.
    * - S5
      - The relock budget assumes receiver and bias start-up times and a DAC precharge that no transistor bench measures.
      - minor
@@ -132,7 +132,7 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - cp_en rose only after 16 clean cycles while the pump's mirrors need 0.6 to 0.8 us, the divider's phase at closure was arbitrary, and the lock windows were not aligned with closure, so relock took 1.85 to 2.63 us.
      - serious
      - The pump's mirrors follow the bias and EN gates only its switches, the divider is held in reset through the precharge and released through its synchroniser, and the lock windows start at closure.
-     - chargepump bench: VCTRL moves 0.001 mV at the PFD's edges with EN low, and the pump reaches its current 8.5 to 11.2 ns after EN (present). divider_reset bench: first FB edge on the third CLK edge at every release phase (present). Logic bench wake case and rows relock and relock_mismatch (to come, listed).
+     - chargepump bench: VCTRL moves 0.001 mV at the PFD's edges with EN low, and the pump reaches its current 8.5 to 11.2 ns after EN (present). divider_reset bench: first FB edge on the third CLK edge at every release phase (present). Logic bench case standby_wake (wake to lock 1.17 us on the tt plant, with the divider's first FB edge two to three ring periods after its release, which is listed as closure_phase). Rows relock and relock_mismatch (to come, listed).
    * - R14
      - A ten-cycle run started where the behavioural ring ran at N times the reference walks 10 ps a cycle from a 0.1 % fit error, so its sign test fails on a healthy loop or passes by chance.
      - serious

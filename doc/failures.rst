@@ -280,3 +280,28 @@ These failures were met while the ring was moved to the compressed mapping (VREG
    * - The first signoff run of this tree failed its supply bench at every corner.
      - The supply bench now takes the window taps from the monitor-bias deck, and its cell list lacked the monitor, so signoff's netlist had no monitor cell.
      - The monitor joined the supply bench's cell list.
+
+Control logic
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every cold start in the first logic bench run ended in cal_fail with counts that held the target.
+     - The reachability test read the three point counts on the edge that stored the last one, so it saw a stale count.
+     - A CHECK state between the last count and the test.
+   * - The first N = 8 and N = 10 cold starts calibrated at N = 6.
+     - The bench changed the register bus on the same time step as REFCLK's rising edge, so the write took the previous data.
+     - The bench drives the bus in the middle of a reference period.
+   * - The watchdog cleared cp_en two FB edges after every closure.
+     - Its synchroniser was cleared while disarmed, so after arming it compared stale zeros and saw no reference edges.
+     - The synchroniser runs from reset and only the idle count follows the arming.
+   * - The watchdog tripped at the fifth FB edge after a missing reference edge.
+     - Two rising-edge flops and a compare stage make three FB edges of latency before two idle edges can be counted.
+     - The first stage samples on FB's falling edge, half a divided period sooner, and lock and cp_en fall at the fourth edge.
+   * - Lock rose for one cycle when a lost reference returned.
+     - The lock detector stayed enabled on the cycle that the sequencer left RUN, while the watchdog had already been disarmed.
+     - The detector is disabled as soon as the synchronised lost-reference flag is seen.

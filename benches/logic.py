@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""kirlock_ctrl in Icarus under cocotb.
+
+    python3 benches/logic.py logic                 loop cases around the plant
+    python3 benches/logic.py reset                 reset test
+    python3 benches/logic.py calibration PLANT     cold-start calibration at N = 6, 8, 10
+
+Runs go to $SIGNOFF_DIR, or build/logic/MODE. Prints its figures as "name = value"
+and exits non-zero when a simulation fails to run or leaves a case unreported.
+"""
+
+import argparse
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "tests" / "logic"
+MODULES = {"logic": "loop_cases", "reset": "reset_cases", "calibration": "loop_cases"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def build(out):
+    if not SOURCES:
+        raise BenchError("no RTL in rtl/")
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel="kirlock_ctrl", build_dir=out / "sim",
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), always=True,
+                 log_file=out / "build.log")
+    return runner
+
+
+def run(runner, out, module, cases, environment):
+    results = out / "records.jsonl"
+    results.unlink(missing_ok=True)
+    xml = out / "results.xml"
+    xml.unlink(missing_ok=True)
+    # the runner hands this process's sys.path to the simulator's Python
+    for folder in (str(ROOT / "model"), str(CASES)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    env = {"KIRLOCK_RESULTS": str(results), **environment}
+    runner.test(hdl_toplevel="kirlock_ctrl", test_module=module, testcase=cases,
+                build_dir=out / "sim", test_dir=out, results_xml=str(xml),
+                extra_env=env, seed=1, log_file=out / "sim.log")
+    if not xml.exists():
+        raise BenchError(f"the simulation of {module} wrote no results")
+    outcome = {}
+    for case in ElementTree.parse(xml).iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    missing = [name for name in cases or [] if name not in outcome]
+    if missing:
+        raise BenchError(f"cases not run: {', '.join(missing)}")
+    records = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    return outcome, records
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=sorted(MODULES))
+    parser.add_argument("plant", nargs="?", help="plant parameter file (calibration)")
+    args = parser.parse_args()
+    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / args.mode).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    runner = build(out)
+
+    if args.mode == "reset":
+        outcome, records = run(runner, out, "reset_cases",
+                               ["from_unknown", "from_all_ones", "from_random"], {})
+        if len(records) < 6:
+            raise BenchError("the reset test reported fewer start states than it ran")
+        for record in records:
+            print(f"reset from {record['start']}: unknown {', '.join(record['unknown']) or 'none'}")
+        unknown = {name for record in records for name in record["unknown"]}
+        print(f"unknown_outputs = {len(unknown)}")
+        return 0
+
+    if args.mode == "calibration":
+        if not args.plant:
+            raise BenchError("calibration needs a plant parameter file")
+        outcome, records = run(runner, out, "loop_cases", ["cold_start"],
+                               {"KIRLOCK_PLANT": str(Path(args.plant).resolve())})
+        starts = [record for record in records if record.get("case") == "cold_start"]
+        if len(starts) != 3:
+            raise BenchError(f"cold start reported {len(starts)} of 3 values of N")
+        for record in starts:
+            print(f"cold start {record['summary']}")
+        print(f"cal_failures = {sum(1 for record in starts if not record['passed'])}")
+        return 0
+
+    from loop_cases import CASE_NAMES
+    outcome, records = run(runner, out, "loop_cases", CASE_NAMES, {})
+    for record in records:
+        print(f"{record['case']}: {'pass' if record['passed'] else 'FAIL'}: {record['summary']}")
+    failed = [name for name, passed in outcome.items() if not passed]
+    for name in failed:
+        print(f"failed case: {name}")
+    print(f"failures = {len(failed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(CASES))
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print(f"bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,528 @@
+`timescale 1ns / 1ps
+
+module kirlock_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fb_clk,
+    input  logic       cmp_hi,
+    input  logic       cmp_lo,
+    input  logic       standby,
+    input  logic       wake,
+
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+
+    output logic [2:0] band,
+    output logic [1:0] nsel,
+    output logic [4:0] icp,
+    output logic [5:0] dac_code,
+
+    output logic       rx_en,
+    output logic       vco_en,
+    output logic       cp_en,
+    output logic       mon_en,
+    output logic       dac_drive,
+    output logic       sar_sel,
+    output logic       div_rst_n,
+
+    output logic       lock,
+    output logic       oow,
+    output logic       cal_fail
+);
+    localparam int COUNT_WIDTH = 12;
+
+    // sequence lengths in REFCLK cycles
+    localparam int CLEAN_CYCLES = 16;
+    localparam int PRECHARGE_CYCLES = 30;
+    localparam int SEARCH_SETTLE = 16;
+    localparam int SEARCH_LENGTH = 64;
+    localparam int POINT_SETTLE = 32;
+    localparam int POINT_LENGTH = 256;
+    localparam int SAR_CYCLES = 6;
+    localparam int RELOCK_HOLD = 4;
+
+    // dac codes of VWL, mid-window and VWH
+    localparam logic [5:0] CODE_LOW = 6'd0;
+    localparam logic [5:0] CODE_MID = 6'd32;
+    localparam logic [5:0] CODE_HIGH = 6'd63;
+
+    typedef enum logic [3:0] {
+        START     = 4'd0,
+        POWER     = 4'd1,
+        SEARCH    = 4'd2,
+        POINTS    = 4'd3,
+        SOLVE     = 4'd4,
+        PRECHARGE = 4'd5,
+        CLOSE     = 4'd6,
+        RUN       = 4'd7,
+        FAIL      = 4'd8,
+        CONVERT   = 4'd9,
+        OFF       = 4'd10,
+        SLEEP     = 4'd11,
+        WAKE      = 4'd12,
+        RELOCK    = 4'd13,
+        CHECK     = 4'd14
+    } state_t;
+
+    state_t state;
+    logic rst_n_sync;
+
+    // register block
+    logic [1:0] nsel_reg;
+    logic heat_faster, band_override, icp_override, recalibrate;
+    logic [2:0] band_forced;
+    logic [4:0] icp_forced;
+    logic [7:0] icp_gain;
+
+    // loop codes and enables
+    logic [2:0] band_q, band_kept;
+    logic [4:0] icp_q;
+    logic [5:0] dac_q, code_q, sar_kept;
+    logic rx_en_q, vco_en_q, cp_en_q, mon_en_q, dac_drive_q, sar_sel_q, div_run_q;
+    logic cal_fail_q, ref_lost_seen;
+
+    // sequencing
+    logic [5:0] timer;
+    logic [1:0] step;
+    logic [2:0] sar_bit;
+    logic neighbour_tried;
+    logic [COUNT_WIDTH-1:0] point_count [3];
+
+    // inputs across
+    logic hi_sync, lo_sync, standby_sync, standby_last, standby_armed;
+    logic wake_latch, wake_sync, ref_lost, ref_lost_sync;
+    logic [COUNT_WIDTH-1:0] fb_count;
+    logic phase_ok;
+
+    // lock detector
+    logic lock_q, oow_q;
+
+    // measurement
+    logic measure_go, measure_long, measure_busy, measure_counting, measure_done;
+    logic [8:0] measure_timer;
+    logic [COUNT_WIDTH-1:0] measure_start, measure_result;
+
+    // division
+    logic divide_go, divide_done;
+    logic [15:0] divide_numerator, divide_denominator, divide_quotient;
+    logic solving_pump;
+    logic [COUNT_WIDTH-1:0] segment_low, segment_high;
+    logic [5:0] segment_base, segment_span;
+
+    kirlock_reset_sync reset_sync (.clk, .rst_n, .rst_n_sync);
+
+    kirlock_regs regs (
+        .clk, .rst_n(rst_n_sync), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .nsel(nsel_reg), .heat_faster, .band_override, .band_forced,
+        .icp_override, .icp_forced, .icp_gain, .recalibrate,
+        .lock, .oow, .cal_fail, .ref_lost_seen, .state(state), .band(band_q),
+        .icp, .stored_code(code_q)
+    );
+
+    kirlock_sync #(.WIDTH(3)) input_sync (
+        .clk, .rst_n(rst_n_sync), .d({cmp_hi, cmp_lo, standby}),
+        .q({hi_sync, lo_sync, standby_sync})
+    );
+
+    kirlock_fb_count #(.WIDTH(COUNT_WIDTH)) fb_counter (.clk, .rst_n(rst_n_sync), .fb_clk, .count(fb_count));
+
+    kirlock_phase phase (.clk, .rst_n(rst_n_sync), .fb_clk, .phase_ok);
+
+    kirlock_watchdog watchdog (.clk, .rst_n(rst_n_sync), .fb_clk, .arm(cp_en_q), .lost(ref_lost));
+
+    kirlock_sync #(.WIDTH(2)) status_sync (
+        .clk, .rst_n(rst_n_sync), .d({wake_latch, ref_lost}), .q({wake_sync, ref_lost_sync})
+    );
+
+    kirlock_lock #(.WIDTH(COUNT_WIDTH)) lock_detect (
+        .clk, .rst_n(rst_n_sync),
+        .enable((state == RUN && !ref_lost_sync) || state == CONVERT),
+        .freeze(state == CONVERT),
+        .fb_count, .phase_ok, .cmp_hi(hi_sync), .cmp_lo(lo_sync),
+        .lock(lock_q), .oow(oow_q)
+    );
+
+    kirlock_divide #(.WIDTH(16)) divide (
+        .clk, .rst_n(rst_n_sync), .start(divide_go),
+        .numerator(divide_numerator), .denominator(divide_denominator),
+        .done(divide_done), .quotient(divide_quotient)
+    );
+
+    // wake latch
+    // WAKE sets it with no clock, because REFCLK is stopped in standby. Only a
+    // completed wake, or a wake seen outside standby, clears it.
+    logic wake_clear;
+
+    assign wake_clear = wake_sync && (state == CLOSE ||
+        !(state == CONVERT || state == OFF || state == SLEEP || state == WAKE || state == PRECHARGE));
+
+    logic wake_load;
+
+    assign wake_load = wake || !rst_n;
+
+    always_ff @(posedge clk or posedge wake_load)
+        if (wake_load) wake_latch <= rst_n;
+        else if (wake_clear) wake_latch <= 1'b0;
+
+    // outputs
+    assign band = band_q;
+    assign nsel = nsel_reg;
+    assign icp = icp_override ? icp_forced : icp_q;
+    assign dac_code = dac_q;
+    assign rx_en = rx_en_q || wake_latch;
+    assign vco_en = vco_en_q || wake_latch;
+    assign mon_en = mon_en_q || wake_latch;
+    assign cp_en = cp_en_q && !ref_lost;
+    assign lock = lock_q && !ref_lost;
+    assign oow = oow_q;
+    assign cal_fail = cal_fail_q;
+    assign dac_drive = dac_drive_q;
+    assign sar_sel = sar_sel_q;
+    assign div_rst_n = div_run_q;
+
+    // standby request, taken on its rising edge
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            standby_last <= 1'b0;
+            standby_armed <= 1'b0;
+        end else begin
+            standby_last <= standby_sync;
+            if (!standby_sync || state == CONVERT) standby_armed <= 1'b0;
+            else if (!standby_last) standby_armed <= 1'b1;
+        end
+
+    // FB count over a settled window
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            measure_busy <= 1'b0;
+            measure_counting <= 1'b0;
+            measure_done <= 1'b0;
+            measure_timer <= '0;
+            measure_start <= '0;
+            measure_result <= '0;
+        end else begin
+            measure_done <= 1'b0;
+            if (measure_go) begin
+                measure_busy <= 1'b1;
+                measure_counting <= 1'b0;
+                measure_timer <= measure_long ? 9'(POINT_SETTLE - 1) : 9'(SEARCH_SETTLE - 1);
+            end else if (measure_busy) begin
+                if (measure_timer != 0) begin
+                    measure_timer <= measure_timer - 1'b1;
+                end else if (!measure_counting) begin
+                    measure_counting <= 1'b1;
+                    measure_start <= fb_count;
+                    measure_timer <= measure_long ? 9'(POINT_LENGTH - 1) : 9'(SEARCH_LENGTH - 1);
+                end else begin
+                    measure_busy <= 1'b0;
+                    measure_done <= 1'b1;
+                    measure_result <= fb_count - measure_start;
+                end
+            end
+        end
+
+    // lock code and pump code from the segment that holds the target
+    localparam logic [COUNT_WIDTH-1:0] POINT_TARGET = COUNT_WIDTH'(POINT_LENGTH);
+
+    always_comb begin
+        if (POINT_TARGET <= point_count[1]) begin
+            segment_low = point_count[0];
+            segment_high = point_count[1];
+            segment_base = CODE_LOW;
+            segment_span = CODE_MID - CODE_LOW;
+        end else begin
+            segment_low = point_count[1];
+            segment_high = point_count[2];
+            segment_base = CODE_MID;
+            segment_span = CODE_HIGH - CODE_MID;
+        end
+    end
+
+    // search and conversion decisions
+    logic [2:0] search_kept;
+    logic [5:0] sar_next;
+
+    assign search_kept = (measure_result >= COUNT_WIDTH'(SEARCH_LENGTH)) ? band_q : band_kept;
+    assign sar_next = lo_sync ? sar_kept : dac_q;
+
+    // sequencer
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            state <= START;
+            timer <= 6'(CLEAN_CYCLES - 1);
+            step <= '0;
+            sar_bit <= '0;
+            neighbour_tried <= 1'b0;
+            point_count[0] <= '0;
+            point_count[1] <= '0;
+            point_count[2] <= '0;
+            band_q <= '0;
+            band_kept <= '0;
+            icp_q <= 5'd12;
+            dac_q <= CODE_MID;
+            code_q <= CODE_MID;
+            sar_kept <= '0;
+            rx_en_q <= 1'b1;
+            vco_en_q <= 1'b0;
+            cp_en_q <= 1'b0;
+            mon_en_q <= 1'b0;
+            dac_drive_q <= 1'b0;
+            sar_sel_q <= 1'b0;
+            div_run_q <= 1'b0;
+            cal_fail_q <= 1'b0;
+            ref_lost_seen <= 1'b0;
+            measure_go <= 1'b0;
+            measure_long <= 1'b0;
+            divide_go <= 1'b0;
+            divide_numerator <= '0;
+            divide_denominator <= '0;
+            solving_pump <= 1'b0;
+        end else begin
+            measure_go <= 1'b0;
+            divide_go <= 1'b0;
+
+            // a write that changes N, or a recalibration request, restarts calibration
+            if (recalibrate && state != CONVERT && state != OFF && state != SLEEP
+                && state != WAKE) begin
+                state <= POWER;
+                timer <= 6'(PRECHARGE_CYCLES - 1);
+                cp_en_q <= 1'b0;
+                cal_fail_q <= 1'b0;
+                ref_lost_seen <= 1'b0;
+                vco_en_q <= 1'b1;
+                mon_en_q <= 1'b1;
+                div_run_q <= 1'b1;
+                dac_q <= CODE_MID;
+                dac_drive_q <= 1'b1;
+                sar_sel_q <= 1'b0;
+                band_q <= band_override ? band_forced : 3'b100;
+                band_kept <= '0;
+            end else begin
+                case (state)
+                    // clean REFCLK cycles after reset
+                    START:
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else begin
+                            state <= POWER;
+                            timer <= 6'(PRECHARGE_CYCLES - 1);
+                            vco_en_q <= 1'b1;
+                            mon_en_q <= 1'b1;
+                            div_run_q <= 1'b1;
+                            dac_q <= CODE_MID;
+                            dac_drive_q <= 1'b1;
+                            band_q <= band_override ? band_forced : 3'b100;
+                            band_kept <= '0;
+                        end
+
+                    // VINT to mid-window, ring and divider running
+                    POWER:
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else begin
+                            neighbour_tried <= 1'b0;
+                            step <= '0;
+                            measure_go <= 1'b1;
+                            if (band_override) begin
+                                state <= POINTS;
+                                dac_q <= CODE_LOW;
+                                measure_long <= 1'b1;
+                            end else begin
+                                state <= SEARCH;
+                                measure_long <= 1'b0;
+                            end
+                        end
+
+                    // binary search for the slowest band at or above the target
+                    SEARCH:
+                        if (measure_done) begin
+                            band_kept <= search_kept;
+                            if (step != 2'd2) begin
+                                step <= step + 1'b1;
+                                band_q <= search_kept | (3'b010 >> step);
+                                measure_go <= 1'b1;
+                            end else begin
+                                // heating moves the lock point toward mid-window
+                                band_q <= (heat_faster && search_kept != 3'd7) ? search_kept + 1'b1 : search_kept;
+                                state <= POINTS;
+                                step <= '0;
+                                dac_q <= CODE_LOW;
+                                measure_long <= 1'b1;
+                                measure_go <= 1'b1;
+                            end
+                        end
+
+                    // counts at VWL, mid-window and VWH
+                    POINTS:
+                        if (measure_done) begin
+                            point_count[step] <= measure_result;
+                            if (step != 2'd2) begin
+                                step <= step + 1'b1;
+                                dac_q <= (step == 2'd0) ? CODE_MID : CODE_HIGH;
+                                measure_go <= 1'b1;
+                            end else begin
+                                step <= '0;
+                                state <= CHECK;
+                            end
+                        end
+
+                    // target inside the band's counts, else the neighbour on the short side
+                    CHECK:
+                        if (point_count[2] < POINT_TARGET) begin
+                            if (band_override || neighbour_tried || band_q == 3'd0) begin
+                                state <= FAIL;
+                            end else begin
+                                state <= POINTS;
+                                neighbour_tried <= 1'b1;
+                                band_q <= band_q - 1'b1;
+                                dac_q <= CODE_LOW;
+                                measure_go <= 1'b1;
+                            end
+                        end else if (point_count[0] > POINT_TARGET) begin
+                            if (band_override || neighbour_tried || band_q == 3'd7) begin
+                                state <= FAIL;
+                            end else begin
+                                state <= POINTS;
+                                neighbour_tried <= 1'b1;
+                                band_q <= band_q + 1'b1;
+                                dac_q <= CODE_LOW;
+                                measure_go <= 1'b1;
+                            end
+                        end else if (segment_high <= segment_low) begin
+                            state <= FAIL;
+                        end else begin
+                            state <= SOLVE;
+                            solving_pump <= 1'b0;
+                            divide_go <= 1'b1;
+                            divide_numerator <= 16'(segment_span) * 16'(POINT_TARGET - segment_low);
+                            divide_denominator <= 16'(segment_high - segment_low);
+                        end
+
+                    // lock code, then pump code from the slope there
+                    SOLVE:
+                        if (divide_done) begin
+                            if (!solving_pump) begin
+                                code_q <= (divide_quotient > 16'(segment_span)) ? 6'(segment_base + segment_span)
+                                                                                : 6'(segment_base + divide_quotient[5:0]);
+                                solving_pump <= 1'b1;
+                                divide_go <= 1'b1;
+                                divide_numerator <= 16'(icp_gain) * 16'(segment_span);
+                                divide_denominator <= 16'(segment_high - segment_low) << 2;
+                            end else begin
+                                icp_q <= (divide_quotient > 16'd31) ? 5'd31 :
+                                         (divide_quotient == 16'd0) ? 5'd1 : divide_quotient[4:0];
+                                state <= PRECHARGE;
+                                timer <= 6'(PRECHARGE_CYCLES - 1);
+                                dac_q <= code_q;
+                                dac_drive_q <= 1'b1;
+                                div_run_q <= 1'b0;
+                            end
+                        end
+
+                    // VINT to the stored code with the divider held
+                    PRECHARGE: begin
+                        dac_q <= code_q;
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else state <= CLOSE;
+                    end
+
+                    // loop closes on this reference edge
+                    CLOSE: begin
+                        dac_drive_q <= 1'b0;
+                        div_run_q <= 1'b1;
+                        cp_en_q <= 1'b1;
+                        state <= RUN;
+                    end
+
+                    RUN:
+                        if (ref_lost_sync) begin
+                            state <= RELOCK;
+                            timer <= 6'(RELOCK_HOLD - 1);
+                            cp_en_q <= 1'b0;
+                            div_run_q <= 1'b0;
+                            ref_lost_seen <= 1'b1;
+                        end else if (standby_armed) begin
+                            state <= CONVERT;
+                            sar_sel_q <= 1'b1;
+                            sar_bit <= 3'd5;
+                            sar_kept <= '0;
+                            dac_q <= 6'b100000;
+                            timer <= 6'(SAR_CYCLES - 1);
+                        end
+
+                    // divider held after a lost reference, VCTRL held on C1
+                    RELOCK:
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else state <= CLOSE;
+
+                    // VCTRL by successive approximation against the low comparator
+                    CONVERT:
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else begin
+                            sar_kept <= sar_next;
+                            timer <= 6'(SAR_CYCLES - 1);
+                            if (sar_bit != 0) begin
+                                sar_bit <= sar_bit - 1'b1;
+                                dac_q <= sar_next | (6'b000001 << (sar_bit - 1'b1));
+                            end else begin
+                                code_q <= sar_next;
+                                dac_q <= sar_next;
+                                sar_sel_q <= 1'b0;
+                                if (wake_sync) begin
+                                    state <= WAKE;
+                                    timer <= 6'(CLEAN_CYCLES - 1);
+                                    cp_en_q <= 1'b0;
+                                end else begin
+                                    state <= OFF;
+                                    cp_en_q <= 1'b0;
+                                    div_run_q <= 1'b0;
+                                    vco_en_q <= 1'b0;
+                                    mon_en_q <= 1'b0;
+                                end
+                            end
+                        end
+
+                    // receiver last, which stops REFCLK
+                    OFF:
+                        if (wake_sync) begin
+                            state <= WAKE;
+                            timer <= 6'(CLEAN_CYCLES - 1);
+                        end else begin
+                            state <= SLEEP;
+                            rx_en_q <= 1'b0;
+                        end
+
+                    SLEEP:
+                        if (wake_sync) begin
+                            state <= WAKE;
+                            timer <= 6'(CLEAN_CYCLES - 1);
+                        end
+
+                    // clean cycles, then codes restored and VINT precharged
+                    WAKE: begin
+                        rx_en_q <= 1'b1;
+                        vco_en_q <= 1'b1;
+                        mon_en_q <= 1'b1;
+                        cp_en_q <= 1'b0;
+                        div_run_q <= 1'b0;
+                        if (timer != 0) timer <= timer - 1'b1;
+                        else begin
+                            state <= PRECHARGE;
+                            timer <= 6'(PRECHARGE_CYCLES - 1);
+                            dac_q <= code_q;
+                            dac_drive_q <= 1'b1;
+                        end
+                    end
+
+                    FAIL: begin
+                        cal_fail_q <= 1'b1;
+                        cp_en_q <= 1'b0;
+                        dac_q <= CODE_MID;
+                        dac_drive_q <= 1'b1;
+                    end
+
+                    default: state <= START;
+                endcase
+            end
+        end
+endmodule

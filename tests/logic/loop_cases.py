@@ -1,0 +1,563 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+
+from kirlock.plant import Plant  # noqa: E402
+from kirlock.plant_params import read  # noqa: E402
+CORNERS = ("tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89")
+REF_PS = 10000
+SLICE_PS = 2500
+NSEL = {6: 0, 8: 1, 10: 2}
+CONTROLS = ("band", "nsel", "icp", "dac_code", "rx_en", "vco_en", "cp_en", "mon_en",
+            "dac_drive", "sar_sel", "div_rst_n")
+LSB_STEPS = 1.0
+
+# state codes of the sequencer, as the status register reads them
+RUN, CONVERT, SLEEP, WAKE = 7, 9, 11, 12
+
+# cycle limits
+CALIBRATION_LIMIT = 4000
+LOCK_HOLD = 200
+WAKE_LIMIT = 400
+
+
+def plant_file(corner):
+    return ROOT / "tests" / "cases" / f"plant_{corner}.toml"
+
+
+def record(case, passed, summary, **values):
+    line = {"case": case, "passed": bool(passed), "summary": summary, **values}
+    with open(os.environ["KIRLOCK_RESULTS"], "a") as results:
+        results.write(json.dumps(line) + "\n")
+
+
+class Loop:
+    """kirlock_ctrl closed around the plant, in slices of a quarter reference period."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.plant = Plant(params)
+        self.now = 0
+        self.reference = True
+        self.clk_level = 0
+        self.rx_since = None
+        self.late_edges = 0
+        self.ref_edges = []
+        self.fb_rises = []
+        self.history = []
+        self.wake_at = None
+        self.cycle_hooks = []
+        self.slice_hooks = []
+        self.last_state = None
+        self.fb_source = None
+        if os.environ.get("KIRLOCK_TRACE"):
+            self.cycle_hooks.append(Loop.trace)
+
+    def trace(self):
+        state = self.state()
+        done = int(self.dut.measure_done.value)
+        if state != self.last_state or done:
+            print(f"{self.now / 1e3:10.1f} ns state {state:2d} nsel {self.value('nsel')} band {self.value('band')} "
+                  f"dac {self.value('dac_code'):2d} icp {self.value('icp'):2d} "
+                  f"count {int(self.dut.measure_result.value)} ring {self.plant.ring_hz / 1e6:8.2f} MHz "
+                  f"vctrl {self.plant.vctrl * 1e3:7.1f} mV vint {self.plant.vint * 1e3:7.1f} mV "
+                  f"lock {self.value('lock')} error {self.plant.last_error_ps}")
+        self.last_state = state
+
+    def outputs(self):
+        return {name: int(getattr(self.dut, name).value) for name in CONTROLS}
+
+    def value(self, name):
+        return int(getattr(self.dut, name).value)
+
+    async def start(self):
+        dut = self.dut
+        for name, level in (("clk", 0), ("fb_clk", 0), ("cmp_hi", 0), ("cmp_lo", 0),
+                            ("standby", 0), ("wake", 0), ("reg_addr", 0), ("reg_wdata", 0),
+                            ("reg_we", 0), ("rst_n", 0)):
+            getattr(dut, name).value = level
+        await Timer(1, "ps")
+        self.now = 1
+        self.plant.controls(1, **self.outputs())
+        self.plant.advance(1)
+        await self.wait_ps(REF_PS - 1)
+
+    async def wait_ps(self, duration):
+        """Step the plant and the logic together for `duration` ps from a slice edge."""
+        end = self.now + duration
+        while self.now < end:
+            await self.slice(min(SLICE_PS - self.now % SLICE_PS, end - self.now))
+
+    def receiver_ready(self):
+        rx = self.value("rx_en")
+        if not rx:
+            self.rx_since = None
+            return False
+        if self.rx_since is None:
+            self.rx_since = self.now
+        return self.now - self.rx_since >= self.plant.refclk_delay_ps
+
+    async def slice(self, length):
+        dut = self.dut
+        phase = self.now % REF_PS
+
+        # reference: the receiver gates REFCLK and holds it low while it starts
+        if phase == 0:
+            if self.reference and self.receiver_ready():
+                hi, lo, valid = self.plant.reference_edge(self.now)
+                self.pending = [(valid, "cmp", (hi, lo))]
+                dut.clk.value = 1
+                self.clk_level = 1
+                self.ref_edges.append(self.now)
+            else:
+                self.pending = []
+        else:
+            self.pending = []
+            if phase == REF_PS // 2 and self.clk_level:
+                dut.clk.value = 0
+                self.clk_level = 0
+            if not self.value("rx_en") and self.clk_level:
+                dut.clk.value = 0
+                self.clk_level = 0
+
+        await Timer(1, "ps")
+        self.now += 1
+        outputs = self.outputs()
+        self.plant.controls(self.now, **outputs)
+        for time, level in self.plant.advance(self.now + length - 1):
+            if self.fb_source is None:
+                self.pending.append((time, "fb", level))
+        if self.fb_source is not None:
+            for time, level in self.fb_source(self.now, self.now + length - 1):
+                self.pending.append((time, "fb", level))
+        self.pending.sort(key=lambda event: event[0])
+
+        for time, kind, value in self.pending:
+            if time < self.now:
+                self.late_edges += 1
+                time = self.now
+            if time > self.now:
+                await Timer(time - self.now, "ps")
+                self.now = time
+            if kind == "fb":
+                dut.fb_clk.value = value
+                if value:
+                    self.fb_rises.append(time)
+                    if os.environ.get("KIRLOCK_TRACE") and int(dut.cp_en_q.value):
+                        w = dut.watchdog
+                        print(f"fb {time/1e3:.3f} seen {w.seen.value} idle {w.idle.value} armed {w.armed.value} lost {w.lost.value} refs {self.ref_edges[-3:]}")
+            else:
+                dut.cmp_hi.value, dut.cmp_lo.value = value
+        end = self.now - (self.now % SLICE_PS) + SLICE_PS if self.now % SLICE_PS else self.now
+        if end > self.now:
+            await Timer(end - self.now, "ps")
+            self.now = end
+
+        for hook in self.slice_hooks:
+            hook(self)
+        if phase == 0:
+            for hook in self.cycle_hooks:
+                hook(self)
+
+    async def cycles(self, count, until=None):
+        """Run up to `count` reference periods; stop early when `until` holds."""
+        for index in range(count):
+            await self.wait_ps(REF_PS)
+            if until is not None and until(self):
+                return index + 1
+        return None
+
+    async def edges(self, count, limit=1000):
+        """Wait for `count` REFCLK edges that the logic really saw."""
+        seen = len(self.ref_edges)
+        for _ in range(limit):
+            if len(self.ref_edges) >= seen + count:
+                return True
+            await self.wait_ps(REF_PS)
+        return False
+
+    async def middle(self):
+        """Move to the middle of a reference period, away from REFCLK's rising edge."""
+        await self.wait_ps((REF_PS // 2 - self.now % REF_PS) % REF_PS)
+
+    async def write(self, address, data):
+        dut = self.dut
+        await self.middle()
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await self.edges(1)
+        await self.middle()
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        await self.middle()
+        self.dut.reg_addr.value = address
+        await self.wait_ps(SLICE_PS)
+        return int(self.dut.reg_rdata.value)
+
+    def state(self):
+        return int(self.dut.state.value)
+
+    def error_ps(self):
+        return self.plant.last_error_ps
+
+    async def pulse_wake(self):
+        """A 2 ns WAKE pulse in the middle of a reference period; returns its start."""
+        await self.middle()
+        start = self.now
+        self.dut.wake.value = 1
+        await Timer(2, "ns")
+        self.now += 2000
+        enables = all(self.value(name) for name in ("rx_en", "vco_en", "mon_en"))
+        self.dut.wake.value = 0
+        await self.wait_ps(SLICE_PS - self.now % SLICE_PS)
+        return start, enables
+
+    async def reset(self, ratio):
+        self.dut.rst_n.value = 0
+        await self.cycles(4)
+        self.dut.rst_n.value = 1
+        await self.edges(3)
+        await self.write(0, 0b100 | NSEL[ratio])
+
+
+async def calibrate_and_lock(loop, ratio):
+    """Reset, calibrate and lock at one N; returns the record values."""
+    await loop.reset(ratio)
+    start = loop.now
+    locked = await loop.cycles(CALIBRATION_LIMIT, until=lambda lp: lp.value("lock") or lp.value("cal_fail"))
+    values = {"n": ratio, "band": loop.value("band"), "icp": loop.value("icp"),
+              "code": loop.value("dac_code"), "cal_fail": loop.value("cal_fail")}
+    if not locked or not loop.value("lock"):
+        return False, f"no lock after {CALIBRATION_LIMIT} cycles (cal_fail {values['cal_fail']})", values
+    values["lock_us"] = (loop.now - start) / 1e6
+    target = ratio * 1e8
+    values["ring_mhz"] = loop.plant.ring_hz / 1e6
+    values["vctrl_mv"] = loop.plant.vctrl * 1e3
+    values["error_ps"] = loop.error_ps()
+
+    # held lock, loop really at N times the reference
+    drops = 0
+    previous = 1
+    for _ in range(LOCK_HOLD):
+        await loop.cycles(1)
+        lock = loop.value("lock")
+        drops += previous and not lock
+        previous = lock
+    ring_error = abs(loop.plant.ring_hz / target - 1)
+    values["oow"] = loop.value("oow")
+    passed = (drops == 0 and ring_error < 1e-3 and abs(loop.error_ps()) < 500
+              and not values["oow"])
+    summary = (f"band {values['band']} icp {values['icp']} code {values['code']}, "
+               f"lock {values['lock_us']:.2f} us after reset, ring {values['ring_mhz']:.2f} MHz, "
+               f"VCTRL {values['vctrl_mv']:.1f} mV, error {loop.error_ps():.1f} ps, "
+               f"{drops} drops in {LOCK_HOLD} cycles, oow {values['oow']}")
+    return passed, summary, values
+
+
+async def cold_starts(dut, name, corner_file):
+    loop = Loop(dut, read(corner_file))
+    await loop.start()
+    failures = 0
+    for ratio in (6, 8, 10):
+        passed, summary, values = await calibrate_and_lock(loop, ratio)
+        record(name, passed, f"N {ratio}: {summary}", **values)
+        failures += not passed
+    assert failures == 0, f"{failures} of 3 cold starts failed"
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await cold_starts(dut, "cold_start_tt", plant_file("tt_025C_1v80"))
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    await cold_starts(dut, "cold_start_ss", plant_file("ss_105C_1v71"))
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    await cold_starts(dut, "cold_start_ff", plant_file("ff_n40C_1v89"))
+
+
+@cocotb.test()
+async def cold_start(dut):
+    await cold_starts(dut, "cold_start", Path(os.environ.get("KIRLOCK_PLANT", plant_file(CORNERS[0]))))
+
+
+
+
+async def locked(dut, ratio=10, corner="tt_025C_1v80", adjust=None):
+    loop = Loop(dut, read(plant_file(corner)))
+    if adjust:
+        adjust(loop.plant)
+    await loop.start()
+    passed, summary, _ = await calibrate_and_lock(loop, ratio)
+    assert passed, f"no lock to start from: {summary}"
+    return loop
+
+
+def scale_ring(plant, factor):
+    frequency = plant._frequency
+    plant._frequency = lambda vreg: factor * frequency(vreg)
+
+
+class Watch:
+    """Outputs sampled at every slice: when each fell, and whether it was ever high."""
+
+    def __init__(self, loop, names):
+        self.names = names
+        self.ever_high = {name: False for name in names}
+        self.fell = {name: [] for name in names}
+        self.last = {name: loop.value(name) for name in names}
+        loop.slice_hooks.append(self.sample)
+
+    def sample(self, loop):
+        for name in self.names:
+            level = loop.value(name)
+            self.ever_high[name] |= bool(level)
+            if self.last[name] and not level:
+                self.fell[name].append(loop.now)
+            self.last[name] = level
+
+
+@cocotb.test()
+async def bands_miss(dut):
+    """Every band of a ring at half speed misses 1 GHz: cal_fail, never lock."""
+    loop = Loop(dut, read(plant_file("tt_025C_1v80")))
+    scale_ring(loop.plant, 0.5)
+    await loop.start()
+    watch = Watch(loop, ["lock", "cp_en"])
+    await loop.reset(10)
+    await loop.cycles(CALIBRATION_LIMIT, until=lambda lp: lp.value("cal_fail"))
+    await loop.cycles(200)
+    cal_fail = loop.value("cal_fail")
+    passed = cal_fail and not watch.ever_high["lock"] and not watch.ever_high["cp_en"]
+    summary = (f"cal_fail {cal_fail}, lock ever {int(watch.ever_high['lock'])}, "
+               f"cp_en ever {int(watch.ever_high['cp_en'])}, last band {loop.value('band')}")
+    record("bands_miss", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def ratio_change(dut):
+    """A write from N = 10 to N = 6 drops lock and the pump, searches again and relocks."""
+    loop = await locked(dut, 10)
+    states = set()
+    loop.cycle_hooks.append(lambda lp: states.add(lp.state()))
+    watch = Watch(loop, ["lock", "cp_en"])
+    await loop.write(0, 0b100 | NSEL[6])
+    write_at = loop.now
+    await loop.cycles(2)
+    dropped = not loop.value("lock") and not loop.value("cp_en")
+    watch.ever_high["lock"] = False
+    relocked = await loop.cycles(CALIBRATION_LIMIT, until=lambda lp: lp.value("lock"))
+    ring = loop.plant.ring_hz / 1e6
+    passed = (dropped and relocked and 2 in states and abs(ring / 600 - 1) < 1e-3
+              and loop.value("nsel") == 0)
+    summary = (f"lock and pump off two cycles after the write: {int(dropped)}, band search ran: "
+               f"{int(2 in states)}, relock {((loop.now - write_at) / 1e6) if relocked else 0:.2f} us "
+               f"after the write at band {loop.value('band')}, ring {ring:.2f} MHz")
+    record("ratio_change", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def free_running(dut):
+    """Pump dead and the ring 5 % fast once the loop closes: the count passes, lock never."""
+    loop = Loop(dut, read(plant_file("tt_025C_1v80")))
+    loop.plant._bias_scale = 0.0
+    await loop.start()
+    await loop.reset(10)
+    closed = await loop.cycles(CALIBRATION_LIMIT, until=lambda lp: lp.state() == RUN)
+    scale_ring(loop.plant, 1.05)
+    watch = Watch(loop, ["lock"])
+    await loop.cycles(2000)
+    ring = loop.plant.ring_hz / 1e6
+    passed = bool(closed) and not watch.ever_high["lock"]
+    summary = (f"loop closed {int(bool(closed))}, ring {ring:.1f} MHz free-running for 2000 cycles, "
+               f"lock ever {int(watch.ever_high['lock'])}")
+    record("free_running", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def feedback_at_reference(dut):
+    """FB rising within 0.45 ns of REFCLK, swept through zero, for 1,000 cycles: lock holds."""
+    loop = await locked(dut, 10)
+
+    # take FB over while the loop's own FB is low
+    await loop.middle()
+    await loop.wait_ps(SLICE_PS)
+    start = loop.now - loop.now % REF_PS + REF_PS
+    sweep = [round(450 * (1 - abs(2 * ((k % 200) / 200) - 1) * 2)) for k in range(1010)]
+
+    def feedback(begin, end):
+        edges = []
+        for index, offset in enumerate(sweep):
+            rise = start + index * REF_PS + offset
+            for time, level in ((rise, 1), (rise + REF_PS // 2, 0)):
+                if begin < time <= end:
+                    edges.append((time, level))
+        return edges
+
+    loop.fb_source = feedback
+    watch = Watch(loop, ["lock"])
+    await loop.cycles(1000)
+    loop.fb_source = None
+    passed = not watch.fell["lock"] and loop.value("lock")
+    summary = (f"1000 cycles with FB offsets {min(sweep)} to {max(sweep)} ps, {sweep.count(0)} at 0 ps, "
+               f"lock drops {len(watch.fell['lock'])}")
+    record("feedback_at_reference", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def lost_reference(dut):
+    """REFCLK stops while locked: lock and cp_en fall within four FB edges, VCTRL holds."""
+    loop = await locked(dut, 10)
+    watch = Watch(loop, ["lock", "cp_en"])
+    vctrl = loop.plant.vctrl
+    await loop.cycles(1)
+    loop.reference = False
+    missing = loop.now - loop.now % REF_PS + REF_PS
+    await loop.cycles(50)
+    held = loop.plant.vctrl
+    await loop.cycles(50)
+    drift = loop.plant.vctrl - held
+    fall = min((times[0] for times in watch.fell.values() if times), default=None)
+    both = all(watch.fell[name] for name in ("lock", "cp_en"))
+    edges = [time for time in loop.fb_rises if missing - 1000 <= time <= (fall or 0)]
+    step = held - vctrl
+
+    loop.reference = True
+    relocked = await loop.cycles(1000, until=lambda lp: lp.value("lock"))
+    passed = (both and fall is not None and len(edges) <= 4 and abs(step) < 0.025
+              and abs(drift) < 0.001 and bool(relocked) and relocked > 32)
+    summary = (f"lock and cp_en fell at the {len(edges)}th FB edge after the missing reference edge, "
+               f"VCTRL moved {step * 1e3:.1f} mV and then {drift * 1e3:.2f} mV in 0.5 us, "
+               f"relock {relocked or 0} cycles after the reference returned")
+    record("lost_reference", passed, summary)
+    assert passed, summary
+
+
+async def enter_standby(loop):
+    """Standby from lock; returns the checks of the conversion."""
+    vctrl = loop.plant.vctrl
+    lock, oow = loop.value("lock"), loop.value("oow")
+    changed = []
+
+    def check(lp):
+        if lp.state() == CONVERT and (lp.value("lock") != lock or lp.value("oow") != oow):
+            changed.append(lp.now)
+
+    loop.cycle_hooks.append(check)
+    await loop.middle()
+    loop.dut.standby.value = 1
+    converted = await loop.cycles(200, until=lambda lp: lp.state() == SLEEP)
+    loop.cycle_hooks.remove(check)
+    return vctrl, lock, oow, changed, converted
+
+
+@cocotb.test()
+async def standby_entry(dut):
+    """Lock and OOW hold through the conversion, the code is within a step, blocks turn off."""
+    loop = await locked(dut, 10)
+    band, icp = loop.value("band"), loop.value("icp")
+    vctrl, lock, oow, changed, converted = await enter_standby(loop)
+    code = loop.value("dac_code")
+    lsb = loop.plant.dac_volts(1) - loop.plant.dac_volts(0)
+    error = (vctrl - loop.plant.dac_volts(code)) / lsb
+    edges = len(loop.ref_edges)
+    await loop.cycles(50)
+    stopped = len(loop.ref_edges) == edges
+    off = not any(loop.value(name) for name in ("rx_en", "vco_en", "cp_en", "mon_en", "lock"))
+    kept = loop.value("band") == band and loop.value("icp") == icp
+    passed = (bool(converted) and not changed and abs(error) <= LSB_STEPS + 0.5 and off
+              and stopped and kept)
+    summary = (f"lock {lock} and oow {oow} changed in {len(changed)} conversion cycles, code {code} "
+               f"{error:+.2f} steps below VCTRL {vctrl * 1e3:.1f} mV, blocks off {int(off)}, "
+               f"REFCLK stopped {int(stopped)}, band and pump kept {int(kept)}")
+    record("standby_entry", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def standby_wake(dut):
+    """WAKE restarts the receiver with REFCLK stopped, restores the codes and relocks."""
+    loop = await locked(dut, 10)
+    band, icp = loop.value("band"), loop.value("icp")
+    _, _, _, _, converted = await enter_standby(loop)
+    code = loop.value("dac_code")
+    await loop.cycles(100)
+    loop.dut.standby.value = 0
+    woke, enables = await loop.pulse_wake()
+    relocked = await loop.cycles(WAKE_LIMIT, until=lambda lp: lp.value("lock"))
+    relock_us = (loop.now - woke) / 1e6
+    ring = loop.plant.ring_hz / 1e6
+    kept = loop.value("band") == band and loop.value("icp") == icp
+    passed = (bool(converted) and enables and bool(relocked) and kept
+              and abs(ring / 1000 - 1) < 1e-3)
+    summary = (f"rx_en, vco_en and mon_en set by WAKE with REFCLK stopped {int(enables)}, "
+               f"stored code {code}, wake to lock {relock_us:.2f} us (plan 1.56 to 1.76, limit 2), "
+               f"codes kept {int(kept)}, ring {ring:.2f} MHz")
+    record("standby_wake", passed, summary, wake_to_lock_us=relock_us if relocked else None)
+    assert passed, summary
+
+
+@cocotb.test()
+async def reset_in_standby(dut):
+    """Reset with REFCLK stopped starts the receiver, and the loop calibrates and locks."""
+    loop = await locked(dut, 10)
+    _, _, _, _, converted = await enter_standby(loop)
+    await loop.cycles(50)
+    loop.dut.standby.value = 0
+    loop.dut.rst_n.value = 0
+    await Timer(1, "ps")
+    loop.now += 1
+    receiver = loop.value("rx_en")
+    await loop.wait_ps(SLICE_PS - loop.now % SLICE_PS)
+    await loop.cycles(30)
+    loop.dut.rst_n.value = 1
+    relocked = await loop.cycles(CALIBRATION_LIMIT, until=lambda lp: lp.value("lock"))
+    passed = bool(converted) and receiver and bool(relocked)
+    summary = (f"rx_en set by reset with REFCLK stopped {receiver}, lock "
+               f"{(relocked or 0) / 100:.2f} us after the reset was released")
+    record("reset_in_standby", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def wake_during_entry(dut):
+    """A WAKE pulse during the conversion is kept: the loop wakes and relocks."""
+    loop = await locked(dut, 10)
+    await loop.middle()
+    loop.dut.standby.value = 1
+    converting = await loop.cycles(100, until=lambda lp: lp.state() == CONVERT)
+    await loop.cycles(10)
+    await loop.pulse_wake()
+    states = []
+    loop.cycle_hooks.append(lambda lp: states.append(lp.state()))
+    relocked = await loop.cycles(WAKE_LIMIT, until=lambda lp: WAKE in states and lp.state() == RUN
+                                 and lp.value("lock"))
+    slept = SLEEP in states
+    loop.dut.standby.value = 0
+    passed = bool(converting) and bool(relocked) and not slept and loop.value("rx_en")
+    summary = (f"WAKE in the conversion, slept {int(slept)}, wake sequence and lock "
+               f"{relocked or 0} cycles after the pulse")
+    record("wake_during_entry", passed, summary)
+    assert passed, summary
+
+
+CASE_NAMES = ["cold_start_tt", "cold_start_ss", "cold_start_ff", "bands_miss", "ratio_change",
+              "free_running", "feedback_at_reference", "lost_reference", "standby_entry",
+              "standby_wake", "reset_in_standby", "wake_during_entry"]

@@ -17,7 +17,7 @@ REFP,REFN -> refrx --REFCLK--+------------------------------------------------->
 bias (enabled with RX_EN): IBCP to chargepump, IBREG to vco, IBMON to monitor
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, connected by `spice/kirlock.spice`. Their testbenches are in `benches/`. The codes, enables and RSTB are held by sources in the loop benches until the logic exists. The measurement code and, later, the loop model are the Python package in `model/kirlock`. The design is described in `doc/`.
+The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, connected by `spice/kirlock.spice`. Their testbenches are in `benches/`. The control logic kirlock_ctrl is SystemVerilog in `rtl/`, and its cocotb testbench, which closes the loop around a reference-cycle plant of the macro, is in `tests/logic/`. The transistor loop benches still hold the codes, enables and RSTB with sources. The measurement code and the plant, the first part of the loop model, are the Python package in `model/kirlock`. The design is described in `doc/`.
 
 ## Results
 
@@ -65,8 +65,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff`:
 | Purpose | Command |
 | --- | --- |
 | Closed loop at tt_025C_1v80 (vco, ring and receiver benches, then the settling run and the ten cycles on transistors) | `python3 -m pip install -r requirements.txt && make loop` |
+| Control logic bench alone (kirlock_ctrl in Icarus around the loop's plant, about a minute) | `python3 -m pip install -r requirements.txt && python3 benches/logic.py logic` |
+| Reset test of the control logic | `python3 benches/logic.py reset` |
 | Tests and sign-off, as CI runs them | `bash .ci/run` |
 
 Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models), `make loop-full CORNER=...` the all-transistor settling run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, and `make check` the tests of the measurement code.
 
-Python packages come from PyPI (numpy, matplotlib, pytest). ngspice 45, the sky130A PDK and `signoff` are taken from the machine.
+Python packages come from PyPI (numpy, matplotlib, pytest, cocotb). ngspice 45, Icarus Verilog, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
