@@ -21,14 +21,14 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ba27bc4, which ended SIGNOFF OPEN with every failing row on signoff/pending (doc/ci.rst). Model rows wait for the loop model, and the logic and flow rows for the logic.
+No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ec92c39, which ended SIGNOFF OPEN with every failing row on signoff/pending (doc/ci.rst). The model rows other than calibration wait for the loop model, and the flow rows for the logic's OpenROAD flow.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | ring_low | at most 570 MHz | 344.8 | 281.5 | 424.7 | schematic, blocks | met |
 | ring_high | at least 1030 MHz | 1529.8 | 1259.2 | 1893.6 | schematic, blocks | met |
 | band_overlap | at least 10 % | 53.3 | 44.7 | 61.3 | schematic, blocks | met |
-| calibration | 0 failures | | | | model, blocks | not built |
+| calibration | 0 failures | 0 | 0 | 0 | model (kirlock_ctrl around the plant fitted at the corner), blocks | met |
 | loop_bandwidth | 2 to 6 MHz | | | | model, blocks | not built |
 | loop_peaking | at most 1.5 dB | | | | model, blocks | not built |
 | jitter | at most 10 ps rms (tt) | | | | model, blocks | not built |
@@ -46,8 +46,8 @@ No block is drawn yet, so every transistor figure comes from schematic netlists 
 | active_power | at most 12 mW (tt) | 3.94 | | | schematic, loop (ten-cycle run, 3.44 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
 | model_agreement | at most 20 % | | | | model and schematic, loop | not built |
 | supply_ripple | at most 30 ps | 15.16 | 16.13 | 15.31 | schematic, supply | met |
-| logic_bench | 0 failures | | | | logic | not built |
-| logic_reset | 0 unknown outputs | | | | logic | not built |
+| logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, reset | met |
 | flow_routed | 0 violations | | | | flow | not built |
 | flow_setup_slack | at least 0 ns | | | | flow | not built |
 | flow_hold_slack | at least 0 ns | | | | flow | not built |
