@@ -21,7 +21,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ec92c39, which ended SIGNOFF OPEN with every failing row on signoff/pending (doc/ci.rst). The model rows other than calibration wait for the loop model, and the flow rows for the logic's OpenROAD flow.
+No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ec92c39, which ended SIGNOFF OPEN with every failing row on signoff/pending (see Continuous integration in doc/). The model rows other than calibration wait for the loop model, and the flow rows for the logic's OpenROAD flow.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
