@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
          "divider", "monitor"]
-PREFIXES = set(CELLS) | {"supply", "loop", "pump"}
+PREFIXES = set(CELLS) | {"supply", "loop", "pump", "standby"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|"

@@ -26,20 +26,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
 from kirlock import correction, lock, measure, plant_params  # noqa: E402
+from kirlock import loop as loop_model  # noqa: E402
+from kirlock import noise  # noqa: E402
+from kirlock.plant import Plant  # noqa: E402
 
 BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "clkbuf", "divider",
-               "divider_fmax", "divider_recover", "divider_reset", "monitor",
+               "divider_fmax", "divider_reset", "monitor",
                "monitor_precharge", "monitor_bias", "vco", "vco_ring", "vco_reference",
-               "pump_transfer"]
+               "pump_transfer", "standby"]
 MISMATCH_DECKS = ["chargepump", "monitor"]
+NOISE_DECKS = ["vco_isf", "vco_noise", "regulator_noise", "pump_noise", "edge_noise"]
+JITTER_CORNER = "tt_025C_1v80"
 LOOP_DECKS = ["refrx", "loopfilter", "monitor_bias", "vco", "vco_ring"]
 FREF = 100e6
 RATIO = 10
 NSEL = {"n0": 0, "n1": 1}
+NSEL_CODE = {6: 0, 8: 1, 10: 2}
 LAG = 1e-9
 OFFSET = 300e-12
 LVDS_EDGE = 100e-12
 SETTLE_RUN = 2.4e-6
+SAMPLE_BASE = ROOT / "tests" / "cases" / "blocks_tt_025C_1v80.toml"
+# 200 us, fifty times faster than the specification's 10 ms, which can only raise
+# the tracking error; make ramp runs the whole 10 ms
+RAMP_CYCLES = 20000
 SETTLE_REFERENCE = 20e-9
 FULL_RUN = 3.2e-6
 PROBE_RUN = 100e-9
@@ -105,6 +115,11 @@ def deck_params(name, figures, whole):
         return bits("b", lock_band(figures)[0], 3)
     if name == "pump_transfer":
         return bits("i", pump_code(figures), 5)
+    if name in NOISE_DECKS:
+        try:
+            return noise.deck_params(name, figures, pump_code(figures))
+        except ValueError as exc:
+            raise BenchError(f"{name}: {exc}") from exc
     return None
 
 
@@ -192,6 +207,10 @@ def settle(out, corner, figures, code):
     fb = edges(wave, "v(fb)", vdd)
     # the integrator's own cycles stand for the ring's edges
     phase = RATIO * FREF * wave["time"] + wave["v(phase)"]
+    before = wave["time"] < first_ref
+    if np.count_nonzero(before) < 3:
+        raise BenchError("settling run: no samples before the first reference edge")
+    start_hz = float(np.polyfit(wave["time"][before], phase[before], 1)[0])
     whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
     ring = np.interp(whole, phase, wave["time"])
     result = lock.judge(ref, fb, RATIO, ring)
@@ -206,6 +225,9 @@ def settle(out, corner, figures, code):
         - measure.average(time[inside], wave["v(vctrl)"][inside]),
         "vctrl_end": measure.average(time[inside], wave["v(vctrl)"][inside]),
         "vctrl_preset": vctrl,
+        "start_hz": start_hz,
+        "ref_edges": ref,
+        "first_fb": float(fb[fb > ref[0] - 0.5 / FREF][0]),
         "cpu_minutes": minutes,
         "stop_ns": SETTLE_RUN * 1e9,
     }
@@ -294,12 +316,87 @@ def step_run(out, corner, figures, band, code, vctrl, vint_offset):
     }
 
 
+def solve_vctrl(plant, band, frequency, guess, step=1e-3):
+    """VCTRL at which the plant's ring runs at `frequency`, by secant steps."""
+    low, high = guess - step, guess + step
+    f_low, f_high = plant.static_frequency(band, low), plant.static_frequency(band, high)
+    for _ in range(20):
+        if f_high == f_low:
+            break
+        low, high, f_low = high, high + (frequency - f_high) * (high - low) / (f_high - f_low), f_high
+        f_high = plant.static_frequency(band, high)
+        if abs(f_high / frequency - 1) < 1e-7:
+            return high
+    raise BenchError(f"the plant's ring does not reach {frequency / 1e6:.3f} MHz on band {band}")
+
+
+def model_agreement(corner, figures, first, band, code):
+    """The plant run from the settling run's own start, and the largest gap
+    between the two phase errors over the response as a share of the step. The
+    loop bench runs no pump or regulator-step bench, so the plant takes those
+    from the committed parameter set of its corner, and its ring, window,
+    mapping and filter from this run."""
+    params = plant_params.read(ROOT / "tests" / "cases" / f"plant_{corner}.toml")
+    try:
+        params.update({
+            "window_vwl_mv": figures["monitor_bias_vwl_mv"],
+            "window_mid_mv": figures["monitor_bias_vmid_mv"],
+            "window_vwh_mv": figures["monitor_bias_vwh_mv"],
+            "regulator_vwl_mv": figures["vco_vreg_vwl_mv"],
+            "regulator_mid_mv": figures["vco_vreg_mid_mv"],
+            "regulator_vwh_mv": figures["vco_vreg_vwh_mv"],
+            "filter_r_kohm": figures["loopfilter_r_kohm"],
+            "filter_c1_pf": figures["loopfilter_c1_pf"],
+            "filter_c2_pf": figures["loopfilter_c2_pf"]})
+        for point in ("vwl", "mid", "vwh"):
+            params[f"band_{point}_mhz"] = [figures[f"vco_f_b{b}_{point}_mhz"] for b in range(8)]
+    except KeyError as exc:
+        raise BenchError(f"the model comparison needs {exc.args[0]}") from exc
+
+    # plant preset as the settling run starts, on the run's own REFCLK edges
+    settled = first["result"]
+    period = round(1e12 / FREF)
+    reference_edges = np.round(np.asarray(first["ref_edges"]) * 1e12).astype(int)
+    first_ref = int(reference_edges[0])
+    start = first_ref - period // 2
+    plant = Plant(params)
+    plant.controls(start, band=band, nsel=NSEL_CODE[RATIO], icp=code, rx_en=1, vco_en=1,
+                   cp_en=1, mon_en=1, dac_drive=0, sar_sel=0, div_rst_n=1)
+    # the plant's static mapping puts the transistor ring's starting frequency a
+    # few millivolts away, so it starts where its own ring runs at that frequency
+    vctrl = solve_vctrl(plant, band, first["start_hz"], first["vctrl_preset"])
+    plant.preset(start, vctrl, vctrl, round(first["first_fb"] * 1e12))
+    references, rises = [], []
+    for time in reference_edges:
+        time = int(time)
+        rises += [t for t, level in plant.advance(time) if level]
+        plant.reference_edge(time)
+        references.append(time)
+    rises += [t for t, level in plant.advance(references[-1] + period // 2) if level]
+    errors, times = measure.phase_errors(np.array(references) * 1e-12, np.array(rises) * 1e-12)
+
+    # both errors at the same reference edges
+    def cycle(edge_times):
+        return np.round((edge_times * 1e12 - first_ref) / period).astype(int)
+
+    transistor = dict(zip(cycle(settled.times), settled.errors))
+    gaps = [abs(error - transistor[key]) for key, error in zip(cycle(times), errors)
+            if key in transistor]
+    if len(gaps) < 0.9 * len(settled.errors):
+        raise BenchError("the plant and the settling run share too few reference edges")
+    step = abs(settled.errors[0])
+    return {"error_pct": 100 * max(gaps) / step, "step_ps": step * 1e12,
+            "start_mhz": first["start_hz"] / 1e6, "plant_vctrl": vctrl,
+            "plant_errors_ps": list(errors * 1e12), "plant_times_ns": list(times * 1e9)}
+
+
 def run_loop(out, corner, figures):
     band, _ = lock_band(figures)
     code = pump_code(figures)
     first = settle(out, corner, figures, code)
     second = step_run(out, corner, figures, band, code, first["vctrl_end"],
                       first["vint_offset"])
+    agreement = model_agreement(corner, figures, first, band, code)
     settled = first["result"]
     step = second["result"]
     locked = settled.locked and step is not None and step.passed
@@ -320,6 +417,7 @@ def run_loop(out, corner, figures):
                                 "charges_fc": list(step.charges * 1e15),
                                 "counts": [int(c) for c in step.counts],
                                 "count_ok": step.count_ok, "sign_ok": step.sign_ok})
+    summary["model"] = agreement
     (out / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
     print(f"loop_band = {band}")
@@ -342,6 +440,10 @@ def run_loop(out, corner, figures):
         print(f"loop_step_sign_ok = {int(step.sign_ok)}")
     print(f"loop_step_cpu_min = {second['cpu_minutes']:.2f}")
     print(f"locked = {int(locked)}")
+    print(f"model comparison: plant from {agreement['start_mhz']:.3f} MHz at VCTRL "
+          f"{agreement['plant_vctrl'] * 1e3:.2f} mV against the settling run from "
+          f"{first['vctrl_preset'] * 1e3:.2f} mV, step {agreement['step_ps']:.1f} ps")
+    print(f"model_error_pct = {agreement['error_pct']:.2f}")
     # the spur row is judged on the settling run's held cycles only
     if settled.locked:
         print(f"spur_dbc = {first['spur_dbc']:.1f}")
@@ -381,31 +483,83 @@ def run_full(out, corner, figures):
     return summary
 
 
-def run_calibration(out, corner, figures):
-    """kirlock_ctrl's cold-start calibration at N = 6, 8 and 10 around the plant
-    fitted to this corner's figures."""
+def run_model(out, corner, figures, sample=None):
+    """kirlock_ctrl around the plant fitted to this corner's figures: cold starts,
+    relock and the temperature ramp, then the linear loop at each lock point. A
+    mismatch sample takes the committed typical figures with its own pump and
+    monitor figures, and runs relock and the spur estimate."""
     vdd, temp = corner_values(corner)
     process = os.environ.get("SIGNOFF_PROCESS") or corner.split("_")[0]
+    spec = {"name": corner, "process": process, "vdd": vdd, "temp": temp}
     try:
-        params = plant_params.from_figures(
-            figures, {"name": corner, "process": process, "vdd": vdd, "temp": temp})
+        if sample:
+            base = plant_params.read(SAMPLE_BASE)
+            params = plant_params.from_figures(base, spec, overrides=sample)
+        else:
+            params = plant_params.from_figures(figures, spec)
     except ValueError as exc:
         raise BenchError(f"plant parameters: {exc}") from exc
-    folder = out / "calibration"
+    folder = out / "model"
     folder.mkdir(exist_ok=True)
-    plant = folder / "plant.toml"
-    plant_params.write(params, plant, f"blocks bench of this run, corner {corner}")
+    plant_file = folder / "plant.toml"
+    source = (f"typical blocks figures in {SAMPLE_BASE.name} with this sample's pump and monitor"
+              if sample else f"blocks bench of this run, corner {corner}")
+    plant_params.write(params, plant_file, source)
+
+    ramp = 0 if sample else RAMP_CYCLES
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "logic.py"), "calibration", str(plant)],
+        [sys.executable, str(ROOT / "benches" / "logic.py"), "model", str(plant_file),
+         "--ramp", str(ramp)],
         capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    match = re.search(r"^cal_failures = (\d+)$", result.stdout, re.MULTILINE)
-    if result.returncode or not match:
-        raise BenchError(f"calibration run failed (see {folder / 'run.log'})")
-    for line in result.stdout.splitlines():
-        if line.startswith("cold start"):
-            print(line)
-    print(f"cal_failures = {match.group(1)}")
+    if result.returncode or not re.search(r"^cal_failures = \d+$", result.stdout, re.MULTILINE):
+        raise BenchError(f"model run failed (see {folder / 'run.log'})")
+    print(result.stdout, end="")
+
+    # linear loop where calibration left each N
+    records = [json.loads(line) for line in (folder / "records.jsonl").read_text().splitlines()]
+    plant = Plant(params)
+    points = {}
+    for record in records:
+        if record["case"] == "cold_start" and record["passed"]:
+            points[record["n"]] = loop_model.lock_point(
+                plant, params, record["n"], record["band"], record["vctrl_mv"] / 1e3, record["icp"])
+    if sorted(points) != [6, 8, 10]:
+        raise BenchError("the linear loop needs a lock point at every N")
+    if sample:
+        point = points[RATIO]
+        up, down = plant.pump_currents(record_code(records, RATIO))
+        spur = loop_model.spur_dbc(point, up, down, params["pfd_reset_ps"] * 1e-12,
+                                   params["pump_leak_na"] * 1e-9)
+        print(f"spur_estimate_dbc = {spur:.2f}")
+        return
+    for ratio, point in sorted(points.items()):
+        bandwidth, peaking = loop_model.bandwidth_and_peaking(point)
+        print(f"linear loop N {ratio}: Kvco {point.kvco / 1e6:.0f} MHz/V, Icp "
+              f"{point.icp * 1e6:.2f} uA, phase margin {loop_model.phase_margin(point):.1f} deg")
+        print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"peaking_db = {peaking:.3f}")
+    return points
+
+
+def run_jitter(figures, point):
+    """Integrated jitter at 1.0 GHz from device noise, each source through its
+    own transfer at the N = 10 lock point."""
+    try:
+        total, shares, _ = noise.jitter(figures, point)
+    except ValueError as exc:
+        raise BenchError(f"jitter: {exc}") from exc
+    print("jitter estimate from device noise (schematic), 10 kHz to 50 MHz at 1.0 GHz:")
+    for source in noise.SOURCES:
+        print(f"  {source}: {shares[source]:.3f} ps rms")
+    print(f"jitter_ps = {total:.3f}")
+
+
+def record_code(records, ratio):
+    for record in records:
+        if record["case"] == "cold_start" and record.get("n") == ratio:
+            return record["icp"]
+    raise BenchError(f"no pump code at N = {ratio}")
 
 
 def main():
@@ -422,11 +576,14 @@ def main():
         figures = run_blocks(out, corner, MISMATCH_DECKS)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        if args.mode == "blocks":
+            run_model(out, corner, figures, sample=figures)
         return 0
 
     # the loop takes its preset from the ring, receiver and filter benches alone
     if args.mode == "blocks":
-        figures = run_blocks(out, corner, BLOCK_DECKS, whole=True)
+        decks = BLOCK_DECKS + (NOISE_DECKS if corner == JITTER_CORNER else [])
+        figures = run_blocks(out, corner, decks, whole=True)
     else:
         figures = run_blocks(out, corner, LOOP_DECKS)
     if args.mode == "blocks":
@@ -436,7 +593,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.mode == "blocks":
-        run_calibration(out, corner, figures)
+        points = run_model(out, corner, figures)
+        if corner == JITTER_CORNER:
+            run_jitter(figures, points[RATIO])
     elif args.mode == "loop":
         run_loop(out, corner, figures)
     elif args.mode == "full":

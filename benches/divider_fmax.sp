@@ -46,14 +46,14 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* Start at 1 GHz and grow by 1.4 until a run fails (or halve until one passes),
-* then bisect until the bracket is 25 MHz or narrower.
+* Start at 2 GHz, near 1.25 times the fastest ring, and grow by 1.25 until a run fails
+* (or halve until one passes), then bisect geometrically to a bracket of 3 % or less.
 set low = 0
 set high = 0
-set fnow = 1e9
+set fnow = 2e9
 set runs = 0
 set done = 0
-while $runs < 24
+while $runs < 16
   let tp = 1/$fnow
   let tw = tp/2 - 50p
   let tstop = 0.45n + 15*tp
@@ -100,17 +100,17 @@ while $runs < 24
 
   * next frequency
   if $high = 0
-    let f = 1.4*$low
+    let f = 1.25*$low
   else
     if $low = 0
       let f = $high/2
     else
-      let f = ($low + $high)/2
+      let f = sqrt($low*$high)
     end
   end
   if $low > 0
     if $high > 0
-      if $high - $low < 25.001e6
+      if $high < 1.03*$low
         set done = 1
         break
       end
@@ -129,7 +129,7 @@ while $runs < 24
   set runs = "$&next"
 end
 if $done = 0
-  echo "error: divider_fmax search did not close in 24 runs"
+  echo "error: divider_fmax search did not close in 16 runs"
   quit 1
 end
 let fmax = $low/1e6

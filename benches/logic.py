@@ -3,7 +3,9 @@
 
     python3 benches/logic.py logic                 loop cases around the plant
     python3 benches/logic.py reset                 reset test
-    python3 benches/logic.py calibration PLANT     cold-start calibration at N = 6, 8, 10
+    python3 benches/logic.py model PLANT [--ramp CYCLES]
+                                                   cold starts and relock at N = 6, 8, 10,
+                                                   and the temperature ramp, around one plant
 
 Runs go to $SIGNOFF_DIR, or build/logic/MODE. Prints its figures as "name = value"
 and exits non-zero when a simulation fails to run or leaves a case unreported.
@@ -21,7 +23,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "logic"
-MODULES = {"logic": "loop_cases", "reset": "reset_cases", "calibration": "loop_cases"}
+MODULES = {"logic": "loop_cases", "reset": "reset_cases", "model": "loop_cases"}
 
 
 class BenchError(Exception):
@@ -64,10 +66,38 @@ def run(runner, out, module, cases, environment):
     return outcome, records
 
 
+def print_model(records, ramp_cycles):
+    starts = [record for record in records if record["case"] == "cold_start"]
+    if len(starts) != 3:
+        raise BenchError(f"cold start reported {len(starts)} of 3 values of N")
+    for record in starts:
+        print(f"cold start {record['summary']}")
+    print(f"cal_failures = {sum(1 for record in starts if not record['passed'])}")
+
+    relocks = [record for record in records if record["case"] == "relock"]
+    for record in relocks:
+        print(f"relock {record['summary']}")
+    if len(relocks) != 3:
+        raise BenchError("relock was not run at every N")
+    for record in relocks:
+        print(f"relock_us = {record['relock_us']:.4f}")
+
+    if ramp_cycles:
+        ramps = [record for record in records if record["case"] == "ramp"]
+        if len(ramps) != 1 or not ramps[0]["locked"]:
+            raise BenchError("the temperature ramp did not run from lock")
+        ramp = ramps[0]
+        print(f"ramp over {ramp_cycles} reference cycles: {ramp['summary']}")
+        print(f"ramp_tie_ps = {ramp['tie_ps']:.2f}")
+        print(f"ramp_lock_drops = {ramp['lock_drops']}")
+        print(f"ramp_band_changes = {ramp['band_changes']}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODULES))
-    parser.add_argument("plant", nargs="?", help="plant parameter file (calibration)")
+    parser.add_argument("plant", nargs="?", help="plant parameter file (model)")
+    parser.add_argument("--ramp", type=int, default=0, help="temperature ramp length in reference cycles")
     args = parser.parse_args()
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / args.mode).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -84,17 +114,13 @@ def main():
         print(f"unknown_outputs = {len(unknown)}")
         return 0
 
-    if args.mode == "calibration":
+    if args.mode == "model":
         if not args.plant:
-            raise BenchError("calibration needs a plant parameter file")
-        outcome, records = run(runner, out, "loop_cases", ["cold_start"],
-                               {"KIRLOCK_PLANT": str(Path(args.plant).resolve())})
-        starts = [record for record in records if record.get("case") == "cold_start"]
-        if len(starts) != 3:
-            raise BenchError(f"cold start reported {len(starts)} of 3 values of N")
-        for record in starts:
-            print(f"cold start {record['summary']}")
-        print(f"cal_failures = {sum(1 for record in starts if not record['passed'])}")
+            raise BenchError("the model rows need a plant parameter file")
+        outcome, records = run(runner, out, "loop_cases", ["model_rows"],
+                               {"KIRLOCK_PLANT": str(Path(args.plant).resolve()),
+                                "KIRLOCK_RAMP_CYCLES": str(args.ramp)})
+        print_model(records, args.ramp)
         return 0
 
     from loop_cases import CASE_NAMES

@@ -19,7 +19,7 @@ First review
      - With the first loop values, C2, the regulator pole and half a reference period of delay push peaking to 1.5 to 2.0 dB at the fast passive corner.
      - serious
      - 11 uA, 12 kOhm, 60 pF and 1.2 pF, sized with all three effects.
-     - Rows loop_bandwidth and loop_peaking from the model (to come). The behavioural loop with these values settles from 1 ns (present, make loop-behavioural).
+     - Rows loop_bandwidth and loop_peaking from the linear loop with C2, the regulator's resonant pair and half a reference period of delay, at every corner and N, with a test against the closed form of a type-II loop. The behavioural loop with these values settles from 1 ns (make loop-behavioural).
    * - R2
      - Standby clears rx_en, REFCLK stops, and WAKE waits in a synchroniser clocked by REFCLK.
      - serious
@@ -34,12 +34,12 @@ First review
      - One pump code per N leaves the loop gain 2.4 times high where ff_n40C_1v89 locks near VWL at N = 6.
      - serious
      - The pump code is set from the measured FB-count slope at the lock code.
-     - Rows loop_bandwidth and loop_peaking at the calibrated lock point (to come). The pump's 4-bit current setting is built (present, chargepump bench).
+     - Rows loop_bandwidth and loop_peaking at the lock point that kirlock_ctrl's calibration reaches around each corner's plant, at N = 6, 8 and 10. The pump setting has 5 bits (chargepump bench).
    * - R5
      - A 3-step search can leave only 7.7 % of headroom against 8 to 16 % of drift while heating.
      - serious
      - The band is kept on the side that the ring's measured drift moves toward mid-window.
-     - vco_drift_pct in the blocks bench (present: +20 to +36 % from 25 to 105 C at fixed VCTRL, above the 8 to 16 % the review assumed). The search's side rule runs in every cold start of the logic bench. Rows ramp_tie, ramp_lock_drops and ramp_band_changes (to come).
+     - vco_drift_pct in the blocks bench (present: +20 to +36 % from 25 to 105 C at fixed VCTRL, above the 8 to 16 % the review assumed). The search's side rule runs in every cold start of the logic bench. Rows ramp_tie, ramp_lock_drops and ramp_band_changes at every corner (kirlock_ctrl around the plant, 25 to 105 C).
    * - R6
      - The lock counter samples FB on the edge it counts, so windows read 15 or 17 at random.
      - serious
@@ -69,7 +69,7 @@ First review
      - The jitter lines used a fixed high-pass corner instead of each source's own transfer.
      - minor
      - Each source goes through its own transfer in the noise integral.
-     - Row jitter with the model printing each source (to come).
+     - Row jitter, with the blocks bench printing each source through its own transfer (pending at 27.3 ps, set by the regulator's noise).
 
 Second review
 -------------
@@ -92,7 +92,7 @@ Second review
      - With the pump dead and the ring 5 % fast, 16-cycle FB counts still agree within one, so lock is asserted on a free-running clock.
      - serious
      - Lock also requires REF and FB edges to agree within 0.5 ns throughout both windows, and the model's relock and ramp figures use the same rule.
-     - Logic bench case free_running, in which no lock is asserted through 2,000 cycles. The relock and ramp rows, which will run the same RTL, are to come.
+     - Logic bench case free_running, in which no lock is asserted through 2,000 cycles. The relock and ramp rows run the same RTL.
    * - S3
      - A window taken from VDD moves VWH to 1.19 V at 1.71 V, and a stored code restores 13 % fast at 1.89 V.
      - serious
@@ -107,7 +107,7 @@ Second review
      - The relock budget assumes receiver and bias start-up times and a DAC precharge that no transistor bench measures.
      - minor
      - Bias and receiver start-up and the precharge error after 300 ns from a discharged C1 are measured on transistors at every corner, and feed the wake simulation.
-     - bias_start_ns (86 to 124 ns), refrx_start_ns (40 to 51 ns) and monitor_precharge_err_mv (under 1.1 mV at 300 ns) in the blocks bench at every corner (present). The pump takes 0.6 to 0.8 us to reach its current after EN, so cp_en must rise at wake. The wake simulation in the model (to come).
+     - bias_start_ns (86 to 124 ns), refrx_start_ns (40 to 51 ns) and monitor_precharge_err_mv (under 1.1 mV at 300 ns) in the blocks bench at every corner (present). The pump takes 0.6 to 0.8 us to reach its current after EN, so cp_en must rise at wake. Rows relock and relock_mismatch, kirlock_ctrl around the plant with these figures (the pump mirrors' start is still a figure from a run outside CI, listed).
 
 Review of the revised ring and loop
 -----------------------------------
@@ -132,12 +132,12 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - cp_en rose only after 16 clean cycles while the pump's mirrors need 0.6 to 0.8 us, the divider's phase at closure was arbitrary, and the lock windows were not aligned with closure, so relock took 1.85 to 2.63 us.
      - serious
      - The pump's mirrors follow the bias and EN gates only its switches, the divider is held in reset through the precharge and released through its synchroniser, and the lock windows start at closure.
-     - chargepump bench: VCTRL moves 0.001 mV at the PFD's edges with EN low, and the pump reaches its current 8.5 to 11.2 ns after EN (present). divider_reset bench: first FB edge on the third CLK edge at every release phase (present). Logic bench case standby_wake (wake to lock 1.17 us on the tt plant, with the divider's first FB edge two to three ring periods after its release, which is listed as closure_phase). Rows relock and relock_mismatch (to come, listed).
+     - chargepump bench: VCTRL moves 0.001 mV at the PFD's edges with EN low, and the pump reaches its current 8.5 to 11.2 ns after EN (present). divider_reset bench: first FB edge on the third CLK edge at every release phase (present). Logic bench case standby_wake (wake to lock 1.17 us on the tt plant, with the divider's first FB edge two to three ring periods after its release, which is listed as closure_phase). Rows relock and relock_mismatch.
    * - R14
      - A ten-cycle run started where the behavioural ring ran at N times the reference walks 10 ps a cycle from a 0.1 % fit error, so its sign test fails on a healthy loop or passes by chance.
      - serious
      - A probe finds the VCTRL at which the loaded transistor vco runs at N times 100 MHz within 0.01 %, the run starts there with about 300 ps of offset, and each cycle's pump charge is judged against the error at that edge.
-     - Loop bench, second run (present). Comparison with the model, row model_agreement (to come, listed).
+     - Loop bench, second run. Row model_agreement, the plant against the settling run from the same start.
    * - R15
      - The settling run stopped at 5 ps from zero while up to 10 ps of static offset is allowed, and still carried the 1 GHz clock through clkbuf.
      - serious
@@ -152,7 +152,7 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - The regulator noise line was under-counted.
      - minor
      - 6.5 nV/sqrt(Hz) at VREG from 0.1 to 30 MHz.
-     - Row jitter with the per-source table (to come). A .noise estimate of the regulator as built gives about 70 nV/sqrt(Hz) (listed).
+     - Row jitter with the per-source table. The regulator as built gives about 68 nV/sqrt(Hz) and 27.1 ps of jitter (listed).
    * - R18
      - VR0 shared a tap with the clocked HI comparator, so kickback reached VREG.
      - minor

@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import tomllib
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -20,6 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 CORNER = "tt_025C_1v80"
 TOLERANCE_PS = 5.0
 HOLD = 20
@@ -107,14 +110,48 @@ def lock_transient(loop, full, target):
     fig.savefig(target)
 
 
+def phase_noise(blocks, plant_file, target):
+    from kirlock import loop, noise
+    from kirlock.plant import Plant
+
+    figures = json.loads((blocks / "figures.json").read_text())
+    records = [json.loads(line) for line in
+               (blocks / "model" / "records.jsonl").read_text().splitlines() if line.strip()]
+    cold = [r for r in records if r.get("case") == "cold_start" and r.get("n") == 10]
+    if not cold:
+        raise SystemExit(f"{blocks}: no cold start at N = 10")
+    params = tomllib.loads(plant_file.read_text())
+    point = loop.lock_point(Plant(params), params, 10, cold[0]["band"], cold[0]["vctrl_mv"] / 1e3,
+                            cold[0]["icp"])
+    total, shares, levels = noise.jitter(figures, point)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for name in noise.SOURCES:
+        ax.semilogx(levels["frequency"], levels[name], lw=1,
+                    label=f"{name}, {shares[name]:.2f} ps")
+    ax.semilogx(levels["frequency"], levels["total"], color="black", lw=1.4, ls="--",
+                label=f"total, {total:.2f} ps rms")
+    ax.set_ylim(-170, max(-60, float(np.max(levels["total"])) + 5))
+    ax.set_xlabel("offset from 1.0 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Phase noise by source, N = 10, {CORNER}, blocks bench\n"
+                 "estimate from device noise, schematic", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", default=str(ROOT / "build" / "tuning" / f"{CORNER}.txt"))
     parser.add_argument("--loop", default=str(ROOT / "build" / "loop" / CORNER))
     parser.add_argument("--full", default=str(ROOT / "build" / "full" / CORNER))
+    parser.add_argument("--blocks", default=str(ROOT / "build" / "blocks" / CORNER))
+    parser.add_argument("--plant", default=str(ROOT / "build" / "blocks" / CORNER / "model" / "plant.toml"))
     args = parser.parse_args()
     tuning_curves(Path(args.tuning), ROOT / "doc" / "tuning_curves.png")
     lock_transient(Path(args.loop), Path(args.full), ROOT / "doc" / "lock_transient.png")
+    phase_noise(Path(args.blocks), Path(args.plant), ROOT / "doc" / "phase_noise.png")
     return 0
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kirlock import lock, plant_params
-from kirlock.plant import Plant
+from kirlock.plant import Plant, resonance
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = list(plant_params.CORNERS)
@@ -128,14 +128,28 @@ def test_ring_drifts_with_temperature_by_the_measured_share(params):
     assert hot.ring_hz / cold == pytest.approx(1 + params["ring_drift_pct"] / 100, rel=1e-12, abs=0)
 
 
-def test_regulator_follows_its_mapping_through_one_pole(params):
+def test_regulator_step_rings_as_its_resonant_pair(params):
     low = volts(params, "regulator_mid_mv")
     high = volts(params, "regulator_vwh_mv")
-    plant = held(params, volts(params, "window_vwh_mv"), vreg=low)
-    tau_ps = 1e12 / (2 * math.pi * params["regulator_pole_mhz"] * 1e6)
-    plant.advance(round(tau_ps))
-    rise = 1 - math.exp(-round(tau_ps) / tau_ps)
-    assert (plant.vreg - low) / (high - low) == pytest.approx(rise, rel=1e-6, abs=0)
+    natural, zeta = resonance(params["regulator_bandwidth_mhz"] * 1e6, params["regulator_peaking_db"])
+    omega = 2 * math.pi * natural
+    sigma, damped = zeta * omega, omega * math.sqrt(1 - zeta * zeta)
+    for time_ps in (1000, 4000, round(1e12 * math.pi / damped)):
+        plant = held(params, volts(params, "window_vwh_mv"), vreg=low)
+        plant.advance(time_ps)
+        t = time_ps * 1e-12
+        rise = 1 - math.exp(-sigma * t) * (math.cos(damped * t) + sigma / damped * math.sin(damped * t))
+        assert (plant.vreg - low) / (high - low) == pytest.approx(rise, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("peaking_db", [0.5, 2.8, 7.1])
+def test_resonance_gives_back_its_bandwidth_and_peak(peaking_db):
+    natural, zeta = resonance(75e6, peaking_db)
+    f = np.linspace(1e6, 400e6, 400001)
+    x = f / natural
+    gain = 1 / np.sqrt((1 - x * x) ** 2 + (2 * zeta * x) ** 2)
+    assert 20 * math.log10(gain.max()) == pytest.approx(peaking_db, rel=0, abs=1e-3)
+    assert f[np.nonzero(gain < 1 / math.sqrt(2))[0][0]] == pytest.approx(75e6, rel=1e-4, abs=0)
 
 
 # phase detector and pump
@@ -345,8 +359,8 @@ def test_refclk_is_absent_until_the_receiver_has_started(params):
 
 def test_a_missing_parameter_is_an_error(params):
     partial = dict(params)
-    del partial["regulator_pole_mhz"]
-    with pytest.raises(ValueError, match="regulator_pole_mhz"):
+    del partial["regulator_bandwidth_mhz"]
+    with pytest.raises(ValueError, match="regulator_bandwidth_mhz"):
         Plant(partial)
 
 
@@ -368,7 +382,7 @@ def plan_figures():
                         f"vco_f_b{band}_vwh_mhz": 1.2 * mid})
     figures.update(monitor_bias_vwl_mv=850.0, monitor_bias_vmid_mv=1050.0, monitor_bias_vwh_mv=1250.0,
                    vco_vreg_vwl_mv=1150.0, vco_vreg_mid_mv=1250.0, vco_vreg_vwh_mv=1350.0,
-                   vco_reg_bw_mhz=30.0, vco_drift_pct=2.0)
+                   vco_reg_bw_mhz=30.0, vco_reg_peaking_db=1.0, vco_drift_pct=2.0)
     for code in plant_params.PUMP_CODES:
         figures[f"chargepump_iup_{code}_1050_ua"] = 1.01 * code + 0.1
         figures[f"chargepump_idn_{code}_1050_ua"] = 0.99 * code + 0.1

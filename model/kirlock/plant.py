@@ -33,6 +33,7 @@ class Plant:
         self.vctrl = 0.0
         self.vint = 0.0
         self.vreg = self._static(0.0)
+        self._vreg_rate = 0.0
         self._phase = 0.0
 
         # divider
@@ -85,7 +86,9 @@ class Plant:
         self._reg_high_slope = (p["regulator_vwh_mv"] * mv - self._reg_mid) / above
         if not (self._reg_low_slope > 0 and self._reg_high_slope > 0):
             raise ValueError("regulator mapping does not rise")
-        self._reg_tau = 1 / (2 * math.pi * p["regulator_pole_mhz"] * 1e6)
+        natural, self._reg_zeta = resonance(p["regulator_bandwidth_mhz"] * 1e6,
+                                            p["regulator_peaking_db"])
+        self._reg_omega = 2 * math.pi * natural
 
         # pump and transfer
         self._unit = p["pump_unit_ua"] * 1e-6
@@ -140,10 +143,10 @@ class Plant:
         slope = self._reg_low_slope if vctrl < self._vmid else self._reg_high_slope
         return self._reg_mid + slope * (vctrl - self._vmid)
 
-    def _frequency(self, vreg):
+    def _frequency(self, vreg, curve=None):
         slope = self._reg_low_slope if vreg < self._reg_mid else self._reg_high_slope
         x = (vreg - self._reg_mid) / slope
-        mid, linear, square, below, above, low, low_slope, high, high_slope = self._curve
+        mid, linear, square, below, above, low, low_slope, high, high_slope = curve or self._curve
         if x < below:
             f = low + low_slope * (x - below)
         elif x > above:
@@ -159,6 +162,42 @@ class Plant:
 
     def dac_volts(self, code):
         return self._tap0 + code * self._lsb
+
+    def static_frequency(self, band, vctrl):
+        """Ring frequency of a band with VREG settled on VCTRL, at the present temperature."""
+        return self._frequency(self._static(vctrl), self._curves[_level("band", band, 7)])
+
+    def pump_currents(self, code):
+        """Up and down currents at a pump code, mirrors settled."""
+        mean = self.pump_current(code)
+        return (2 * mean * self._ratio / (1 + self._ratio), 2 * mean / (1 + self._ratio))
+
+    def pump_current(self, code):
+        """Mean of the up and down currents at a pump code, mirrors settled."""
+        mean = self._offset + self._unit * _level("icp", code, 31) if code else 0.0
+        return max(mean, 0.0) * self._bias_scale
+
+    def preset(self, t_ps, vctrl, vint, fb_rise_ps):
+        """Start in the middle of a closed loop: the filter charged, VREG settled and
+        the divider running so that FB next rises at fb_rise_ps. The controls must
+        already have the ring, divider and pump enabled."""
+        t = self._time(t_ps) * PS
+        self._run_to(t)
+        if not (self._vco_en and self._div_rst_n):
+            raise ValueError("preset needs vco_en and div_rst_n high")
+        self.vctrl, self.vint = float(vctrl), float(vint)
+        self.vreg = self._static(self.vctrl)
+        self._vreg_rate = 0.0
+        self.fb_level = 0
+        self._pending = []
+        self._up = self._dn = False
+        self._running = True
+        self._next_level = 1
+        self._rx_rise = t - self._mirror_settle - self.refclk_delay_ps * PS
+        lead = fb_rise_ps * PS - self._divider_delay - t
+        if lead <= 0:
+            raise ValueError("FB's first rise must come after the preset time and the divider delay")
+        self._cycles_left = lead * self._frequency(self.vreg)
 
     # interface
 
@@ -385,12 +424,16 @@ class Plant:
             vi1 = (charge - self._c2 * difference) / self._c
         self.vctrl, self.vint = vc1, vi1
 
-        # regulator pole, with its input taken as a ramp over the step
-        u0 = self._static(vc0)
-        u1 = self._static(vc1)
-        x = h / self._reg_tau
-        decay = math.exp(-x)
-        vreg1 = u1 + (vreg0 - u0) * decay - (u1 - u0) * (1 - decay) / x
+        # regulator as a resonant pair, its input held at the step's midpoint
+        target = 0.5 * (self._static(vc0) + self._static(vc1))
+        omega, zeta = self._reg_omega, self._reg_zeta
+        sigma = zeta * omega
+        damped = omega * math.sqrt(1 - zeta * zeta)
+        offset, rate = vreg0 - target, self._vreg_rate
+        decay = math.exp(-sigma * h)
+        cosine, sine = math.cos(damped * h), math.sin(damped * h)
+        vreg1 = target + decay * (offset * cosine + (rate + sigma * offset) / damped * sine)
+        self._vreg_rate = decay * (rate * cosine - (sigma * rate + omega * omega * offset) / damped * sine)
         self.vreg = vreg1
 
         # ring phase, with the frequency taken as a ramp over the step
@@ -425,6 +468,21 @@ class Plant:
         vc1 = vc_final + scale * (even * e0 + odd * ((m00 - mean) * e0 + m01 * e1))
         vi1 = vi_final + scale * (even * e1 + odd * (m10 * e0 + (m11 - mean) * e1))
         return vc1, vi1
+
+
+def resonance(bandwidth, peaking_db):
+    """Natural frequency and damping of a second-order low-pass with this -3 dB
+    bandwidth and peak. A response with no peak is taken as maximally flat."""
+    if bandwidth <= 0:
+        raise ValueError("regulator bandwidth must be positive")
+    if peaking_db <= 0:
+        zeta = math.sqrt(0.5)
+    else:
+        peak = 10 ** (peaking_db / 20)
+        zeta = math.sqrt((1 - math.sqrt(1 - 1 / peak ** 2)) / 2)
+    square = zeta * zeta
+    ratio = math.sqrt(1 - 2 * square + math.sqrt(4 * square * square - 4 * square + 2))
+    return bandwidth / ratio, zeta
 
 
 def _level(name, value, top=1):

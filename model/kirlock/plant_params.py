@@ -34,7 +34,7 @@ FIGURES = (
     [f"vco_f_b{band}_{point}_mhz" for band in range(BANDS) for point in ("vwl", "mid", "vwh")]
     + [f"monitor_bias_{point}_mv" for point in ("vwl", "vmid", "vwh")]
     + [f"vco_vreg_{point}_mv" for point in ("vwl", "mid", "vwh")]
-    + ["vco_reg_bw_mhz", "vco_drift_pct"]
+    + ["vco_reg_bw_mhz", "vco_reg_peaking_db", "vco_drift_pct"]
     + [f"chargepump_{way}_{code}_1050_ua" for code in PUMP_CODES for way in ("iup", "idn")]
     + ["chargepump_leak_off_na", "bias_ibcp_ua", "bias_ibmon_ua"]
     + [f"pump_q_{name}_fc" for name in TRANSFER_NAMES]
@@ -104,7 +104,8 @@ def from_figures(figures, corner, overrides=None):
     if not mapping[0] < mapping[1] < mapping[2]:
         raise ValueError(f"regulator mapping does not rise: {mapping}")
     params["regulator_vwl_mv"], params["regulator_mid_mv"], params["regulator_vwh_mv"] = mapping
-    params["regulator_pole_mhz"] = _positive("vco_reg_bw_mhz", figure("vco_reg_bw_mhz"))
+    params["regulator_bandwidth_mhz"] = _positive("vco_reg_bw_mhz", figure("vco_reg_bw_mhz"))
+    params["regulator_peaking_db"] = max(0.0, figure("vco_reg_peaking_db"))
 
     # pump
     up = [figure(f"chargepump_iup_{code}_1050_ua") for code in PUMP_CODES]
@@ -284,10 +285,16 @@ def main(argv=None):
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--run", required=True, help="the run the figures come from")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--figures", action="store_true",
+                        help="write the run's figures that the plant takes, not the parameters")
     args = parser.parse_args(argv)
     try:
-        params = from_figures(read_figures(args.folder), CORNERS[args.corner])
-        write(params, args.output, args.run)
+        figures = read_figures(args.folder)
+        params = from_figures(figures, CORNERS[args.corner])
+        if args.figures:
+            write({name: figures[name] for name in FIGURES}, args.output, args.run)
+        else:
+            write(params, args.output, args.run)
     except ValueError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -26,6 +26,11 @@ RUN, CONVERT, SLEEP, WAKE = 7, 9, 11, 12
 CALIBRATION_LIMIT = 4000
 LOCK_HOLD = 200
 WAKE_LIMIT = 400
+RELOCK_LIMIT = 1000
+
+# relock and ramp conditions of the specification
+RELOCK_OFFSET = 10
+RAMP_START, RAMP_STOP = 25.0, 105.0
 
 
 def plant_file(corner):
@@ -289,9 +294,82 @@ async def cold_start_ff(dut):
     await cold_starts(dut, "cold_start_ff", plant_file("ff_n40C_1v89"))
 
 
+async def relock(loop, offset):
+    """Standby from lock, the die moved by `offset` C while asleep, then WAKE:
+    the time from the pulse to lock, or None."""
+    await enter_standby(loop)
+    loop.dut.standby.value = 0
+    await loop.cycles(20)
+    loop.plant.temperature_c += offset
+    await loop.cycles(20)
+    woke, _ = await loop.pulse_wake()
+    relocked = await loop.cycles(RELOCK_LIMIT, until=lambda lp: lp.value("lock"))
+    return (loop.now - woke) / 1e6 if relocked else None
+
+
+async def ramp(loop, cycles):
+    """25 to 105 C in `cycles` reference periods at N = 10, locked at 25 C first."""
+    loop.plant.temperature_c = RAMP_START
+    passed, summary, _ = await calibrate_and_lock(loop, 10)
+    if not passed:
+        return {"locked": 0, "summary": f"no lock at {RAMP_START} C: {summary}"}
+    band = loop.value("band")
+    errors, drops, changes = [], 0, 0
+    last_lock, last_band = loop.value("lock"), band
+    for index in range(cycles):
+        loop.plant.temperature_c = RAMP_START + (RAMP_STOP - RAMP_START) * (index + 1) / cycles
+        await loop.cycles(1)
+        lock, now_band = loop.value("lock"), loop.value("band")
+        drops += last_lock and not lock
+        changes += now_band != last_band
+        last_lock, last_band = lock, now_band
+        errors.append(loop.error_ps())
+    worst = max(abs(error) for error in errors)
+    return {"locked": 1, "tie_ps": worst, "lock_drops": drops, "band_changes": changes,
+            "band": band, "first_ps": errors[0], "last_ps": errors[-1],
+            "vctrl_mv": loop.plant.vctrl * 1e3,
+            "summary": f"band {band}, error {errors[0]:+.1f} ps at {RAMP_START} C and "
+                       f"{errors[-1]:+.1f} ps at {RAMP_STOP} C, largest {worst:.1f} ps, "
+                       f"{drops} lock drops, {changes} band changes, VCTRL "
+                       f"{loop.plant.vctrl * 1e3:.1f} mV at the end"}
+
+
+def describe(relock_us):
+    return "no lock within the limit" if relock_us is None else f"{relock_us:.2f} us"
+
+
 @cocotb.test()
-async def cold_start(dut):
-    await cold_starts(dut, "cold_start", Path(os.environ.get("KIRLOCK_PLANT", plant_file(CORNERS[0]))))
+async def model_rows(dut):
+    """Cold start, relock 10 C either way and the temperature ramp around one plant."""
+    loop = Loop(dut, read(Path(os.environ.get("KIRLOCK_PLANT", plant_file(CORNERS[0])))))
+    await loop.start()
+    corner_temperature = loop.plant.temperature_c
+    failures = 0
+    for ratio in (6, 8, 10):
+        loop.plant.temperature_c = corner_temperature
+        passed, summary, values = await calibrate_and_lock(loop, ratio)
+        record("cold_start", passed, f"N {ratio}: {summary}", **values)
+        failures += not passed
+
+        # a relock that does not come within the limit counts as the limit itself
+        limit_us = RELOCK_LIMIT * REF_PS / 1e6
+        if not passed:
+            record("relock", False, f"N {ratio}: no lock to enter standby from",
+                   n=ratio, relock_us=limit_us)
+            continue
+        warmer = await relock(loop, +RELOCK_OFFSET)
+        cooler = await relock(loop, -RELOCK_OFFSET) if warmer is not None else None
+        times = [limit_us if time is None else time for time in (warmer, cooler)]
+        record("relock", None not in (warmer, cooler),
+               f"N {ratio}: wake to lock {describe(warmer)} {RELOCK_OFFSET} C warmer than at "
+               f"entry, {describe(cooler)} {RELOCK_OFFSET} C cooler", n=ratio,
+               relock_us=max(times))
+    cycles = int(os.environ.get("KIRLOCK_RAMP_CYCLES", "0"))
+    if cycles:
+        result = await ramp(loop, cycles)
+        summary = result.pop("summary")
+        record("ramp", result["locked"], summary, cycles=cycles, **result)
+    assert failures == 0, f"{failures} cold starts failed"
 
 
 

@@ -1,0 +1,45 @@
+vco regulator output noise at VREG with its reference string and filters
+.include corner.spice
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+xenb en enb vdd 0 vco_inv wn=0.5 wp=1
+
+* bias cell, its other outputs loaded by their consumers' diodes
+xbias vdd ibcp ib ibmon vdd 0 bias
+xloadcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadmon ibmon ibmon vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+cwib ib 0 20f $ wire
+
+* VCTRL held quiet, the filter's own noise is counted on its own
+vctrl vctrl 0 dc {{vctrl}} ac 0
+xreg vctrl en enb ib vreg vdd 0 vco_reg
+rring vreg 0 {{rload}} noisy=0
+
+.control
+set noaskquit
+let k = 0
+let hz = 0
+let nv = 0
+let vregmv = 0
+op
+let vregmv = v(vreg)*1e3
+echo "vco_regnoise_vreg_mv = $&vregmv"
+
+* density at VREG in nV/sqrt(Hz), four points a decade
+noise v(vreg) vctrl dec 4 1e3 1e9
+setplot noise1
+if length(frequency) < 25
+  echo "error: regulator_noise run is short"
+  quit 1
+end
+while k < 25
+  let hz = frequency[k]
+  let nv = onoise_spectrum[k]*1e9
+  set kn = "$&k"
+  echo "vco_regnoise_f{$kn}_hz = $&hz"
+  echo "vco_regnoise_f{$kn}_nv = $&nv"
+  let k = k + 1
+end
+.endc
+.end
