@@ -239,5 +239,5 @@ Standby and wake timing
      -
      - 1.17
 
-A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. The relock row of the specification is judged by the model, which is not built yet.
+A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. Wake to lock with the die 10 C warmer or cooler than at entry is 1.14 to 1.37 us over the three corners and N = 6, 8 and 10, and at most 1.81 us with the comparator and pump mismatch of five samples (model, blocks bench of the CI run of commit d90e59d). Standby power, with the codes kept and the reference running at the pins, is 0.03 uW at tt_025C_1v80, 0.23 uW at ss_105C_1v71 and 0.008 uW at ff_n40C_1v89 (schematic, standby bench of the same run).
 

@@ -305,3 +305,25 @@ Control logic
    * - Lock rose for one cycle when a lost reference returned.
      - The lock detector stayed enabled on the cycle that the sequencer left RUN, while the watchdog had already been disarmed.
      - The detector is disabled as soon as the synchronised lost-reference flag is seen.
+
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first comparison of the plant with the settling run missed by 16.0, 14.1 and 21.8 % (tt, ss, ff), with the transistor loop correcting faster at tt and ff and stalling near 170 ps at ss.
+     - The settling run starts where its fitted ring runs at 1 GHz, but the regulator in the loop puts VREG 1.3 to 1.8 mV away from the vco bench's mapping, so the transistor ring starts 0.3 % off frequency while the plant's ring starts on it. A resonant regulator in the plant (fitted to the vco bench's bandwidth and peak) moved the gap by under 0.5 %.
+     - The plant starts at the transistor ring's own starting frequency, read from the settling run before its first reference edge. The gap is 2.0 to 2.4 % with the same start. The static difference is listed.
+   * - Removing the vco bench's two unused runs 10 mV either side of mid-window moved the mid-window and VWH frequencies by 0.3 to 0.6 % and Kvco at 1 GHz by 1.2 %, for 6 % less CPU.
+     - Those runs also gave the later reads their settling time.
+     - The runs were kept.
+   * - The jitter estimate is 27.3 ps at tt_025C_1v80 against 10 ps.
+     - The regulator's output noise is about 68 nV/sqrt(Hz) from 1 to 30 MHz, ten times its budget, from the mirror load and the tail sinks of its degenerated pairs, and the bias cell's flicker below 100 kHz.
+     - Open, listed. The regulator's error amplifier and its reference filter must be redesigned.
+   * - A deck of the standby bench printed no figure in the blocks bench.
+     - bench.py takes only figure names that begin with a cell or bench prefix, and "standby" was not one.
+     - The prefix was added.

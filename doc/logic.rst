@@ -204,6 +204,6 @@ The logic bench (``python3 benches/logic.py logic``, signoff bench logic) runs k
    * - wake_during_entry
      - a 2 ns WAKE pulse during the conversion: the sequencer never reaches SLEEP and the loop relocks through the wake sequence
 
-The reset test (``python3 benches/logic.py reset``, signoff bench reset) resets kirlock_ctrl from Icarus's unknown start, from all ones and from four random states, with every signal below the ports deposited (registers and nets alike, nets recompute from their drivers), and counts the outputs that are unknown or floating during and after reset. The blocks bench runs the cold starts at N = 6, 8 and 10 around the plant fitted to its own corner and prints cal_failures.
+The reset test (``python3 benches/logic.py reset``, signoff bench reset) resets kirlock_ctrl from Icarus's unknown start, from all ones and from four random states, with every signal below the ports deposited (registers and nets alike, nets recompute from their drivers), and counts the outputs that are unknown or floating during and after reset. The blocks bench runs the cold starts at N = 6, 8 and 10, relock and the temperature ramp around the plant fitted to its own corner (the Loop model document describes them) and prints cal_failures with the other model rows.
 
 Every case passed in the CI run of commit ec92c39, whose wall time is given under Continuous integration. The cases were checked against slips planted on copies of the RTL: a phase test forced true (free_running fails), the freeze removed (standby_entry fails), rx_en without the wake latch (standby_wake fails), no recalibration on a change of N (ratio_change fails), cal_fail never set (bands_miss fails), and the wake latch cleared outside the wake sequence (wake_during_entry fails). The signoff fault ``tests/faults/watchdog_unarmed.patch`` leaves the watchdog unarmed, which lost_reference catches.

@@ -21,7 +21,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit ec92c39, which ended SIGNOFF OPEN with every failing row on signoff/pending (see Continuous integration in doc/). The model rows other than calibration wait for the loop model, and the flow rows for the logic's OpenROAD flow.
+No block is drawn yet, so every transistor figure comes from schematic netlists with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit d90e59d, which ended SIGNOFF OPEN with every failing row on signoff/pending (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The jitter row is missed because of the regulator's noise, and the flow rows wait for the logic's OpenROAD flow.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,30 +29,31 @@ No block is drawn yet, so every transistor figure comes from schematic netlists 
 | ring_high | at least 1030 MHz | 1529.8 | 1259.2 | 1893.6 | schematic, blocks | met |
 | band_overlap | at least 10 % | 53.3 | 44.7 | 61.3 | schematic, blocks | met |
 | calibration | 0 failures | 0 | 0 | 0 | model (kirlock_ctrl around the plant fitted at the corner), blocks | met |
-| loop_bandwidth | 2 to 6 MHz | | | | model, blocks | not built |
-| loop_peaking | at most 1.5 dB | | | | model, blocks | not built |
-| jitter | at most 10 ps rms (tt) | | | | model, blocks | not built |
-| jitter_stretch | 7 ps rms (tt, stretch) | | | | model, blocks | not built |
-| ramp_tie | at most 100 ps | | | | model, blocks | not built |
-| ramp_lock_drops | 0 | | | | model, blocks | not built |
-| ramp_band_changes | 0 | | | | model, blocks | not built |
-| relock | at most 2 us | | | | model, blocks | not built |
-| relock_mismatch | at most 2 us, 5 samples | | | | model, blocks | not built |
-| spur_mismatch | at most -32 dBc, 5 samples | | | | model, blocks | not built |
-| standby_power | 0.2 mW (stretch) | | | | schematic, blocks | not built |
+| loop_bandwidth | 2 to 6 MHz | 3.70 to 3.77 | 3.88 to 4.26 | 3.42 to 3.54 | model, blocks (N = 6, 8, 10) | met |
+| loop_peaking | at most 1.5 dB | 0.68 | 0.59 | 0.85 | model, blocks (largest of N = 6, 8, 10) | met |
+| jitter | at most 10 ps rms (tt) | 27.3 | | | model, blocks (estimate from device noise, 27.1 ps from the regulator) | missed, pending |
+| jitter_stretch | 7 ps rms (tt, stretch) | 27.3 | | | model, blocks | stretch, missed |
+| ramp_tie | at most 100 ps | 5 | 31 | 14 | model, blocks (200 us ramp; 7 ps over the full 10 ms at tt, make ramp) | met |
+| ramp_lock_drops | 0 | 0 | 0 | 0 | model, blocks | met |
+| ramp_band_changes | 0 | 0 | 0 | 0 | model, blocks | met |
+| relock | at most 2 us | 1.17 | 1.37 | 1.14 | model, blocks (largest of N = 6, 8, 10 and 10 C either way) | met |
+| relock_mismatch | at most 2 us, 5 samples | 1.81 | | | model, blocks (largest of five samples) | met |
+| spur_mismatch | at most -32 dBc, 5 samples | -102.8 | | | model, blocks (largest of five samples) | met |
+| standby_power | 0.2 mW (stretch) | 0.00003 | 0.00023 | 0.00001 | schematic, blocks (standby bench) | stretch, met |
 | lock_typical | locked (tt) | 1 | | | schematic, loop (two runs) | met |
 | lock_corners | locked | 1 | 1 | 1 | schematic, loop (two runs) | met |
 | reference_spur | at most -32 dBc (ss) | | -95.7 | | schematic, loop (settling run, held cycles) | met |
 | active_power | at most 12 mW (tt) | 3.94 | | | schematic, loop (ten-cycle run, 3.44 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
-| model_agreement | at most 20 % | | | | model and schematic, loop | not built |
+| model_agreement | at most 20 % | 2.43 | 2.24 | 2.04 | model against schematic, loop (settling run) | met |
 | supply_ripple | at most 30 ps | 15.16 | 16.13 | 15.31 | schematic, supply | met |
 | logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, reset | met |
 | flow_routed | 0 violations | | | | flow | not built |
 | flow_setup_slack | at least 0 ns | | | | flow | not built |
 | flow_hold_slack | at least 0 ns | | | | flow | not built |
+| divider_recovery (own row) | 0 unrecovered states | 0 | 0 | 0 | schematic, divider_recovery | met |
 
-locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (regulator step and noise, pump offset at the fast corner, ring drift at the slow corner), are listed in signoff/pending. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
+locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (regulator step and noise, pump offset at the fast corner, ring drift at the slow corner), are listed in signoff/pending. The model and its figures are described in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
 ## Sign-off
 
@@ -67,8 +68,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff`:
 | Closed loop at tt_025C_1v80 (vco, ring and receiver benches, then the settling run and the ten cycles on transistors) | `python3 -m pip install -r requirements.txt && make loop` |
 | Control logic bench alone (kirlock_ctrl in Icarus around the loop's plant, about a minute) | `python3 -m pip install -r requirements.txt && python3 benches/logic.py logic` |
 | Reset test of the control logic | `python3 benches/logic.py reset` |
+| Cold starts, relock and the full 10 ms temperature ramp around one corner's plant (about 20 minutes) | `make ramp CORNER=tt_025C_1v80` |
 | Tests and sign-off, as CI runs them | `bash .ci/run` |
 
-Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models), `make loop-full CORNER=...` the all-transistor settling run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, and `make check` the tests of the measurement code.
+Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models), `make loop-full CORNER=...` the all-transistor settling run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, and `make check` the tests of the measurement code.
 
 Python packages come from PyPI (numpy, matplotlib, pytest, cocotb). ngspice 45, Icarus Verilog, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
