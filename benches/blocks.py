@@ -338,20 +338,9 @@ def model_agreement(corner, figures, first, band, code):
     mapping and filter from this run."""
     params = plant_params.read(ROOT / "tests" / "cases" / f"plant_{corner}.toml")
     try:
-        params.update({
-            "window_vwl_mv": figures["monitor_bias_vwl_mv"],
-            "window_mid_mv": figures["monitor_bias_vmid_mv"],
-            "window_vwh_mv": figures["monitor_bias_vwh_mv"],
-            "regulator_vwl_mv": figures["vco_vreg_vwl_mv"],
-            "regulator_mid_mv": figures["vco_vreg_mid_mv"],
-            "regulator_vwh_mv": figures["vco_vreg_vwh_mv"],
-            "filter_r_kohm": figures["loopfilter_r_kohm"],
-            "filter_c1_pf": figures["loopfilter_c1_pf"],
-            "filter_c2_pf": figures["loopfilter_c2_pf"]})
-        for point in ("vwl", "mid", "vwh"):
-            params[f"band_{point}_mhz"] = [figures[f"vco_f_b{b}_{point}_mhz"] for b in range(8)]
-    except KeyError as exc:
-        raise BenchError(f"the model comparison needs {exc.args[0]}") from exc
+        params.update(plant_params.measured_loop(figures))
+    except ValueError as exc:
+        raise BenchError(f"the model comparison: {exc}") from exc
 
     # plant preset as the settling run starts, on the run's own REFCLK edges
     settled = first["result"]
@@ -519,16 +508,16 @@ def run_model(out, corner, figures, sample=None):
     # linear loop where calibration left each N
     records = [json.loads(line) for line in (folder / "records.jsonl").read_text().splitlines()]
     plant = Plant(params)
-    points = {}
-    for record in records:
-        if record["case"] == "cold_start" and record["passed"]:
-            points[record["n"]] = loop_model.lock_point(
-                plant, params, record["n"], record["band"], record["vctrl_mv"] / 1e3, record["icp"])
-    if sorted(points) != [6, 8, 10]:
+    starts = {record["n"]: record for record in records
+              if record["case"] == "cold_start" and record["passed"]}
+    if sorted(starts) != [6, 8, 10]:
         raise BenchError("the linear loop needs a lock point at every N")
+    points = {ratio: loop_model.lock_point(plant, params, ratio, start["band"],
+                                           start["vctrl_mv"] / 1e3, start["icp"])
+              for ratio, start in starts.items()}
     if sample:
         point = points[RATIO]
-        up, down = plant.pump_currents(record_code(records, RATIO))
+        up, down = plant.pump_currents(starts[RATIO]["icp"])
         spur = loop_model.spur_dbc(point, up, down, params["pfd_reset_ps"] * 1e-12,
                                    params["pump_leak_na"] * 1e-9)
         print(f"spur_estimate_dbc = {spur:.2f}")
@@ -553,13 +542,6 @@ def run_jitter(figures, point):
     for source in noise.SOURCES:
         print(f"  {source}: {shares[source]:.3f} ps rms")
     print(f"jitter_ps = {total:.3f}")
-
-
-def record_code(records, ratio):
-    for record in records:
-        if record["case"] == "cold_start" and record.get("n") == ratio:
-            return record["icp"]
-    raise BenchError(f"no pump code at N = {ratio}")
 
 
 def main():

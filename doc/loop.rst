@@ -16,7 +16,7 @@ locked is 1 only when both runs hold. The reference spur comes from the settling
 Results
 -------
 
-Results of the loop bench in the run of .ci/run on a clean clone of commit ba27bc4 (schematic):
+Results of the loop bench in the run of .ci/run on a clean clone of commit ba27bc4 (schematic). The run of commit d90e59d printed the same figures, apart from CPU time:
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ Results of the loop bench in the run of .ci/run on a clean clone of commit ba27b
 
 Runs of the same bench outside signoff with a 3 us settling run held from 2351, 2581 and 1981 ns at static errors of 14.0, 30.1 and 11.0 ps, so the static error of the settling run moves by several picoseconds with the length of the held window, as the error still creeps by a few tenths of a picosecond a cycle.
 
-The static phase error of the settling run is larger than the pump's own offset (6.7, 1.1 and 13.0 ps in the transfer bench at the same codes), so the rest comes from the REF and FB paths into the PFD, whose edges differ. The ten-cycle run corrects more slowly than the plan's nominal trajectory (300 ps to about 45 ps in ten cycles), most of all at ss_105C_1v71. The regulator's response to a 10 mV step of VCTRL settles with a slow tail (the ten-millivolt slope read half the window's slope at ss), so the ring's gain seen within a reference cycle is lower than its static gain. The comparison with the model, which must explain it, is not built yet.
+The static phase error of the settling run is larger than the pump's own offset (6.7, 1.1 and 13.0 ps in the transfer bench at the same codes), so the rest comes from the REF and FB paths into the PFD, whose edges differ. The ten-cycle run corrects more slowly than the plan's nominal trajectory (300 ps to about 45 ps in ten cycles), most of all at ss_105C_1v71. The regulator's response to a 10 mV step of VCTRL settles with a slow tail (the ten-millivolt slope read half the window's slope at ss), so the ring's gain seen within a reference cycle is lower than its static gain. The plant agrees with the settling run within 2.0 to 2.4 % (model_error_pct, described under Loop model), but it is not yet compared with this ten-cycle trajectory, which stays listed as ten_cycle_decay.
 
 No loop deck uses device bypass. The chargepump swap into the behavioural loop (`make loop-swaps`, tt_025C_1v80, 2.5 us from 1 ns, the first-cut pump at code 3) settled at -21.6 ps with 12.1 ps peak-to-peak over its last 60 cycles with bypass on, and at -9.9 ps with 5.9 ps peak-to-peak with bypass off, so bypass moved the pump's charge from cycle to cycle as the review found.
 

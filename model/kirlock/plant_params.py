@@ -64,14 +64,7 @@ def from_figures(figures, corner, overrides=None):
             raise ValueError(f"{name} is not a pump or monitor figure")
         merged[name] = value
 
-    def figure(name):
-        if name not in merged:
-            raise ValueError(f"blocks run has no figure {name}")
-        value = merged[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise ValueError(f"figure {name} is not a finite number: {value!r}")
-        return float(value)
+    figure = _reader(merged)
 
     def whole(name):
         value = figure(name)
@@ -85,25 +78,12 @@ def from_figures(figures, corner, overrides=None):
 
     params = {"temperature_c": float(corner["temp"]), "vdd_v": float(corner["vdd"])}
 
-    # window and bands
-    window = [figure(f"monitor_bias_{point}_mv") for point in ("vwl", "vmid", "vwh")]
-    if not window[0] < window[1] < window[2]:
-        raise ValueError(f"window taps out of order: {window}")
-    params["window_vwl_mv"], params["window_mid_mv"], params["window_vwh_mv"] = window
-    for point in ("vwl", "mid", "vwh"):
-        params[f"band_{point}_mhz"] = [figure(f"vco_f_b{band}_{point}_mhz") for band in range(BANDS)]
-    for band in range(BANDS):
-        low, mid, high = (params[f"band_{point}_mhz"][band] for point in ("vwl", "mid", "vwh"))
-        if not 0 < low < mid < high:
-            raise ValueError(f"band {band} does not rise over the window: {low}, {mid}, {high}")
+    # window, bands and regulator
+    params.update(_ring(figure))
+    window = [params[f"window_{point}_mv"] for point in ("vwl", "mid", "vwh")]
     params["ring_drift_pct"] = figure("vco_drift_pct")
     params["ring_floor_mhz"] = RING_FLOOR_MHZ
-
-    # regulator
-    mapping = [figure(f"vco_vreg_{point}_mv") for point in ("vwl", "mid", "vwh")]
-    if not mapping[0] < mapping[1] < mapping[2]:
-        raise ValueError(f"regulator mapping does not rise: {mapping}")
-    params["regulator_vwl_mv"], params["regulator_mid_mv"], params["regulator_vwh_mv"] = mapping
+    params.update(_mapping(figure))
     params["regulator_bandwidth_mhz"] = _positive("vco_reg_bw_mhz", figure("vco_reg_bw_mhz"))
     params["regulator_peaking_db"] = max(0.0, figure("vco_reg_peaking_db"))
 
@@ -132,10 +112,7 @@ def from_figures(figures, corner, overrides=None):
         raise ValueError("pump transfer does not change sign from -100 ps to +100 ps")
     params["pfd_reset_ps"] = _positive("pfd_reset_pulse_ps", figure("pfd_reset_pulse_ps"))
 
-    # filter
-    params["filter_r_kohm"] = _positive("loopfilter_r_kohm", figure("loopfilter_r_kohm"))
-    params["filter_c1_pf"] = _positive("loopfilter_c1_pf", figure("loopfilter_c1_pf"))
-    params["filter_c2_pf"] = _positive("loopfilter_c2_pf", figure("loopfilter_c2_pf"))
+    params.update(_filter(figure))
 
     # divider
     params["divider_start_edges"] = whole("divider_reset_cycles")
@@ -176,6 +153,53 @@ def from_figures(figures, corner, overrides=None):
     params["refclk_delay_ns"] = round(figure("bias_start_ns") + figure("refrx_start_ns"), 9)
     params["refclk_first_high_ns"] = figure("refrx_first_high_ns")
     return params
+
+
+def measured_loop(figures):
+    """The parameters that a run of the ring, window and filter benches alone
+    gives: window taps, band curves, regulator mapping and filter."""
+    figure = _reader(figures)
+    return {**_ring(figure), **_mapping(figure), **_filter(figure)}
+
+
+def _reader(figures):
+    def figure(name):
+        if name not in figures:
+            raise ValueError(f"blocks run has no figure {name}")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ValueError(f"figure {name} is not a finite number: {value!r}")
+        return float(value)
+    return figure
+
+
+def _ring(figure):
+    params = {}
+    window = [figure(f"monitor_bias_{point}_mv") for point in ("vwl", "vmid", "vwh")]
+    if not window[0] < window[1] < window[2]:
+        raise ValueError(f"window taps out of order: {window}")
+    params["window_vwl_mv"], params["window_mid_mv"], params["window_vwh_mv"] = window
+    for point in ("vwl", "mid", "vwh"):
+        params[f"band_{point}_mhz"] = [figure(f"vco_f_b{band}_{point}_mhz") for band in range(BANDS)]
+    for band in range(BANDS):
+        low, mid, high = (params[f"band_{point}_mhz"][band] for point in ("vwl", "mid", "vwh"))
+        if not 0 < low < mid < high:
+            raise ValueError(f"band {band} does not rise over the window: {low}, {mid}, {high}")
+    return params
+
+
+def _mapping(figure):
+    mapping = [figure(f"vco_vreg_{point}_mv") for point in ("vwl", "mid", "vwh")]
+    if not mapping[0] < mapping[1] < mapping[2]:
+        raise ValueError(f"regulator mapping does not rise: {mapping}")
+    return dict(zip(("regulator_vwl_mv", "regulator_mid_mv", "regulator_vwh_mv"), mapping))
+
+
+def _filter(figure):
+    return {"filter_r_kohm": _positive("loopfilter_r_kohm", figure("loopfilter_r_kohm")),
+            "filter_c1_pf": _positive("loopfilter_c1_pf", figure("loopfilter_c1_pf")),
+            "filter_c2_pf": _positive("loopfilter_c2_pf", figure("loopfilter_c2_pf"))}
 
 
 def buffer_gm_ms(settle_ns, limit_ua, target_mv, error_mv, capacitance_pf):
