@@ -26,5 +26,9 @@ Continuous integration
      - 8 cores, nothing else running
      - 41.4 minutes (2484 s), commit d90e59d, of which 33.2 for the benches and 8.1 for the faults
      - SIGNOFF OPEN
+   * - The same, with the plant's ring and filter parameters read in one place
+     - 8 cores, nothing else running
+     - 40.5 minutes (2428 s), commit 58c4da1, of which 32.1 for the benches and 8.1 for the faults, every figure as in the run of d90e59d
+     - SIGNOFF OPEN
 
-The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
+The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
