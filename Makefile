@@ -1,7 +1,7 @@
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
 
-.PHONY: all check test loop loop-full blocks supply tuning loop-behavioural loop-swaps plots crossings signoff clean ramp logic
+.PHONY: all check test loop loop-full blocks supply tuning loop-behavioural loop-swaps plots crossings signoff signoff-kirlock signoff-vco layout layout-plot clean ramp logic
 
 all: loop
 
@@ -10,14 +10,38 @@ check:
 
 test: check signoff
 
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# both configurations side by side, each run's output kept together
 signoff:
+	$(MAKE) -j2 -k -O signoff-kirlock signoff-vco
+
+signoff-kirlock: layout
 	signoff run signoff/kirlock.toml
+
+signoff-vco: layout
+	signoff run signoff/vco.toml
+
+layout: build/layout/vco.mag
+
+build/layout/vco.mag: layout/vco.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/vco.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
+	grep -q "^vco drawn" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/vco.gds -rd png=doc/layout.png
 
 loop:
 	$(PYTHON) benches/blocks.py loop --corner $(CORNER)
 
+# the all-transistor settling run, on the netlist (extracted vco included) of the last signoff run
+FULL = build/loop-full/$(CORNER)
 loop-full:
-	$(PYTHON) benches/blocks.py full --corner $(CORNER)
+	mkdir -p $(FULL)
+	cp build/signoff/kirlock/spec/loop/$(CORNER)/header.spice build/signoff/kirlock/spec/loop/$(CORNER)/cells.spice $(FULL)/
+	SIGNOFF_HEADER=$(CURDIR)/$(FULL)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(FULL)/cells.spice \
+		SIGNOFF_DIR=$(CURDIR)/$(FULL) $(PYTHON) benches/blocks.py full --corner $(CORNER) > $(FULL).txt
 
 blocks:
 	$(PYTHON) benches/blocks.py blocks --corner $(CORNER)

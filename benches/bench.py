@@ -20,6 +20,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
          "divider", "monitor"]
+# the vco is drawn as two cells, so its own level sits above the netlist
+HALVES = {"vco": ["vco_reg", "vco_core"]}
 PREFIXES = set(CELLS) | {"supply", "loop", "pump", "standby"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -72,6 +74,9 @@ def corner_text(corner):
     if os.environ.get("SIGNOFF_HEADER"):
         lines.append(f".include {os.environ['SIGNOFF_HEADER']}")
         lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+        lines += [f".include {ROOT / 'spice' / block}.spice" for block in HALVES
+                  if f".subckt {block} " not in netlist]
     else:
         if not pdk:
             raise BenchError("PDK_ROOT is not set")
@@ -80,9 +85,8 @@ def corner_text(corner):
         lines.append(f".temp {spec['temp']}")
         lines.append(f".param vdd={spec['vdd']}")
         for cell in CELLS:
-            path = ROOT / "spice" / f"{cell}.spice"
-            if path.exists():
-                lines.append(f".include {path}")
+            for name in HALVES.get(cell, []) + [cell]:
+                lines.append(f".include {ROOT / 'spice' / name}.spice")
     lines.append(".include stdcells.spice")
     return "\n".join(lines) + "\n"
 

@@ -117,9 +117,10 @@ def deck_params(name, figures, whole):
         return bits("i", pump_code(figures), 5)
     if name in NOISE_DECKS:
         try:
-            return noise.deck_params(name, figures, pump_code(figures))
+            params = noise.deck_params(name, figures, pump_code(figures))
         except ValueError as exc:
             raise BenchError(f"{name}: {exc}") from exc
+        return dict(params or {}, spice=ROOT / "spice")
     return None
 
 

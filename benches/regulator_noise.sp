@@ -3,7 +3,7 @@ vco regulator output noise at VREG with its reference string and filters
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-xenb en enb vdd 0 vco_inv wn=0.5 wp=1
+xenb en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1 $ the vco_core drives enb in the vco, so a kit inverter stands in here
 
 * bias cell, its other outputs loaded by their consumers' diodes
 xbias vdd ibcp ib ibmon vdd 0 bias

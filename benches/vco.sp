@@ -22,7 +22,10 @@ vsrc src 0 pwl(0 {vwl} 1n {vwl} 2n {vwl} 3n {vwl} 4n {vwl} 5n {vwl} 6n {vwl} 7n 
 rsrc src vctrl 1k
 cfilter vctrl 0 1.2p
 
-xvco vctrl en b0 b1 b2 ib ring vddvco 0 vco
+* the vco's two halves with an ammeter in the ring's supply
+xvreg vctrl en enb ib vreg vddvco 0 vco_reg
+vring vreg vregcore 0
+xvcore vregcore en enb b0 b1 b2 ring vddvco 0 vco_core
 cwring ring 0 20f $ wire
 
 * output buffer with its fabric load, divider clock input
@@ -39,7 +42,7 @@ vsupreg vddreg 0 dc {vdd} ac 0
 vstep stepsrc 0 dc {vmid} ac 0 pwl(0 {vmid} 20n {vmid} 20.1n {vmid+2*dv})
 rstep stepsrc vctrlreg 1k
 cstep vctrlreg 0 1.2p
-xenbreg vddreg enbreg vddreg 0 vco_inv wn=0.5 wp=1
+xenbreg vddreg 0 0 vddreg vddreg enbreg sky130_fd_sc_hd__inv_1 $ the vco_core drives enb in the vco, so a kit inverter stands in here
 
 * bias cell, its other outputs loaded by their consumers' diodes
 xbiasreg vddreg ibcpreg ibreg ibmonreg vddreg 0 bias
@@ -49,7 +52,7 @@ cwibreg ibreg 0 20f $ wire
 xreg vctrlreg vddreg enbreg ibreg vregonly vddreg 0 vco_reg
 rring vregonly 0 2.7k
 
-.ic v(xvco.xcore.n1)=0
+.ic v(xvcore.n1)=0
 
 .control
 set noaskquit
@@ -105,7 +108,6 @@ let drift = 0
 * band curves, one run a band with the control voltage stepped up through the window
 * the first read starts 37 ns in, after the restorer has settled, and the large steps get 20 ns because VREG settles slowly
 * band 0's run ends with the vco's supply dropped to 1.71 V for the dropout
-save all @m.xvco.xreg.xmp.msky130_fd_pr__pfet_01v8[id] @m.xvco.xreg.xbl.msky130_fd_pr__nfet_01v8[id]
 while b < 8
   alter vb0 dc = vsup*(b % 2)
   alter vb1 dc = vsup*(floor(b/2) % 2)
@@ -140,7 +142,7 @@ while b < 8
     let tstop = tdrop + 14e-9
   end
   tran $&tstep $&tstop 0 $&tstep
-  let iring = @m.xvco.xreg.xmp.msky130_fd_pr__pfet_01v8[id] - @m.xvco.xreg.xbl.msky130_fd_pr__nfet_01v8[id]
+  let iring = i(vring)
   let p = 0
   while p < 5
     let tread = tpoint[p]
@@ -157,9 +159,9 @@ while b < 8
       let vavg = 0
       let vr0avg = 0
       let vmidavg = 0
-      meas tran vavg avg v(xvco.vreg) from=$&tread to=$&tend
-      meas tran vr0avg avg v(xvco.xreg.vr0) from=$&tread to=$&tend
-      meas tran vmidavg avg v(xvco.xreg.vmid) from=$&tread to=$&tend
+      meas tran vavg avg v(vreg) from=$&tread to=$&tend
+      meas tran vr0avg avg v(xvreg.vr0) from=$&tread to=$&tend
+      meas tran vmidavg avg v(xvreg.vmid) from=$&tread to=$&tend
       if (vavg <= 0) | (vr0avg <= 0) | (vmidavg <= 0)
         echo "error: no regulator voltages at point $&p"
         let bad = 1
@@ -173,7 +175,7 @@ while b < 8
       let iavg = 0
       let vavg = 0
       meas tran iavg avg iring from=$&tread to=$&tend
-      meas tran vavg avg v(xvco.vreg) from=$&tread to=$&tend
+      meas tran vavg avg v(vreg) from=$&tread to=$&tend
       if (iavg <= 0) | (vavg <= 0)
         echo "error: no ring current in band $&b at point $&p"
         let bad = 1
@@ -191,9 +193,9 @@ while b < 8
     let vreglow = 0
     let vr0low = 0
     let vmidlow = 0
-    meas tran vreglow avg v(xvco.vreg) from=$&tread to=$&tend
-    meas tran vr0low avg v(xvco.xreg.vr0) from=$&tread to=$&tend
-    meas tran vmidlow avg v(xvco.xreg.vmid) from=$&tread to=$&tend
+    meas tran vreglow avg v(vreg) from=$&tread to=$&tend
+    meas tran vr0low avg v(xvreg.vr0) from=$&tread to=$&tend
+    meas tran vmidlow avg v(xvreg.vmid) from=$&tread to=$&tend
     if (vreglow <= 0) | (vr0low <= 0) | (vmidlow <= 0)
       echo "error: no regulator output at 1.71 V"
       let bad = 1
@@ -271,7 +273,7 @@ let tend = tstart + tperiod
 let iavg = 0
 let vregavg = 0
 meas tran iavg avg i(vsupvco) from=$&tstart to=$&tend
-meas tran vregavg avg v(xvco.vreg) from=$&tstart to=$&tend
+meas tran vregavg avg v(vreg) from=$&tstart to=$&tend
 let duty = 100*(tfall - tstart)/(tperiod/7)
 let power = -1e3*iavg*vsup
 let f1g = 7e-6/tperiod

@@ -14,7 +14,6 @@ vreg vsrc 0 {vring}
 rreg vsrc vreg 1
 xcd vreg 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=4
 
-xenb en enb vdd 0 vco_inv wn=0.5 wp=1
 xcore vreg en enb b0 b1 b2 ring vdd 0 vco_core
 cwring ring 0 20f $ wire
 xbuf ring out vdd 0 clkbuf

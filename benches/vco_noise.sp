@@ -13,13 +13,15 @@ vb2 b2 0 {bit2*vdd}
 vreg vsrc 0 {vring}
 rreg vsrc vreg 1
 xcd vreg 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=4
-xenb en enb vdd 0 vco_inv wn=0.5 wp=1
 xcore vreg en enb b0 b1 b2 ring vdd 0 vco_core
 cwring ring 0 20f $ wire
 xbuf ring out vdd 0 clkbuf
 cwout out 0 50f $ wire
 
 * one stage with its input and output held at a bias point of the cycle
+* The drawn core is extracted flat, so the stage comes from the schematic.
+* ngspice keeps the first vco_core and warns about this one.
+.include {{spice}}/vco_core.spice
 * The output source takes the stage's drain current, so its noise current
 * reads as a voltage on sense.
 vsreg sreg 0 {vring}

@@ -15,7 +15,6 @@ vreg vsrc 0 1.25
 rreg vsrc vreg 1
 xcd vreg 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=4
 
-xenb en enb vddcore 0 vco_inv wn=0.5 wp=1
 xcore vreg en enb b0 b1 b2 ring vddcore 0 vco_core
 cwring ring 0 20f $ wire
 

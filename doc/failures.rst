@@ -327,3 +327,30 @@ Loop model
    * - A deck of the standby bench printed no figure in the blocks bench.
      - bench.py takes only figure names that begin with a cell or bench prefix, and "standby" was not one.
      - The prefix was added.
+
+Drawn vco
+---------
+
+These failures were met while the vco was drawn in Magic (layout/vco.tcl) and its extraction was put back into the loop. Figures come from capacitance-only extractions at tt_025C_1v80 unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The extracted regulator oscillated with 1 mA of DC load at tt (33 mV peak-to-peak) and from 0.8 mA at ff_n40C_1v89 (57 mV at 1 mA), where the ring draws 0.3 to 0.55 mA and more in band 0.
+     - About 42 fF of wiring on o1, the first stage's output, lowered the second pole. Swapping the Miller capacitor's plates, to put o1 on the top plate, moved only 6 fF off o1 and left every case oscillating.
+     - The nulling resistor XE3 was halved to about 16 kOhm (l = 15). The extracted regulator is stable up to 2 mA at tt and ff, and a 0.4 to 1 mA step settles to 1 mV in 28 to 37 ns.
+   * - The reference string's resistors, drawn as segments whose lengths add up to the schematic's, put vr0 and vmid 12 and 10 mV high.
+     - Each joint between segments adds two contact heads to the resistance.
+     - The segments are drawn shorter, so that each resistor simulates within 0.005 % of its schematic value. LVS sees them 0.7 % short, inside its 1 % tolerance.
+   * - After the halves were joined, LVS of the whole vco found VREG, VDD and EN split between the regulator and the core, while DRC was clean.
+     - The joints were drawn at the core's own pin heights, not at its placed heights, so they ended in empty space.
+     - The joints add the core's placement offset.
+   * - The regulator cell landed 0.6 um low in the top cell.
+     - Magic's getcell puts a cell's outline, not its origin, at the box.
+     - A placement step reads the cell's outline first and offsets the box by it.
+   * - The drawn ring ran at 0.915 of the schematic with its 15 fF wire estimates in band 0 and 0.95 in band 7, below the 0.95 first hoped for.
+     - Each ring node carries 21.5 to 23.7 fF of wiring and coupling, and the bank's bottom plates add their own capacitance to the substrate, which the schematic did not have. Halving that bottom-plate capacitance in the netlist raised band 0 by 6 %.
+     - Kept: the extracted ring still reaches band 0 at VWH of 1182 MHz at ss_105C_1v71, above the 1080 MHz that the range with margin asks.
