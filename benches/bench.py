@@ -10,10 +10,11 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -157,6 +158,26 @@ def check_log(text, deck):
             raise BenchError(f"{deck}: {line.strip()}")
 
 
+def ngspice(run, name, timeout):
+    """One batch run's exit code, output and CPU seconds. The CPU time is that of
+    this process alone, because a bench may run two decks at once."""
+    with open(run / "stdout.txt", "w") as out, open(run / "stderr.txt", "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", name], cwd=run, stdout=out, stderr=err)
+        timer = threading.Timer(timeout, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    if os.WIFSIGNALED(status) and os.WTERMSIG(status) == signal.SIGKILL:
+        raise BenchError(f"{name}: no result after {timeout} s")
+    stdout = (run / "stdout.txt").read_text(errors="replace")
+    stderr = (run / "stderr.txt").read_text(errors="replace")
+    (run / "stdout.txt").unlink()
+    (run / "stderr.txt").unlink()
+    return os.waitstatus_to_exitcode(status), stdout, stderr, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=True):
     """Run one deck in its own folder and return the figures it printed."""
     deck = Path(deck)
@@ -175,20 +196,13 @@ def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=T
         raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")
     (run / deck.name).write_text(text)
     (run / "stdcells.spice").write_text(stdcell_text(text))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{deck.name}: no result after {timeout} s") from exc
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = proc.stdout + proc.stderr
+    returncode, stdout, stderr, cpu = ngspice(run, deck.name, timeout)
+    log = stdout + stderr
     (run / "run.log").write_text(log + f"\nngspice cpu seconds: {cpu:.1f}\n")
-    if proc.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}, see {run / 'run.log'}")
+    if returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit {returncode}, see {run / 'run.log'}")
     check_log(log, deck.name)
-    figures = parse_figures(proc.stdout)
+    figures = parse_figures(stdout)
     if require_figures and not figures:
         raise BenchError(f"{deck.name}: printed no figure")
     return figures, run

@@ -14,9 +14,9 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +46,8 @@ LAG = 1e-9
 OFFSET = 300e-12
 LVDS_EDGE = 100e-12
 SETTLE_RUN = 2.4e-6
+PRESET_RUN = 60e-9
+PRESET_READ = 30e-9
 SAMPLE_BASE = ROOT / "tests" / "cases" / "blocks_tt_025C_1v80.toml"
 # 200 us, fifty times faster than the specification's 10 ms, which can only raise
 # the tracking error; make ramp runs the whole 10 ms
@@ -161,32 +163,45 @@ def ring_fit(figures):
             "ic": f"{ic[0]:.6e}"}
 
 
-def fitted_preset(figures, fit):
-    """VCTRL at which the fitted ring runs at N times the reference, through the
-    regulator's measured mapping."""
+def fitted_vreg(fit):
+    """VREG at which the fitted ring runs at N times the reference."""
     coeff = [float(fit[key]) for key in ("fd", "fc", "fb", "fa")]
     coeff[-1] -= RATIO * FREF
     roots = [r.real + 1.25 for r in np.roots(coeff) if abs(r.imag) < 1e-9 and abs(r.real) < 0.15]
     if not roots:
         raise BenchError("the fitted ring does not reach the target inside its points")
+    return min(roots, key=lambda r: abs(r - 1.25))
+
+
+def mapping(figures):
+    """VREG at VWL, mid-window and VWH in the vco bench, with the taps."""
     try:
         vreg = [figures[f"vco_vreg_{name}_mv"] / 1e3 for name in ("vwl", "mid", "vwh")]
     except KeyError as exc:
         raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
-    return float(np.interp(min(roots, key=lambda r: abs(r - 1.25)), vreg, taps(figures)))
+    return np.array(vreg), np.array(taps(figures))
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+def fitted_preset(figures, fit):
+    """VCTRL at which the fitted ring runs at N times the reference, through the
+    regulator's measured mapping."""
+    vreg, window = mapping(figures)
+    return float(np.interp(fitted_vreg(fit), vreg, window))
+
+
+def mapping_slope(figures, vctrl):
+    """Local slope of VREG against VCTRL in the vco bench's mapping."""
+    vreg, window = mapping(figures)
+    upper = int(np.clip(np.searchsorted(window, vctrl), 1, len(window) - 1))
+    return (vreg[upper] - vreg[upper - 1]) / (window[upper] - window[upper - 1])
 
 
 def timed_run(deck, folder, corner, params, output, timeout=3600):
     """A waveform deck's written columns and the CPU minutes it took."""
-    before = cpu_minutes()
     _, run = run_deck(ROOT / "benches" / deck, folder, corner, params, timeout=timeout,
                       require_figures=False)
-    return measure.read_wrdata(run / output), cpu_minutes() - before
+    cpu = re.search(r"ngspice cpu seconds: ([\d.]+)", (run / "run.log").read_text())
+    return measure.read_wrdata(run / output), float(cpu.group(1)) / 60
 
 
 def settle(out, corner, figures, code):
@@ -199,11 +214,24 @@ def settle(out, corner, figures, code):
     vctrl = fitted_preset(figures, fit)
     params = dict(fit, **bits("i", code, 5))
     params.update({"fnom": f"{RATIO * FREF:.6e}", "ratio": RATIO,
-                   "tref": f"{SETTLE_REFERENCE * 1e9:.4f}n", "vctrl": f"{vctrl:.5f}",
-                   "vint": f"{vctrl:.5f}", "fbfirst": f"{fbfirst:.6e}",
-                   "fbgate": f"{fbfirst - 0.25 / FREF:.6e}", "tstep": "20p",
-                   "tstop": f"{SETTLE_RUN * 1e9:.0f}n", "tmax": "200p"})
+                   "tref": f"{SETTLE_REFERENCE * 1e9:.4f}n", "fbfirst": f"{fbfirst:.6e}",
+                   "fbgate": f"{fbfirst - 0.25 / FREF:.6e}", "tstep": "20p", "tmax": "200p"})
+
+    # The regulator on the fitted ring's steady current sits a few mV of VREG away
+    # from the vco bench's mapping, so the preset is corrected once from a short run
+    # with the pump off.
+    probe = dict(params, vctrl=f"{vctrl:.5f}", vint=f"{vctrl:.5f}", cpen=0,
+                 tstop=f"{PRESET_RUN * 1e9:.0f}n")
+    wave, probe_minutes = timed_run("loop_settle.sp", out / "preset", corner, probe,
+                                    "settle_out.txt")
+    late = wave["time"] >= PRESET_RUN - PRESET_READ
+    vreg = measure.average(wave["time"][late], wave["v(vreg)"][late])
+    vctrl += (fitted_vreg(fit) - vreg) / mapping_slope(figures, vctrl)
+
+    params.update({"vctrl": f"{vctrl:.5f}", "vint": f"{vctrl:.5f}", "cpen": 1,
+                   "tstop": f"{SETTLE_RUN * 1e9:.0f}n"})
     wave, minutes = timed_run("loop_settle.sp", out / "settle", corner, params, "settle_out.txt")
+    minutes += probe_minutes
     ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
     # the integrator's own cycles stand for the ring's edges
@@ -226,6 +254,7 @@ def settle(out, corner, figures, code):
         - measure.average(time[inside], wave["v(vctrl)"][inside]),
         "vctrl_end": measure.average(time[inside], wave["v(vctrl)"][inside]),
         "vctrl_preset": vctrl,
+        "preset_error_v": fitted_vreg(fit) - vreg,
         "start_hz": start_hz,
         "ref_edges": ref,
         "first_fb": float(fb[fb > ref[0] - 0.5 / FREF][0]),
@@ -282,13 +311,11 @@ def loop_deck_params(band, code):
     return params
 
 
-def step_run(out, corner, figures, band, code, vctrl, vint_offset):
+def step_run(out, corner, figures, params, found, vint_offset):
     """Ten reference cycles on transistors from the probed lock voltage, with
     FB about 300 ps behind the reference."""
     vdd, _ = corner_values(corner)
-    kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
-    params = loop_deck_params(band, code)
-    vctrl, frequency, fb, trials = find_lock_voltage(out, corner, params, vctrl, kvco)
+    vctrl, frequency, fb, trials = found
     delay = figures["refrx_delay_ps"] * 1e-12
     first_ref = fb[0] - OFFSET
     tref = first_ref - delay - LVDS_EDGE / 2
@@ -381,11 +408,22 @@ def model_agreement(corner, figures, first, band, code):
 
 
 def run_loop(out, corner, figures):
-    band, _ = lock_band(figures)
+    band, vctrl = lock_band(figures)
     code = pump_code(figures)
-    first = settle(out, corner, figures, code)
-    second = step_run(out, corner, figures, band, code, first["vctrl_end"],
-                      first["vint_offset"])
+    params = loop_deck_params(band, code)
+    kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
+
+    # the transistor vco's probes need nothing from the settling run, so they run
+    # beside it where the machine has cores to spare
+    if (os.cpu_count() or 1) >= 4:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            probes = pool.submit(find_lock_voltage, out, corner, params, vctrl, kvco)
+            first = settle(out, corner, figures, code)
+            found = probes.result()
+    else:
+        found = find_lock_voltage(out, corner, params, vctrl, kvco)
+        first = settle(out, corner, figures, code)
+    second = step_run(out, corner, figures, params, found, first["vint_offset"])
     agreement = model_agreement(corner, figures, first, band, code)
     settled = first["result"]
     step = second["result"]
@@ -412,6 +450,8 @@ def run_loop(out, corner, figures):
 
     print(f"loop_band = {band}")
     print(f"loop_pump_code = {code}")
+    print(f"loop_settle_preset_v = {first['vctrl_preset']:.5f}")
+    print(f"loop_settle_preset_error_mv = {first['preset_error_v'] * 1e3:.2f}")
     print(f"loop_settle_initial_error_ps = {settled.initial_error_ps:.1f}")
     print(f"loop_settle_final_error_ps = {settled.final_error_ps:.2f}")
     if settled.locked:
@@ -539,7 +579,8 @@ def run_jitter(figures, point):
         total, shares, _ = noise.jitter(figures, point)
     except ValueError as exc:
         raise BenchError(f"jitter: {exc}") from exc
-    print("jitter estimate from device noise (schematic), 10 kHz to 50 MHz at 1.0 GHz:")
+    print("jitter estimate from device noise (extracted vco, other blocks schematic), "
+          "10 kHz to 50 MHz at 1.0 GHz:")
     for source in noise.SOURCES:
         print(f"  {source}: {shares[source]:.3f} ps rms")
     print(f"jitter_ps = {total:.3f}")

@@ -25,7 +25,7 @@ vcode4 code4 0 0
 vcode5 code5 0 {vdd}
 vrxen rx_en 0 {vdd}
 vvcoen vco_en 0 {vdd}
-vcpen cp_en 0 {vdd}
+vcpen cp_en 0 {{{cpen}}*vdd}
 vmonen mon_en 0 {vdd}
 vdrive drive 0 0
 vsar sar 0 0

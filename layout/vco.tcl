@@ -1,4 +1,4 @@
-# Coordinates are in um. Magic's internal unit in sky130A is 5 nm.
+# coordinates in um; Magic's internal unit in sky130A is 5 nm
 proc u {x} { return [expr {round($x * 200.0)}] }
 proc um {i} { return [expr {$i / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -6,7 +6,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Rectangles of one layer of a cell's .mag file, in its own internal units.
+# rectangles of each layer of a cell's .mag file, in its own internal units
 proc mag_rects {file} {
     set f [open $file]
     set layer ""
@@ -28,10 +28,8 @@ proc overlaps {r s} {
     return [expr {$a < $g && $e < $c && $b < $h && $f < $d}]
 }
 
-# Place a kit device generator with its lower-left corner at (x, y) um.
-# Returns a dict of its terminals as metal1 (or the generator's top metal)
-# rectangles in um: sd (diffusion contacts, left to right), gate, guard,
-# and box (the instance's outline).
+# kit device generator with the corner of its outline at (x, y); returns its
+# contacts as metal1 rectangles (sd left to right, gate, guard) and its box
 proc dev {name type x y args} {
     set p [sky130::${type}_defaults]
     foreach {k v} $args { dict set p $k $v }
@@ -78,7 +76,7 @@ proc dev {name type x y args} {
     return $res
 }
 
-# One contact centred at (x, y) with its two metals around it.
+# one contact centred at (x, y) with its two metals
 proc via {kind x y} {
     lassign [dict get {
         mcon {0.17 locali 0.33 metal1 0.29}
@@ -92,7 +90,7 @@ proc via {kind x y} {
     rect $kind [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
 }
 
-# Contacts from metal1 (or locali) up to the given metal at (x, y).
+# contacts from one metal up to another at (x, y)
 proc stack {x y from to} {
     set order {locali mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
     set i [lsearch $order $from]
