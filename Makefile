@@ -19,8 +19,9 @@ signoff:
 signoff-kirlock: layout
 	signoff run signoff/kirlock.toml
 
+# the vco's own run fills the cores that the loop bench leaves, so it yields to it
 signoff-vco: layout
-	signoff run signoff/vco.toml
+	nice -n 10 signoff run signoff/vco.toml
 
 layout: build/layout/vco.mag
 

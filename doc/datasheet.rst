@@ -241,3 +241,38 @@ Standby and wake timing
 
 A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. Wake to lock with the die 10 C warmer or cooler than at entry is 1.14 to 1.37 us over the three corners and N = 6, 8 and 10, and at most 1.81 us with the comparator and pump mismatch of five samples (model, blocks bench of the CI run of commit d90e59d). Standby power, with the codes kept and the reference running at the pins, is 0.03 uW at tt_025C_1v80, 0.23 uW at ss_105C_1v71 and 0.008 uW at ff_n40C_1v89 (schematic, standby bench of the same run).
 
+
+Physical design
+---------------
+
+The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The other analog blocks and the logic are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - vco area (outline of the top cell)
+     - 77,794 um2, 542.5 by 143.4 um
+     - drawn layout, signoff/vco.toml in the CI run of commit 84aee5d
+   * - of which the regulator (vco_reg)
+     - 472.9 by 143.4 um, most of it under the 80 pF decoupling capacitor
+     - drawn layout
+   * - of which the ring core (vco_core)
+     - 55.6 by 42.3 um
+     - drawn layout
+   * - Wiring capacitance of the vco, all nets
+     - 6.36 pF
+     - extracted layout, same run
+   * - Ring node capacitance to everything
+     - 21.5 to 23.7 fF a node
+     - extracted vco_core alone, tt_025C_1v80
+   * - Added time-interval error from 20 mV peak-to-peak at 10 MHz on the vco's supply alone (vco_supply_ripple, at most 30 ps)
+     - 15.46 ps at tt_025C_1v80, 15.40 ps at ss_105C_1v71, 15.13 ps at ff_n40C_1v89
+     - extracted layout, ripple bench of the same run
+
+The layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic. Its floorplan, ports and node capacitances are described in the vco layout chapter.
+
+.. image:: layout.png
+   :width: 100 %

@@ -8,8 +8,8 @@ Two-run loop bench
 
 The all-transistor settling run took 57 to 60 minutes a corner on one core in the first cut, so the loop bench (`make loop`, and the loop bench of signoff) uses the two runs that the specification allows above 30 minutes. Both runs start from the figures of the receiver, filter, monitor-bias, vco and ring benches at the same corner. The reference reaches the receiver at 200 mV differential, the level at which the receiver bench measures its delay.
 
-1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the first FB edge comes 1 ns after the first REFCLK edge. The run lasts 2.4 us with trtol = 1 and a 200 ps step ceiling. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each.
-2. The ten-cycle run (benches/loop.sp) has every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the settling run's final value until the ring runs at 1 GHz within 0.01 %, at most five probes. The whole loop then starts there, with VINT offset from VCTRL as the settling run left it, and with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset. It must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter (C1 times the change of VINT plus C2 times the change of VCTRL, read 1 ns ahead of successive edges) whose sign reduces the error measured at that edge.
+1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the preset is then corrected once by the VREG that a 60 ns run of the same deck with the pump off holds. The extracted regulator on the fit's steady current sits 1.5 to 7.4 mV of VREG away from the vco bench's mapping, which is read with the ring's pulsed current, and a preset that far off left a slow tail that had not settled by 2.4 us at ss_105C_1v71. The first FB edge comes 1 ns after the first REFCLK edge. The run lasts 2.4 us with trtol = 1 and a 200 ps step ceiling. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each.
+2. The ten-cycle run (benches/loop.sp) has every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the vco bench's 1 GHz point until the ring runs at 1 GHz within 0.01 %, at most five probes. They need nothing from the settling run, so on a machine with four cores or more they run beside it. The whole loop then starts there, with VINT offset from VCTRL as the settling run left it, and with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset. It must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter (C1 times the change of VINT plus C2 times the change of VCTRL, read 1 ns ahead of successive edges) whose sign reduces the error measured at that edge.
 
 locked is 1 only when both runs hold. The reference spur comes from the settling run's held cycles, as the periodic part of the integrator's phase, and power from the ten-cycle run's supply current plus the logic's budget of 0.5 mW, since the logic has no gate netlist yet.
 
