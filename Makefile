@@ -19,9 +19,8 @@ signoff:
 signoff-kirlock: layout
 	signoff run signoff/kirlock.toml
 
-# the vco's own run fills the cores that the loop bench leaves, so it yields to it
 signoff-vco: layout
-	nice -n 10 signoff run signoff/vco.toml
+	signoff run signoff/vco.toml
 
 layout: build/layout/vco.mag
 

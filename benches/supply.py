@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Supply-ripple bench: vco and clkbuf at the 1 GHz lock point, 20 mV peak-to-peak
-at 10 MHz on VDD against a clean run from the same start. With --alone, the vco
-by itself, its loads on a clean supply, at the 1 GHz point of the committed
-parameter set of the corner, trimmed on the netlist being run.
+"""Supply-ripple bench: vco and clkbuf at the 1 GHz point, 20 mV peak-to-peak at
+10 MHz on VDD against a clean run from the same start. The point is that of the
+committed parameter set of the corner, with VCTRL trimmed on the netlist being
+run. With --alone, the vco by itself, its loads on a clean supply.
 
     python3 benches/supply.py [--corner NAME] [--alone]
 """
@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import ROOT, BenchError, corner_values, current_corner, run_deck  # noqa: E402
-from blocks import bits, lock_band, run_blocks  # noqa: E402
+from blocks import bits  # noqa: E402
 from kirlock import measure  # noqa: E402
 
 RIPPLE = 0.01
@@ -59,7 +59,9 @@ def ring_node(netlist):
     return "xvco.xcore.n1"
 
 
-def alone(corner, vdd, out):
+def trimmed_ripple(deck, node, corner, vdd, out):
+    """Added TIE at the 1 GHz point of the committed parameter set of the corner,
+    with VCTRL trimmed on the netlist being run."""
     path = ROOT / "tests" / "cases" / f"plant_{corner}.toml"
     if not path.exists():
         raise BenchError(f"{path.name} is missing")
@@ -72,10 +74,10 @@ def alone(corner, vdd, out):
 
     def run(name, vctrl, ripple, stop):
         params = dict(base, vctrl=f"{vctrl:.5f}", ripple=ripple, stop=f"{stop * 1e9:.0f}n")
-        _, folder = run_deck(ROOT / "benches" / "ripple.sp", out / name, corner, params,
+        _, folder = run_deck(ROOT / "benches" / deck, out / name, corner, params,
                              require_figures=False)
-        wave = measure.read_wrdata(folder / "ripple_out.txt")
-        return measure.crossings(wave["time"], wave["v(bufout)"], vdd / 2)
+        wave = measure.read_wrdata(folder / f"{Path(deck).stem}_out.txt")
+        return measure.crossings(wave["time"], wave[node], vdd / 2)
 
     def frequency(edges):
         edges = edges[edges >= TRIM_START]
@@ -99,10 +101,7 @@ def alone(corner, vdd, out):
     clean = run("clean", vctrl, 0.0, stop)
     rippled = run("rippled", vctrl, RIPPLE, stop)
     tie = measure.added_tie(clean, rippled, RIPPLE_START, stop, 1 / RIPPLE_FREQ)
-    print(f"ripple_band = {band}")
-    print(f"ripple_vctrl_v = {vctrl:.4f}")
-    print(f"ripple_freq_mhz = {freq / 1e6:.2f}")
-    print(f"tie_pp_ps = {tie * 1e12:.2f}")
+    return band, vctrl, freq, tie
 
 
 def main():
@@ -116,27 +115,14 @@ def main():
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / bench / corner)
     out.mkdir(parents=True, exist_ok=True)
     if args.alone:
-        alone(corner, vdd, out)
-        return 0
-
-    figures = run_blocks(out, corner, ["monitor_bias", "vco"])
-    band, vctrl = lock_band(figures)
-    edges = {}
-    for name, ripple in (("clean", 0.0), ("rippled", RIPPLE)):
-        params = dict(bits("b", band, 3), vctrl=f"{vctrl:.4f}", ripple=ripple)
-        _, run = run_deck(ROOT / "benches" / "supply.sp", out / name, corner, params,
-                          require_figures=False)
-        wave = measure.read_wrdata(run / "supply_out.txt")
-        node = [key for key in wave if key != "time"][0]
-        edges[name] = measure.crossings(wave["time"], wave[node], vdd / 2)
-    stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ
-    tie = measure.added_tie(edges["clean"], edges["rippled"], RIPPLE_START, stop,
-                           1 / RIPPLE_FREQ)
-    print(f"supply_band = {band}")
-    print(f"supply_vctrl_v = {vctrl:.4f}")
+        band, vctrl, freq, tie = trimmed_ripple("ripple.sp", "v(bufout)", corner, vdd, out)
+    else:
+        band, vctrl, freq, tie = trimmed_ripple("supply.sp", "v(out)", corner, vdd, out)
+    print(f"{bench}_band = {band}")
+    print(f"{bench}_vctrl_v = {vctrl:.4f}")
+    print(f"{bench}_freq_mhz = {freq / 1e6:.2f}")
     print(f"tie_pp_ps = {tie * 1e12:.2f}")
     return 0
-
 
 if __name__ == "__main__":
     try:

@@ -28,14 +28,14 @@ cwout out 0 50f $ wire
 xfabric out 0 0 vdd vdd fabric sky130_fd_sc_hd__clkbuf_16
 cfabric fabric 0 20f
 
-.ic v(vctrl)={{vctrl}} v(vint)={{vctrl}} v(xvco.xcore.n1)=0
+.ic v(vctrl)={{vctrl}} v(vint)={{vctrl}} v({{n1}})=0
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 5p 400n 0 5p
+tran 5p {{stop}} 0 5p
 wrdata supply_out.txt v(out)
 .endc
 .end

@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-.ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`) and `signoff run signoff/kirlock.toml`, then prints signoff/pending and its own wall time. signoff runs every bench at every corner and mismatch sample side by side, on as many workers as the machine has cores, in the order of the specification's rows: the blocks bench at three corners and five samples first, then the loop bench and the supply bench at three corners, and the logic bench and reset test once. The blocks bench ends each corner with the logic's cold starts around the plant fitted there (about 6 s), the logic bench takes about 50 s and the reset test 3 s, and the planted logic fault reruns the logic bench. The loop bench at each corner is the longest single run, so it sets the wall time on a machine with eight cores.
+.ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`), draws the vco (`make layout`), and runs `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` side by side, then prints signoff/pending and its own wall time. signoff runs every bench at every corner and mismatch sample side by side, on as many workers as the machine has cores, in the order of the specification's rows: the blocks bench at three corners and five samples first, then the loop bench and the supply bench at three corners, and the logic bench and reset test once. The blocks bench ends each corner with the logic's cold starts around the plant fitted there (about 6 s), the logic bench takes about 50 s and the reset test 3 s, and the planted logic fault reruns the logic bench. The loop bench at each corner is the longest single run, so it sets the wall time on a machine with eight cores.
 
 .. list-table::
    :header-rows: 1

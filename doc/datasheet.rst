@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit d90e59d). Its gate netlist and layout are not built yet.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit d90e59d). The vco is drawn and its extraction is simulated in place of its schematic. The logic's gate netlist and the other blocks' layouts are not built yet.
 
 Operating conditions
 --------------------
@@ -77,7 +77,7 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The figures are those of the README's results table, from the CI run of commit d90e59d on schematic netlists, and the transistor figures are unchanged from the run of commit ba27bc4 that first printed them. Tuning curves at tt_025C_1v80 (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell):
+The figures are those of the README's results table, from the CI run of commit 55b081d, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 were drawn before the vco was laid out (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell), and the drawn ring runs 5 to 9 % slower than they show:
 
 .. image:: tuning_curves.png
 
@@ -255,7 +255,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - Source
    * - vco area (outline of the top cell)
      - 77,794 um2, 542.5 by 143.4 um
-     - drawn layout, signoff/vco.toml in the CI run of commit 84aee5d
+     - drawn layout, signoff/vco.toml in the CI run of commit 55b081d
    * - of which the regulator (vco_reg)
      - 472.9 by 143.4 um, most of it under the 80 pF decoupling capacitor
      - drawn layout

@@ -127,7 +127,7 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - A schematic ring sized 5 % above 1030 MHz at ss_105C_1v71 gives about 864 MHz once extracted at 0.8 of its speed, so N = 10 cannot lock, and the pump code for the lower gain passes a 4-bit setting.
      - serious
      - 15 fF of estimated wire on each ring node, most of the node in the bank, band 0 at VWH of at least 1270 MHz at ss_105C_1v71 in the schematic, and a 5-bit pump setting.
-     - vco_ring bench: band 0 at VREG 1.35 V gives 1308 MHz at ss_105C_1v71 (present). Range rows on the extracted ring (to come with the layout).
+     - ring_low, ring_high and band_overlap on the extracted vco at every corner (blocks bench): band 0 at VWH gives 1182 MHz at ss_105C_1v71, and the drawn ring keeps 0.915 of the schematic's speed in band 0.
    * - R13
      - cp_en rose only after 16 clean cycles while the pump's mirrors need 0.6 to 0.8 us, the divider's phase at closure was arbitrary, and the lock windows were not aligned with closure, so relock took 1.85 to 2.63 us.
      - serious

@@ -8,7 +8,7 @@ Two-run loop bench
 
 The all-transistor settling run took 57 to 60 minutes a corner on one core in the first cut, so the loop bench (`make loop`, and the loop bench of signoff) uses the two runs that the specification allows above 30 minutes. Both runs start from the figures of the receiver, filter, monitor-bias, vco and ring benches at the same corner. The reference reaches the receiver at 200 mV differential, the level at which the receiver bench measures its delay.
 
-1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the preset is then corrected once by the VREG that a 60 ns run of the same deck with the pump off holds. The extracted regulator on the fit's steady current sits 1.5 to 7.4 mV of VREG away from the vco bench's mapping, which is read with the ring's pulsed current, and a preset that far off left a slow tail that had not settled by 2.4 us at ss_105C_1v71. The first FB edge comes 1 ns after the first REFCLK edge. The run lasts 2.4 us with trtol = 1 and a 200 ps step ceiling. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each.
+1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the preset is then corrected once by the VREG that a 60 ns run of the same deck with the pump off holds. The extracted regulator on the fit's steady current sits 0.3 to 7.4 mV of VREG away from the vco bench's mapping, which is read with the ring's pulsed current, and a preset that far off left a slow tail that had not settled by 2.4 us at ss_105C_1v71. The first FB edge comes 1 ns after the first REFCLK edge. The run lasts 2.1 us with trtol = 1 and a 200 ps step ceiling. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each.
 2. The ten-cycle run (benches/loop.sp) has every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the vco bench's 1 GHz point until the ring runs at 1 GHz within 0.01 %, at most five probes. They need nothing from the settling run, so on a machine with four cores or more they run beside it. The whole loop then starts there, with VINT offset from VCTRL as the settling run left it, and with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset. It must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter (C1 times the change of VINT plus C2 times the change of VCTRL, read 1 ns ahead of successive edges) whose sign reduces the error measured at that edge.
 
 locked is 1 only when both runs hold. The reference spur comes from the settling run's held cycles, as the periodic part of the integrator's phase, and power from the ten-cycle run's supply current plus the logic's budget of 0.5 mW, since the logic has no gate netlist yet.
@@ -133,6 +133,8 @@ Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (sc
 
 Every corner locked on transistors alone with its own output cycles counted, so the all-transistor loop settles from 1 ns without the integrator, though 0.1 to 0.7 us later than the settling run and with the static error moved by up to 63 ps, since the error still creeps by a few tenths of a picosecond a cycle in both.
 
+With the drawn vco, `make loop-full` takes its netlist from the last signoff run, so the vco's two halves come in as their extractions. At tt_025C_1v80, on the netlists of the signoff run of commit fd36f5d's tree (extracted vco, other blocks schematic, run outside CI while other runs shared the machine), it locked on band 1 with pump code 12 and the ring probed to 1000.0003 MHz. From 1006 ps it held within 5 ps of its mean from 2491 ns, with a static error of -3.9 ps over the last 20 cycles and 71 cycles held by 3.2 us, in 81.9 minutes of CPU.
+
 CPU time
 --------
 
@@ -165,6 +167,6 @@ Behavioural loop
 
 benches/loop_behavioural.sp closes the loop on ideal blocks with the plan's values: an XSPICE tristate PFD with a 150 ps reset, an ideal pump, the filter, a 30 MHz regulator pole and a ring whose phase is integrated from its control voltage. It starts with FB 1 ns behind REF and VCTRL at the lock point. It is a design aid and is never part of sign-off. From 995 ps it settled within 5 ps of its final value after 2.02 us, at -3.5 ps, and held for 98 reference cycles. The phase error falls through zero within 300 ns and undershoots to about -100 ps. The rest is the slow tail of the filter zero at 221 kHz, whose 720 ns time constant sets the settling time to 5 ps.
 
-The lock transient below comes from a run of `make loop` at tt_025C_1v80 on this tree, whose figures equal the CI run's (schematic), and from `make loop-full` at the same corner where that panel is filled.
+The lock transient below was drawn before the vco was laid out, from `make loop` and `make loop-full` at tt_025C_1v80 on schematic netlists, and has not been redrawn from the runs with the extracted vco.
 
 .. image:: lock_transient.png

@@ -17,7 +17,7 @@ REFP,REFN -> refrx --REFCLK--+------------------------------------------------->
 bias (enabled with RX_EN): IBCP to chargepump, IBREG to vco, IBMON to monitor
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file, connected by `spice/kirlock.spice`. Their testbenches are in `benches/`. The control logic kirlock_ctrl is SystemVerilog in `rtl/`, and its cocotb testbench, which closes the loop around a reference-cycle plant of the macro, is in `tests/logic/`. The transistor loop benches still hold the codes, enables and RSTB with sources. The measurement code and the plant, the first part of the loop model, are the Python package in `model/kirlock`. The design is described in `doc/`.
+The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file (the vco as its two halves, `vco_reg.spice` and `vco_core.spice`, under `vco.spice`), connected by `spice/kirlock.spice`. The vco is drawn in Magic from the kit's device generators by `layout/vco.tcl`, and signoff simulates its extraction in place of its schematic. Their testbenches are in `benches/`. The control logic kirlock_ctrl is SystemVerilog in `rtl/`, and its cocotb testbench, which closes the loop around a reference-cycle plant of the macro, is in `tests/logic/`. The transistor loop benches still hold the codes, enables and RSTB with sources. The measurement code and the plant, the first part of the loop model, are the Python package in `model/kirlock`. The design is described in `doc/`.
 
 ## Results
 
@@ -53,11 +53,11 @@ No block is drawn yet, so every transistor figure comes from schematic netlists 
 | flow_hold_slack | at least 0 ns | | | | flow | not built |
 | divider_recovery (own row) | 0 unrecovered states | 0 | 0 | 0 | schematic, divider_recovery | met |
 
-locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (regulator step and noise, pump offset at the fast corner, ring drift at the slow corner), are listed in signoff/pending. The model and its figures are described in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
+locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (regulator step and noise, pump offset at the fast corner, ring drift at the slow corner), are listed in signoff/pending. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool the project needs on the machine (it is installed there, not in this repository). `signoff run signoff/kirlock.toml` runs every bench of `signoff/kirlock.toml` at the typical, slow and fast corners and holds each figure to the specification's limits, which are kept in `signoff/kirlock.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`, and SIGNOFF FAIL that something else failed. Every limit not yet met and every part not yet built is listed in `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a tool the project needs on the machine (it is installed there, not in this repository). `signoff run signoff/kirlock.toml` runs every bench of `signoff/kirlock.toml` at the typical, slow and fast corners and holds each figure to the specification's limits, which are kept in `signoff/kirlock.limits.toml`. `signoff run signoff/vco.toml` holds the drawn vco to DRC, LVS and its own supply-ripple row (`signoff/vco.limits.toml`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`, and SIGNOFF FAIL that something else failed. Every limit not yet met and every part not yet built is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -69,8 +69,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff`:
 | Control logic bench alone (kirlock_ctrl in Icarus around the loop's plant, about a minute) | `python3 -m pip install -r requirements.txt && python3 benches/logic.py logic` |
 | Reset test of the control logic | `python3 benches/logic.py reset` |
 | Cold starts, relock and the full 10 ms temperature ramp around one corner's plant (about 20 minutes) | `make ramp CORNER=tt_025C_1v80` |
+| The vco's layout, as Magic cells and GDS in build/layout | `make layout` |
 | Tests and sign-off, as CI runs them | `bash .ci/run` |
 
-Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models), `make loop-full CORNER=...` the all-transistor settling run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, and `make check` the tests of the measurement code.
+Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models, on schematics), `make loop-full CORNER=...` the all-transistor settling run on the netlist of the last signoff run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, `make layout-plot` the layout picture in `doc/`, and `make check` the tests of the measurement code.
 
-Python packages come from PyPI (numpy, matplotlib, pytest, cocotb). ngspice 45, Icarus Verilog, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
+Python packages come from PyPI (numpy, matplotlib, pytest, cocotb). ngspice 45, Magic, netgen, KLayout, Icarus Verilog, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
