@@ -77,7 +77,7 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The figures are those of the README's results table, from the CI run of commit 55b081d, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 were drawn before the vco was laid out (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell), and the drawn ring runs 5 to 9 % slower than they show:
+The figures are those of the README's results table, from the CI run of commit 50f508f, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 were drawn before the vco was laid out (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell), and the drawn ring runs 5 to 9 % slower than they show:
 
 .. image:: tuning_curves.png
 
@@ -255,7 +255,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - Source
    * - vco area (outline of the top cell)
      - 77,794 um2, 542.5 by 143.4 um
-     - drawn layout, signoff/vco.toml in the CI run of commit 55b081d
+     - drawn layout, signoff/vco.toml in the CI run of commit 50f508f
    * - of which the regulator (vco_reg)
      - 472.9 by 143.4 um, most of it under the 80 pF decoupling capacitor
      - drawn layout

@@ -351,6 +351,12 @@ These failures were met while the vco was drawn in Magic (layout/vco.tcl) and it
    * - The regulator cell landed 0.6 um low in the top cell.
      - Magic's getcell puts a cell's outline, not its origin, at the box.
      - A placement step reads the cell's outline first and offsets the box by it.
+   * - With the extracted vco the settling run at ss_105C_1v71 was still 102 ps off when it ended at 2.4 us, so lock_corners failed there. tt and ff held only after a long tail.
+     - The preset VCTRL comes from the vco bench's mapping, read with the ring's pulsed current, while the settling run's regulator carries the fitted ring's steady current. With the extracted regulator the two differ by up to 7.4 mV of VREG (0.6 % of frequency at ss), which the filter's integrating capacitor then had to absorb.
+     - A 60 ns run of the settling deck with the pump off reads VREG at the preset, and VCTRL is corrected once by the mapping's local slope. Every corner now holds from 1.6 to 1.8 us.
+   * - The first CI run with the drawn vco took about 58 minutes, over the limit of 45.
+     - Each vco bench run takes 1.3 to 2 times as long on the extracted halves, whose transistors are drawn as fingers. The supply bench ran the whole vco bench only to find the 1 GHz point, and the vco's own configuration added its ripple bench beside the loop bench.
+     - The supply and ripple benches start at the 1 GHz point of the committed parameter set and trim VCTRL on short runs. The settling run is 2.1 us, and the transistor probes run beside it. Running the vco's configuration at a lower priority starved its ripple bench past its 30 minute limit, so it runs at normal priority with 60 minutes.
    * - The drawn ring ran at 0.915 of the schematic with its 15 fF wire estimates in band 0 and 0.95 in band 7, below the 0.95 first hoped for.
      - Each ring node carries 21.5 to 23.7 fF of wiring and coupling, and the bank's bottom plates add their own capacitance to the substrate, which the schematic did not have. Halving that bottom-plate capacitance in the netlist raised band 0 by 6 %.
      - Kept: the extracted ring still reaches band 0 at VWH of 1182 MHz at ss_105C_1v71, above the 1080 MHz that the range with margin asks.
