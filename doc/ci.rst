@@ -40,7 +40,7 @@ Continuous integration
      - vco: SIGNOFF FAIL
    * - Supply and ripple benches at the committed 1 GHz point, the vco's configuration at normal priority
      - 8 cores, shared for the first 15 minutes with one supply bench run outside CI
-     - every bench of both configurations finished after 48 minutes, commit 50f508f, and the three faults of signoff/kirlock.toml were still running when this table was written; the run is over the limit of 45 minutes
-     - vco: SIGNOFF PASS; kirlock: every row met or pending at the end of its benches
+     - 55.9 minutes (3353 s), commit 50f508f, of which 48 for the benches and 7.8 for the three faults of signoff/kirlock.toml, over the limit of 45
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN; exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
