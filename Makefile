@@ -12,15 +12,20 @@ test: check signoff
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# both configurations side by side, each run's output kept together
-signoff:
+# both configurations side by side with the cores split between them, so that no
+# more simulations run at once than the machine has cores
+CORES := $(shell nproc)
+VCO_CORES := $(shell n=$(CORES); echo $$(( n >= 4 ? n / 4 : 1 )))
+KIRLOCK_CORES := $(shell n=$(CORES); echo $$(( n > $(VCO_CORES) ? n - $(VCO_CORES) : 1 )))
+
+signoff: layout
 	$(MAKE) -j2 -k -O signoff-kirlock signoff-vco
 
 signoff-kirlock: layout
-	signoff run signoff/kirlock.toml
+	signoff run -j $(KIRLOCK_CORES) signoff/kirlock.toml
 
 signoff-vco: layout
-	signoff run signoff/vco.toml
+	signoff run -j $(VCO_CORES) signoff/vco.toml
 
 layout: build/layout/vco.mag
 

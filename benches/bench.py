@@ -26,13 +26,67 @@ HALVES = {"vco": ["vco_reg", "vco_core"]}
 PREFIXES = set(CELLS) | {"supply", "loop", "pump", "standby"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|"
+# a failed source stepping falls back to a pseudo-transient operating point, which
+# leaves slow nodes such as the regulator's filtered references unsettled
+FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|source stepping failed|"
                     r"timestep too small|singular matrix|doAnalyses: |simulation\(s\) aborted|"
                     r"could not find a valid modelname)")
 
 
+FINGER = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$",
+                    re.I)
+FINGER_KEYS = {"ad", "as", "pd", "ps", "w", "l"}
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def merge_fingers(text):
+    """A netlist with the fingers of each extracted transistor joined into one
+    device with m. Only devices that share model, size and all four nets are
+    joined, and their junction areas and perimeters add up on the same nets, so
+    the circuit is the same; the simulation is several times faster."""
+    lines = text.splitlines()
+    groups, order, section = {}, [], 0
+    for index, line in enumerate(lines):
+        if line.lower().startswith((".subckt", ".ends")):
+            section += 1
+        match = FINGER.match(line)
+        if not match:
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        try:
+            values = {key.lower(): float(value) for key, value in
+                      (item.split("=") for item in rest.split())}
+        except ValueError:
+            continue
+        if set(values) != FINGER_KEYS:
+            continue
+        first, second = sorted((drain, source))
+        key = (section, model.lower(), gate, bulk, first, second, values["w"], values["l"])
+        if key not in groups:
+            groups[key] = {"index": index, "name": name, "count": 0,
+                           "area": [0.0, 0.0], "perimeter": [0.0, 0.0]}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        sides = (0, 1) if (drain, source) == (first, second) else (1, 0)
+        group["area"][sides[0]] += values["ad"]
+        group["area"][sides[1]] += values["as"]
+        group["perimeter"][sides[0]] += values["pd"]
+        group["perimeter"][sides[1]] += values["ps"]
+        lines[index] = None
+    for key in order:
+        group = groups[key]
+        _, model, gate, bulk, first, second, width, length = key
+        count = group["count"]
+        ad, source_area = (area / count for area in group["area"])
+        pd, source_perimeter = (perimeter / count for perimeter in group["perimeter"])
+        lines[group["index"]] = (
+            f"{group['name']} {first} {gate} {second} {bulk} {model} ad={ad:.6g} pd={pd:.6g} "
+            f"as={source_area:.6g} ps={source_perimeter:.6g} w={width:.6g} l={length:.6g} m={count}")
+    return "\n".join(line for line in lines if line is not None) + "\n"
 
 
 def corners():
@@ -74,7 +128,7 @@ def corner_text(corner):
     lines = []
     if os.environ.get("SIGNOFF_HEADER"):
         lines.append(f".include {os.environ['SIGNOFF_HEADER']}")
-        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+        lines.append(".include cells.spice")
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
         lines += [f".include {ROOT / 'spice' / block}.spice" for block in HALVES
                   if f".subckt {block} " not in netlist]
@@ -187,6 +241,12 @@ def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=T
     run.mkdir(parents=True)
     (run / ".spiceinit").write_text("set num_threads=1\n")
     (run / "corner.spice").write_text(corner_text(corner))
+    if os.environ.get("SIGNOFF_HEADER"):
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # a mismatch sample draws each finger on its own, so it keeps them apart
+        if not os.environ.get("SIGNOFF_SEED"):
+            netlist = merge_fingers(netlist)
+        (run / "cells.spice").write_text(netlist)
     (run / "top.spice").write_text(f".include {ROOT / 'spice' / 'kirlock.spice'}\n")
     text = deck.read_text()
     for key, value in (params or {}).items():

@@ -16,7 +16,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,8 +31,8 @@ from kirlock.plant import Plant  # noqa: E402
 
 BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "clkbuf", "divider",
                "divider_fmax", "divider_reset", "monitor",
-               "monitor_precharge", "monitor_bias", "vco", "vco_ring", "vco_reference",
-               "pump_transfer", "standby"]
+               "monitor_precharge", "monitor_bias", "vco", "regulator", "vco_ring", "vco_reference",
+               "pump_transfer", "standby", "regulator_noise", "regulator_wake"]
 MISMATCH_DECKS = ["chargepump", "monitor"]
 NOISE_DECKS = ["vco_isf", "vco_noise", "regulator_noise", "pump_noise", "edge_noise"]
 JITTER_CORNER = "tt_025C_1v80"
@@ -106,15 +105,23 @@ def bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def deck_params(name, figures, whole):
+def deck_params(name, figures, whole, lock_band_only=False):
     """Placeholders of the decks that depend on earlier figures. The vco bench
-    leaves out its regulator and drift runs unless the whole bench is wanted."""
+    leaves out its drift run and load figures unless the whole bench is wanted,
+    and stops its band sweep at the lock band where only that band is wanted."""
     if name == "vco":
         vwl, vmid, vwh = taps(figures)
         return {"vwl": f"{vwl:.4f}", "vmid": f"{vmid:.4f}", "vwh": f"{vwh:.4f}",
-                "regulator": int(whole)}
+                "regulator": int(whole), "lock_band_only": int(lock_band_only)}
     if name == "vco_ring":
         return bits("b", lock_band(figures)[0], 3)
+    if name == "regulator":
+        try:
+            return {key: f"{figures[f'vco_load_k{k}_{unit}'] * scale:.6g}"
+                    for k in range(4)
+                    for key, unit, scale in ((f"r{k}", "ohm", 1), (f"v{k}", "vctrl_mv", 1e-3))}
+        except KeyError as exc:
+            raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
     if name == "pump_transfer":
         return bits("i", pump_code(figures), 5)
     if name in NOISE_DECKS:
@@ -126,13 +133,13 @@ def deck_params(name, figures, whole):
     return None
 
 
-def run_blocks(out, corner, decks, whole=False):
+def run_blocks(out, corner, decks, whole=False, lock_band_only=False):
     figures = {}
     for name in decks:
         deck = ROOT / "benches" / f"{name}.sp"
         if not deck.exists():
             raise BenchError(f"bench deck {deck.name} is missing")
-        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole))
+        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole, lock_band_only))
         merge(figures, result, deck.name)
     return figures
 
@@ -366,7 +373,7 @@ def model_agreement(corner, figures, first, band, code):
     mapping and filter from this run."""
     params = plant_params.read(ROOT / "tests" / "cases" / f"plant_{corner}.toml")
     try:
-        params.update(plant_params.measured_loop(figures))
+        params.update(plant_params.measured_loop(figures, base=params))
     except ValueError as exc:
         raise BenchError(f"the model comparison: {exc}") from exc
 
@@ -413,16 +420,9 @@ def run_loop(out, corner, figures):
     params = loop_deck_params(band, code)
     kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
 
-    # the transistor vco's probes need nothing from the settling run, so they run
-    # beside it where the machine has cores to spare
-    if (os.cpu_count() or 1) >= 4:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            probes = pool.submit(find_lock_voltage, out, corner, params, vctrl, kvco)
-            first = settle(out, corner, figures, code)
-            found = probes.result()
-    else:
-        found = find_lock_voltage(out, corner, params, vctrl, kvco)
-        first = settle(out, corner, figures, code)
+    # one simulation at a time, because signoff already runs a bench on every core
+    found = find_lock_voltage(out, corner, params, vctrl, kvco)
+    first = settle(out, corner, figures, code)
     second = step_run(out, corner, figures, params, found, first["vint_offset"])
     agreement = model_agreement(corner, figures, first, band, code)
     settled = first["result"]
@@ -606,10 +606,11 @@ def main():
 
     # the loop takes its preset from the ring, receiver and filter benches alone
     if args.mode == "blocks":
-        decks = BLOCK_DECKS + (NOISE_DECKS if corner == JITTER_CORNER else [])
+        noise_decks = [name for name in NOISE_DECKS if name not in BLOCK_DECKS]
+        decks = BLOCK_DECKS + (noise_decks if corner == JITTER_CORNER else [])
         figures = run_blocks(out, corner, decks, whole=True)
     else:
-        figures = run_blocks(out, corner, LOOP_DECKS)
+        figures = run_blocks(out, corner, LOOP_DECKS, lock_band_only=True)
     if args.mode == "blocks":
         merge(figures, measure.band_figures(band_curves(figures)), "band curves")
         figures["vco_pump_code"] = pump_code(figures)

@@ -11,12 +11,13 @@ vnsel0 nsel0 0 {{{n0}}*vdd}
 vnsel1 nsel1 0 {{{n1}}*vdd}
 vrxen rx_en 0 {vdd}
 vvcoen vco_en 0 {vdd}
+vcpen cp_en 0 {vdd}
 vrstb rstb 0 pwl(0 0 {{trst}} 0 {{trst_end}} {vdd})
 
 * the loop's own blocks around the ring
 xbias rx_en ibcp ibreg ibmon vdd 0 bias
 xfilter vctrl vint 0 loopfilter
-xvco vctrl vco_en band0 band1 band2 ibreg ring vdd 0 vco
+xvco vctrl vco_en cp_en band0 band1 band2 ibreg ring vdd 0 vco
 xout ring clk_out vdd 0 clkbuf
 xdiv ring nsel0 nsel1 rstb fb vdd 0 divider
 cw_fb fb 0 30f $ wire

@@ -37,7 +37,7 @@ xpfd refclk fb up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 cp_en ibcp vctrl vdd 0 chargepump
 xfilter vctrl vint 0 loopfilter
 xenb vco_en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1 $ the vco_core drives enb in the vco, so a kit inverter stands in here
-xreg vctrl vco_en enb ibreg vreg vdd 0 vco_reg
+xreg vctrl vco_en enb cp_en ibreg vreg vreg vdd 0 0 vco_reg
 xmon vctrl vint refclk code0 code1 code2 code3 code4 code5 sar drive mon_en ibmon
 + cmp_hi cmp_lo vdd 0 monitor
 cw_refclk refclk 0 30f $ wire

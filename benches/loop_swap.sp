@@ -50,7 +50,7 @@ cripple VCTRL VSS 1.2p
 
 * the phase node holds cycles gained against the nominal frequency, so it stays near
 * a few cycles and the relative tolerance on it stays far below a picosecond
-.subckt vco_ideal VCTRL EN BAND0 BAND1 BAND2 IB RING VDD VSS
+.subckt vco_ideal VCTRL EN CPEN BAND0 BAND1 BAND2 IB RING VDD VSS
 * the band pins are not read: the curve is the preset band's, fitted at the corner
 .param fnom={{vco_fnom}} f0={{vco_f0}} f1={{vco_f1}} f2={{vco_f2}}
 rib IB VDD 100k
@@ -140,7 +140,7 @@ xrefrx refp refn rx_en refclk vdd 0 {{refrx}}
 xpfd refclk fb up upb dn dnb vdd 0 {{pfd}}
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 cp_en ibcp vctrl vdd 0 {{chargepump}}
 xfilter vctrl vint 0 {{loopfilter}}
-xvco vctrl vco_en band0 band1 band2 ibreg ring vdd 0 {{vco}}
+xvco vctrl vco_en cp_en band0 band1 band2 ibreg ring vdd 0 {{vco}}
 xout ring clk_out vdd 0 {{clkbuf}}
 xdiv ring nsel0 nsel1 rstb fb vdd 0 {{divider}}
 xmon vctrl vint refclk code0 code1 code2 code3 code4 code5 sar drive mon_en ibmon

@@ -13,7 +13,7 @@ cwib ib 0 20f $ wire
 
 * VCTRL held quiet, the filter's own noise is counted on its own
 vctrl vctrl 0 dc {{vctrl}} ac 0
-xreg vctrl en enb ib vreg vdd 0 vco_reg
+xreg vctrl en enb en ib vreg vreg vdd 0 0 vco_reg
 rring vreg 0 {{rload}} noisy=0
 
 .control
@@ -22,6 +22,7 @@ let k = 0
 let hz = 0
 let nv = 0
 let vregmv = 0
+let density = vector(4)
 op
 let vregmv = v(vreg)*1e3
 echo "vco_regnoise_vreg_mv = $&vregmv"
@@ -41,5 +42,25 @@ while k < 25
   echo "vco_regnoise_f{$kn}_nv = $&nv"
   let k = k + 1
 end
+
+* density at the frequencies of the noise limits, on a grid of 100 kHz steps
+noise v(vreg) vctrl lin 100 1e5 1e7
+setplot previous
+if length(frequency) < 100
+  echo "error: regulator_noise has no density from 0.1 to 10 MHz"
+  quit 1
+end
+let density[0] = onoise_spectrum[0]*1e9
+let density[1] = onoise_spectrum[9]*1e9
+let density[2] = onoise_spectrum[29]*1e9
+let density[3] = onoise_spectrum[99]*1e9
+let nv = density[0]
+echo "vco_regnoise_0p1mhz_nv = $&nv"
+let nv = density[1]
+echo "vco_regnoise_1mhz_nv = $&nv"
+let nv = density[2]
+echo "vco_regnoise_3mhz_nv = $&nv"
+let nv = density[3]
+echo "vco_regnoise_10mhz_nv = $&nv"
 .endc
 .end

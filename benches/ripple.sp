@@ -19,7 +19,7 @@ cwib ib 0 20f $ wire
 * control voltage held on the filter's main capacitor
 cvctrl vctrl 0 60p
 
-xvco vctrl en b0 b1 b2 ib ring vdd 0 vco
+xvco vctrl en en b0 b1 b2 ib ring vdd 0 vco
 cwring ring 0 20f $ wire
 
 * next stages: the clock buffer's and the divider's inputs

@@ -18,7 +18,7 @@ cwib ib 0 20f $ wire
 xfilter vctrl vint 0 loopfilter
 cwvctrl vctrl 0 40f $ wire
 
-xvco vctrl en b0 b1 b2 ib ring vdd 0 vco
+xvco vctrl en en b0 b1 b2 ib ring vdd 0 vco
 cwring ring 0 20f $ wire
 xdivin ring divclk vdd 0 divider_inv wn=1 wp=2
 xdivck divclk divck vdd 0 divider_inv wn=2.5 wp=5

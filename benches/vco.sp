@@ -1,4 +1,4 @@
-vco band curves, gain, drift, regulator and power
+vco band curves, gain, drift and power
 .include corner.spice
 
 .param vwl={{vwl}} vmid={{vmid}} vwh={{vwh}} dv=0.01
@@ -23,7 +23,7 @@ rsrc src vctrl 1k
 cfilter vctrl 0 1.2p
 
 * the vco's two halves with an ammeter in the ring's supply
-xvreg vctrl en enb ib vreg vddvco 0 vco_reg
+xvreg vctrl en enb en ib vreg vreg vddvco 0 0 vco_reg
 vring vreg vregcore 0
 xvcore vregcore en enb b0 b1 b2 ring vddvco 0 vco_core
 cwring ring 0 20f $ wire
@@ -36,21 +36,6 @@ cfabric fabric 0 20f
 xdivin ring divclk vdd 0 divider_inv wn=1 wp=2
 xdivck divclk divck vdd 0 divider_inv wn=2.5 wp=5
 cdivck divck 0 40f
-
-* regulator alone on the ring's average current at the window's ends of bands 0 and 7
-vsupreg vddreg 0 dc {vdd} ac 0
-vstep stepsrc 0 dc {vmid} ac 0 pwl(0 {vmid} 20n {vmid} 20.1n {vmid+2*dv})
-rstep stepsrc vctrlreg 1k
-cstep vctrlreg 0 1.2p
-xenbreg vddreg 0 0 vddreg vddreg enbreg sky130_fd_sc_hd__inv_1 $ the vco_core drives enb in the vco, so a kit inverter stands in here
-
-* bias cell, its other outputs loaded by their consumers' diodes
-xbiasreg vddreg ibcpreg ibreg ibmonreg vddreg 0 bias
-xloadcpreg ibcpreg ibcpreg vddreg vddreg sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xloadmonreg ibmonreg ibmonreg vddreg vddreg sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-cwibreg ibreg 0 20f $ wire
-xreg vctrlreg vddreg enbreg ibreg vregonly vddreg 0 vco_reg
-rring vregonly 0 2.7k
 
 .ic v(xvcore.n1)=0
 
@@ -91,24 +76,23 @@ let b = 0
 let p = 0
 let maperror = 0
 let best = 0
+* for the lock band alone the sweep stops at the first band below 1 GHz at mid-window,
+* because the lock band is that band or the one before it
+let nbands = 8
 let kbest = 1
 let vlock = 1
 let duty = 0
 let power = 0
 let f1g = 0
-let regbwv = 1e12
-let peakingv = -100
-let psrrv = -200
 let dropout = 0
 let regerror = 0
-let overshoot = -100
 let tcoldv = 0
 let drift = 0
 
 * band curves, one run a band with the control voltage stepped up through the window
 * the first read starts 37 ns in, after the restorer has settled, and the large steps get 20 ns because VREG settles slowly
 * band 0's run ends with the vco's supply dropped to 1.71 V for the dropout
-while b < 8
+while b < nbands
   alter vb0 dc = vsup*(b % 2)
   alter vb1 dc = vsup*(floor(b/2) % 2)
   alter vb2 dc = vsup*(floor(b/4) % 2)
@@ -206,9 +190,12 @@ while b < 8
   let fhigh = fband[32 + b]
   let flow = 0.85*fband[b]
   let b = b + 1
+  if ({{lock_band_only}} = 1) & (fband[16 + b - 1] < 1e9)
+    let nbands = b
+  end
 end
 let b = 0
-while b < 8
+while b < nbands
   if fband[b] >= fband[32 + b]
     echo "error: band $&b does not rise with the control voltage"
     let bad = 1
@@ -230,7 +217,7 @@ end
 
 * band nearest 1 GHz and its control voltage there
 let b = 1
-while b < 8
+while b < nbands
   if abs(fband[16 + b] - 1e9) < abs(fband[16 + best] - 1e9)
     let best = b
   end
@@ -283,62 +270,8 @@ if iavg >= 0
   let iavg = -1
 end
 
-* regulator alone and drift, left out where only the lock point is wanted
+* drift, left out where only the lock point is wanted
 if {{regulator}} = 1
-* regulator alone on each measured load, with the vco shut down to keep these runs short
-  alter ven dc = 0
-  let k = 0
-  while k < 4
-    let rk = vload[k]/iload[k]
-    let vbase = vctrlload[k]
-    let vtopstep = vbase + 2*dv
-    alter rring = $&rk
-    alter @vstep[pwl] = [ 0 $&vbase 20e-9 $&vbase 20.1e-9 $&vtopstep ]
-    alter vstep ac = 1
-    ac dec 40 1e5 1e9
-    let hreg = mag(v(vregonly)/v(vctrlreg))
-    let hcut = db(hreg/hreg[0])
-    let regbw = 0
-    let peaking = -100
-    meas ac regbw when hcut=-3 fall=1
-    meas ac peaking max hcut
-    if (regbw <= 0) | (peaking < -50)
-      echo "error: no regulator bandwidth on load $&k"
-      let bad = 1
-    end
-    if regbw < regbwv
-      let regbwv = regbw
-    end
-    if peaking > peakingv
-      let peakingv = peaking
-    end
-    alter vstep ac = 0
-    alter vsupreg ac = 1
-    ac lin 3 9.99e6 10.01e6
-    let psrr = db(mag(v(vregonly)))
-    if psrr[1] > psrrv
-      let psrrv = psrr[1]
-    end
-    alter vsupreg ac = 0
-    tran 20p 40n 0 50p
-    let vlow = 0
-    let vtop = 0
-    let vfinal = 0
-    meas tran vlow avg v(vregonly) from=15n to=20n
-    meas tran vtop max v(vregonly) from=20n to=40n
-    meas tran vfinal avg v(vregonly) from=32n to=40n
-    if (vlow <= 0) | (vfinal - vlow < 1e-3)
-      echo "error: no regulator step on load $&k"
-      let bad = 1
-      let vfinal = vlow + 1
-    end
-    let os = 100*(vtop - vfinal)/(vfinal - vlow)
-    if os > overshoot
-      let overshoot = os
-    end
-    let k = k + 1
-  end
-  alter ven dc = vsup
 * drift from 25 to 105 C at mid-window, band nearest 1 GHz
   alter vb0 dc = vsup*(best % 2)
   alter vb1 dc = vsup*(floor(best/2) % 2)
@@ -365,7 +298,7 @@ end
 * figures
 if bad = 0
   let b = 0
-  while b < 8
+  while b < nbands
     set bn = "$&b"
     let fl = fband[b]/1e6
     let fm = fband[16 + b]/1e6
@@ -381,9 +314,9 @@ if bad = 0
   end
   set bn = "$&best"
   echo "vco_lock_band_1ghz = $bn"
+  echo "vco_bands_run = $&nbands"
   let vlockmv = 1e3*vlock
   let kmhz = kbest/1e6
-  let regbwmhz = regbwv/1e6
   echo "vco_vctrl_1ghz_mv = $&vlockmv"
   echo "vco_kvco_1ghz_mhz_per_v = $&kmhz"
   echo "vco_f_check_mhz = $&f1g"
@@ -399,11 +332,16 @@ if bad = 0
   echo "vco_reg_error_mv = $&regerror"
   echo "vco_dropout_mv = $&dropout"
   if {{regulator}} = 1
-    echo "vco_reg_bw_mhz = $&regbwmhz"
-    echo "vco_reg_peaking_db = $&peakingv"
-    echo "vco_reg_overshoot_pct = $&overshoot"
-    echo "vco_psrr_10mhz_db = $&psrrv"
     echo "vco_drift_pct = $&drift"
+    let k = 0
+    while k < 4
+      set kn = "$&k"
+      let rk = vload[k]/iload[k]
+      let vk = 1e3*vctrlload[k]
+      echo "vco_load_k{$kn}_ohm = $&rk"
+      echo "vco_load_k{$kn}_vctrl_mv = $&vk"
+      let k = k + 1
+    end
   end
 end
 .endc

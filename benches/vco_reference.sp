@@ -35,7 +35,7 @@ cwctrl vctrl 0 30f $ wire
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-xvco vctrl en b0 b1 b2 ibreg ring vdd 0 vco
+xvco vctrl en en b0 b1 b2 ibreg ring vdd 0 vco
 cwring ring 0 20f $ wire
 xbuf ring out vdd 0 clkbuf
 cwout out 0 50f $ wire

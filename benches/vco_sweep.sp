@@ -19,7 +19,7 @@ vsrc src 0 dc 0.85
 rfilter src vctrl 12k
 cfilter vctrl 0 1.2p
 
-xvco vctrl en b0 b1 b2 ib ring vddvco 0 vco
+xvco vctrl en en b0 b1 b2 ib ring vddvco 0 vco
 cwring ring 0 20f $ wire
 
 * output buffer with its fabric load, divider clock input

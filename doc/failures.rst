@@ -360,3 +360,45 @@ These failures were met while the vco was drawn in Magic (layout/vco.tcl) and it
    * - The drawn ring ran at 0.915 of the schematic with its 15 fF wire estimates in band 0 and 0.95 in band 7, below the 0.95 first hoped for.
      - Each ring node carries 21.5 to 23.7 fF of wiring and coupling, and the bank's bottom plates add their own capacitance to the substrate, which the schematic did not have. Halving that bottom-plate capacitance in the netlist raised band 0 by 6 %.
      - Kept: the extracted ring still reaches band 0 at VWH of 1182 MHz at ss_105C_1v71, above the 1080 MHz that the range with margin asks.
+
+Quiet regulator
+---------------
+
+These failures were met while the regulator was redesigned for noise, with the mapping at 16 times its first current, the reference and tail-bias filters moved to a few kHz with a bypass while CPEN is low, and the regulator sensing VREG at the ring. Figures come from schematic runs of the regulator with the bias cell, VCTRL driven through 1 kOhm and a resistor for the ring's load of band 0 or band 7, at tt_025C_1v80 unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The mapping at 16 times its current with the first compensation scaled (Miller capacitor four times larger, nulling resistor a quarter) gave -35.7 dB of rejection at 10 MHz at tt and -34.5 dB at ss_105C_1v71, and 50.9 nV/sqrt(Hz) at 100 kHz.
+     - The faster first stage moved the crossover up while the pass gate's pole stayed where the 80 uA second stage put it.
+     - The second stage runs at 280 uA, the Miller capacitor is 2.4 pF with about 3.4 kOhm of nulling resistance, the pass device is 200 um wide and an 80 uA bleed holds its transconductance at light load. Worst peaking 2.47, 2.78 and 2.27 dB and rejection -37.6, -37.1 and -37.3 dB at tt, ss and ff.
+   * - 80 or 160 pF of MOS capacitance added to VREG peaked the regulator 4.0 and 4.8 dB at ss and lost rejection (-32.9 and -32.2 dB).
+     - A larger output capacitance lowers the output pole toward the crossover.
+     - VREG keeps its 80 pF in total.
+   * - Compensation trials around the final one peaked too far: the nulling resistor a third lower 5.6 dB at ss, the Miller capacitor at 3 units on the first 80 uA second stage 4.0 dB at ss, a 320 uA second stage 3.3 dB at ss, a 240 uA second stage with 3 units of Miller capacitance 9.7 dB at ff (24 degrees of margin), a pass device of 0.25 or 0.3 um length 3.6 to 5.5 dB at ff, a 160 uA bleed 5.1 dB at ff. A 160 uA second stage gave -36.0 dB of rejection at ss.
+     - Each moves either the pass gate's pole or the zero against a crossover that spans 35 to 120 MHz over the corners.
+     - The final values above, found between these trials.
+   * - A filter of about 1 MOhm and 20 pF on the gates of the string feed and the tail mirror held the bias line at 1.49 V at closure after a wake.
+     - The filter's capacitor charges from the bias cell's small current.
+     - Left out. The tap filters alone hold VREG at 37 nV/sqrt(Hz) at 100 kHz.
+   * - A bypass of the tap filters by a pfet alone did not conduct at wake.
+     - The taps start from ground, where the pfet has no gate drive.
+     - Each bypass is a transmission gate.
+   * - After a wake the references were still 0.84 to 1.06 V low when CPEN rose 640 ns later, and VREG about 1.25 V low, at every corner. With CPEN held low they came within 1 mV only after 10 to 18 us.
+     - The string's 10 uA charged about 14 pF of tap filter capacitance through the 125 kOhm string, and the tail mirror's 20 uA charged about 50 pF of sink gates. No bypass switch can make up for that.
+     - The string runs at 48 times its first current through three of the monitor's 625 Ohm units in parallel for each of its units, fed by cascoded mirrors so that VR0 does not move with the supply, and the tail bias has its own 160 uA feed into a diode of eight sink units. The tap filters are 7.2 MOhm with 4.5 pF on VR0 and 1.35 pF on VMID. At closure VR0, VMID and VREG lie within 0.66, 0.55 and 0.32 mV of their settled values at every corner (regulator_wake bench), for about 0.8 mA more.
+   * - 32 times the string current with 3.6 pF and 0.45 to 0.9 pF on the taps left VR0 0.73 to 0.78 mV short at ss, and with 7.2 and 1.8 pF 4.7 mV short. A string feed of 4 or 6 units instead of 8 left it 4.7 and 0.91 mV short at ss, and a tail feed of 8 or 12 units left the tail 12.5 and 2.1 mV short.
+     - Each slows the charging of the tap or sink gate capacitance at the slow corner.
+     - The final sizes above.
+   * - 16 times the string current with 1.8 pF on the taps gave -30.6 dB of rejection at 10 MHz.
+     - The mapping pairs' gate capacitance couples supply ripple onto VR0 once its filter capacitor is small.
+     - VR0 keeps 4.5 pF, and VMID about a third of it, so that the two taps' coupling partly cancels.
+   * - The string feed without cascodes put VR0 2 % low and moved it 28 to 35 mV between 1.71 and 1.89 V, so the dropout reached 399 mV.
+     - The feed's output resistance at a few hundred mV of drain room.
+     - Self-biased cascodes on the nfet mirror and the pfet feed.
+   * - Filter resistors of 9.6 to 14.4 MOhm, and the MOS decoupling capacitors, left the vco bench's regulator runs without an operating point: gmin and source stepping failed, ngspice fell back to a transient operating point with the filtered references unsettled, and the regulator's response read 19 to 21 dB of peaking that does not exist.
+     - The vco bench held the whole vco with its enable low beside a second regulator, and the disabled vco's nodes gave Newton's method too little to hold on to.
+     - The regulator's own runs moved to a bench of their own (regulator), which holds only the regulator and the bias cell and reaches its operating point by source stepping at every corner. The bench runner now fails any run whose source stepping fails, because the fallback leaves slow nodes unsettled without any error.

@@ -99,7 +99,7 @@ def lock_transient(loop, full, target):
     if full_summary.exists():
         data = json.loads(full_summary.read_text())
         settle_panel(allfets, data["times_ns"], data["errors_ps"],
-                     "All-transistor settling run, schematic, make loop-full")
+                     "All-transistor settling run, extracted vco, make loop-full")
     else:
         allfets.text(0.5, 0.5, "make loop-full not run", ha="center", va="center")
         allfets.set_axis_off()
@@ -110,7 +110,7 @@ def lock_transient(loop, full, target):
     fig.savefig(target)
 
 
-def phase_noise(blocks, plant_file, target):
+def phase_noise(blocks, plant_file, run, target):
     from kirlock import loop, noise
     from kirlock.plant import Plant
 
@@ -125,16 +125,17 @@ def phase_noise(blocks, plant_file, target):
                             cold[0]["icp"])
     total, shares, levels = noise.jitter(figures, point)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for name in noise.SOURCES:
-        ax.semilogx(levels["frequency"], levels[name], lw=1,
-                    label=f"{name}, {shares[name]:.2f} ps")
-    ax.semilogx(levels["frequency"], levels["total"], color="black", lw=1.4, ls="--",
+    # the total goes underneath as a wide grey band, so a source that sets it stays visible
+    ax.semilogx(levels["frequency"], levels["total"], color="0.75", lw=6, solid_capstyle="butt",
                 label=f"total, {total:.2f} ps rms")
+    for name in noise.SOURCES:
+        ax.semilogx(levels["frequency"], levels[name], lw=1.8 if name == "regulator" else 1,
+                    label=f"{name}, {shares[name]:.2f} ps")
     ax.set_ylim(-170, max(-60, float(np.max(levels["total"])) + 5))
     ax.set_xlabel("offset from 1.0 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(f"Phase noise by source, N = 10, {CORNER}, blocks bench\n"
-                 "estimate from device noise, schematic", fontsize=9)
+    ax.set_title(f"Phase noise by source, N = 10, {CORNER}, blocks bench of {run}\n"
+                 "estimate from device noise, extracted vco", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -145,13 +146,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", default=str(ROOT / "build" / "tuning" / f"{CORNER}.txt"))
     parser.add_argument("--loop", default=str(ROOT / "build" / "loop" / CORNER))
-    parser.add_argument("--full", default=str(ROOT / "build" / "full" / CORNER))
+    parser.add_argument("--full", default=str(ROOT / "build" / "loop-full" / CORNER))
     parser.add_argument("--blocks", default=str(ROOT / "build" / "blocks" / CORNER))
     parser.add_argument("--plant", default=str(ROOT / "build" / "blocks" / CORNER / "model" / "plant.toml"))
+    parser.add_argument("--run", default="make blocks", help="the run named in the phase-noise title")
     args = parser.parse_args()
     tuning_curves(Path(args.tuning), ROOT / "doc" / "tuning_curves.png")
     lock_transient(Path(args.loop), Path(args.full), ROOT / "doc" / "lock_transient.png")
-    phase_noise(Path(args.blocks), Path(args.plant), ROOT / "doc" / "phase_noise.png")
+    phase_noise(Path(args.blocks), Path(args.plant), args.run, ROOT / "doc" / "phase_noise.png")
     return 0
 
 

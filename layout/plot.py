@@ -20,4 +20,4 @@ for item in view.each_layer():
     if any(word in item.name.lower() for word in hidden):
         item.visible = False
 
-view.save_image(png, 1200, 420)
+view.save_image(png, 1600, 260)

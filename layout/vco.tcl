@@ -98,30 +98,19 @@ proc stack {x y from to} {
     for {incr i} {$i < $j} {incr i 2} { via [lindex $order $i] $x $y }
 }
 
-
-# wiring that knows its net
-set reg_shapes {}
-proc reg_wire {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    lappend ::reg_shapes [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
-                              [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
-}
-proc reg_via {net kind x y} {
-    via $kind $x $y
-    set pads {via1 {metal1 0.32 metal2 0.32} via2 {metal2 0.5 metal3 0.5} via3 {metal3 0.5 metal4 0.5}}
-    foreach {layer s} [dict get $pads $kind] {
-        set h [expr {$s / 2}]
-        lappend ::reg_shapes [list $layer $net [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]]
+# contact area with its two metals; the GDS writer fills it with cuts
+proc via_area {kind x1 y1 x2 y2} {
+    lassign [dict get {
+        via1 {metal1 metal2 0.09} via2 {metal2 metal3 0.09}
+        via3 {metal3 metal4 0.09} via4 {metal4 metal5 0.31}
+    } $kind] lower upper e
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
     }
-}
-proc reg_note {net layer r} {
-    lassign $r x1 y1 x2 y2
-    lappend ::reg_shapes [list $layer $net $x1 $y1 $x2 $y2]
+    rect $kind $x1 $y1 $x2 $y2
 }
 
 # routing channels: horizontal metal2 tracks, one per net
-set reg_tracks [dict create]
-set reg_spans [dict create]
 proc reg_channel {ch y nets} {
     foreach item $nets {
         lassign $item net w
@@ -145,8 +134,8 @@ proc reg_reach {ch net x} {
 # metal1 from (x, y) to the net's track, with a via onto it
 proc reg_drop {net ch x y} {
     set t [reg_ty $ch $net]
-    reg_wire $net metal1 [expr {$x-0.15}] [expr {min($y,$t)}] [expr {$x+0.15}] [expr {max($y,$t)}]
-    reg_via $net via1 $x $t
+    rect metal1 [expr {$x-0.15}] [expr {min($y,$t)}] [expr {$x+0.15}] [expr {max($y,$t)}]
+    via via1 $x $t
     reg_reach $ch $net $x
 }
 
@@ -155,7 +144,7 @@ proc reg_tracks_draw {} {
         lassign $k ch net
         lassign [dict get $::reg_tracks $ch $net] y w
         lassign $span a b
-        reg_wire $net metal2 [expr {$a-0.16}] [expr {$y-$w/2}] [expr {$b+0.16}] [expr {$y+$w/2}]
+        rect metal2 [expr {$a-0.16}] [expr {$y-$w/2}] [expr {$b+0.16}] [expr {$y+$w/2}]
     }
 }
 
@@ -166,12 +155,12 @@ proc reg_trunk {net x w {extra {}}} {
         if {[dict exists $nets $net] && [dict exists $::reg_spans [list $ch $net]]} {
             set y [reg_ty $ch $net]
             lappend ys $y
-            reg_via $net via1 $x $y
+            via via1 $x $y
             reg_reach $ch $net $x
         }
     }
     set ys [lsort -real $ys]
-    reg_wire $net metal1 [expr {$x-$w/2}] [expr {[lindex $ys 0]-0.16}] [expr {$x+$w/2}] [expr {[lindex $ys end]+0.16}]
+    rect metal1 [expr {$x-$w/2}] [expr {[lindex $ys 0]-0.16}] [expr {$x+$w/2}] [expr {[lindex $ys end]+0.16}]
 }
 
 # mosfet with gate, source and drain led out at its right side to the channels
@@ -192,11 +181,11 @@ proc reg_mos {name type x y w l nf guard s d g {extra {}}} {
     foreach gy [lsort -unique -real [lmap c [dict get $m gate] {lindex $c 1}]] {
         set row [lmap c [dict get $m gate] {expr {[lindex $c 1] == $gy ? [lindex $c 0] : [continue]}}]
         set y2 [expr {$gy + 0.17}]
-        reg_wire $gnet metal1 [tcl::mathfunc::min {*}$row] $gy [expr {$x1+0.15}] $y2
+        rect metal1 [tcl::mathfunc::min {*}$row] $gy [expr {$x1+0.15}] $y2
         lappend ys [expr {$gy + 0.085}]
     }
     set ys [lsort -real $ys]
-    reg_wire $gnet metal1 [expr {$x1-0.15}] [expr {[lindex $ys 0]-0.085}] [expr {$x1+0.15}] [expr {[lindex $ys end]+0.085}]
+    rect metal1 [expr {$x1-0.15}] [expr {[lindex $ys 0]-0.085}] [expr {$x1+0.15}] [expr {[lindex $ys end]+0.085}]
     if {$gdir ne ""} {
         reg_drop $gnet [expr {$gdir eq "dn" ? $::reg_below : $::reg_above}] $x1 \
             [expr {$gdir eq "dn" ? [lindex $ys 0] : [lindex $ys end]}]
@@ -205,34 +194,39 @@ proc reg_mos {name type x y w l nf guard s d g {extra {}}} {
     # source and drain bars on metal2
     set strips [dict get $m sd]
     lassign [lindex $strips 0] _ sy1 _ sy2
-    set ysb [expr {$sy1 + 0.25*($sy2-$sy1)}]
-    set ydb [expr {$sy1 + 0.75*($sy2-$sy1)}]
+    # short strips keep their two bars apart by putting them at the ends
+    set e [expr {$sy2 - $sy1 < 1.2 ? 0.16 : 0.25*($sy2-$sy1)}]
+    set ysb [expr {$sy1 + $e}]
+    set ydb [expr {$sy2 - $e}]
     set i 0
     foreach r $strips {
         set net [expr {$i % 2 ? $dnet : $snet}]
         set dir [expr {$i % 2 ? $ddir : $sdir}]
-        reg_note $net metal1 $r
         lassign $r a b c e
         set xc [expr {($a+$c)/2}]
         if {$dir eq "tie"} {
             set gy [lindex [dict get $m guard] 0 [expr {$guard eq "dn" ? 1 : 3}]]
-            reg_wire $net metal1 $a [expr {min($b,$gy)}] $c [expr {max($e,$gy)}]
+            rect metal1 $a [expr {min($b,$gy)}] $c [expr {max($e,$gy)}]
+        } elseif {$dir eq "left"} {
+            # too short for two bars, so the source leaves on metal1 at the left
+            set ym [expr {($b + $e) / 2}]
+            rect metal1 [expr {$bx1 - 0.6}] [expr {$ym - 0.15}] $c [expr {$ym + 0.15}]
+            reg_drop $net $::reg_below [expr {$bx1 - 0.45}] $ym
         } elseif {$dir ne ""} {
-            reg_via $net via1 $xc [expr {$i % 2 ? $ydb : $ysb}]
+            via via1 $xc [expr {$i % 2 ? $ydb : $ysb}]
         }
         incr i
     }
     set xa [expr {([lindex $strips 0 0] + [lindex $strips 0 2])/2}]
     foreach {net dir xs yb} [list $snet $sdir $x2 $ysb $dnet $ddir $x3 $ydb] {
-        if {$dir eq "" || $dir eq "tie"} continue
-        reg_wire $net metal2 [expr {$xa-0.16}] [expr {$yb-0.16}] [expr {$xs+0.16}] [expr {$yb+0.16}]
-        reg_via $net via1 $xs $yb
+        if {$dir in {"" tie left}} continue
+        rect metal2 [expr {$xa-0.16}] [expr {$yb-0.16}] [expr {$xs+0.16}] [expr {$yb+0.16}]
+        via via1 $xs $yb
         reg_drop $net [expr {$dir eq "dn" ? $::reg_below : $::reg_above}] $xs $yb
     }
 
     # body tie straight into the channel on the guard's side
     set gr [lindex [dict get $m guard] 0]
-    reg_note $body metal1 $gr
     lassign $gr a b c e
     if {$guard eq "dn"} {
         reg_drop $body $::reg_below [expr {($a+$c)/2}] $b
@@ -246,30 +240,43 @@ proc reg_mos {name type x y w l nf guard s d g {extra {}}} {
 
 # res_high_po segments side by side, joined at alternate ends from the bottom
 # of the first; returns the bottom and top contacts of every segment
-proc reg_res {name type x y l nx side} {
+proc reg_res {name type x y l nx side {series 1}} {
     set r [dev $name $type $x $y l $l nx $nx via$side 100]
     set bot {}; set top {}
     foreach {p q} [dict get $r sd] {
         if {[lindex $p 1] > [lindex $q 1]} { lassign [list $q $p] p q }
         lappend bot $p; lappend top $q
     }
-    for {set i 0} {$i < $nx - 1} {incr i} {
+    for {set i 0} {$series && $i < $nx - 1} {incr i} {
         set pads [expr {$i % 2 ? $bot : $top}]
         lassign [lindex $pads $i] a b; lassign [lindex $pads [expr {$i+1}]] _ _ c e
-        reg_wire $name.$i metal1 $a $b $c $e
+        rect metal1 $a $b $c $e
     }
     set gr [lindex [dict get $r guard] 0]
-    reg_note VSS metal1 $gr
     reg_drop VSS $::reg_below [expr {([lindex $gr 0]+[lindex $gr 2])/2}] [lindex $gr 1]
     dict set r bot $bot
     dict set r top $top
     return $r
 }
+# one segment standing in a row, its bottom led down and its top led round its right side
+proc reg_res2 {name type x y l n1 n2} {
+    set q [reg_res $name $type $x $y $l 1 gl]
+    reg_tap $n1 [lindex [dict get $q bot] 0]
+    lassign [lindex [dict get $q top] 0] p1 p2 p3 p4
+    set xr [expr {[lindex [dict get $q box] 2] + 0.45}]
+    rect metal1 $p1 $p2 [expr {$xr + 0.15}] $p4
+    reg_drop $n2 $::reg_below $xr $p2
+    return [expr {$xr + 3.0}]
+}
+
+proc reg_well {x boxes right} {
+    rect nwell $x [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [expr {$right - 3.0}] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+}
 proc reg_mid {r} { lassign $r a b c e; return [expr {($a+$c)/2}] }
 
 # lead from a resistor's contact down into the channel below
 proc reg_tap {net r} {
-    reg_note $net metal1 $r
     reg_drop $net $::reg_below [reg_mid $r] [lindex $r 1]
 }
 
@@ -302,6 +309,9 @@ proc reg_mim {name w l nx ny x y} {
     set ox [expr {[u $x] - [lindex $m3 0]}]
     set oy [expr {[u $y] - [lindex $m3 1]}]
     set res [dict create]
+    dict set res units [lmap r [dict get $g mimcapcontact] {
+        lmap v $r o [list $ox $oy $ox $oy] { um [expr {$v + $o}] }
+    }]
     dict set res m3 [list $x $y [um [expr {[lindex $m3 2]+$ox}]] [um [expr {[lindex $m3 3]+$oy}]]]
     set m4 [dict get $g metal4]
     set lo [tcl::mathfunc::min {*}[lmap r $m4 {lindex $r 1}]]
@@ -332,224 +342,407 @@ proc reg_mim {name w l nx ny x y} {
 # metal4 from a plate's strip end down to its track, then onto metal2
 proc reg_capdrop {net ch x y} {
     set t [reg_ty $ch $net]
-    reg_wire $net metal4 [expr {$x-0.26}] $t [expr {$x+0.26}] $y
-    reg_via $net via3 $x $t
-    reg_via $net via2 $x $t
+    rect metal4 [expr {$x-0.26}] $t [expr {$x+0.26}] $y
+    via via3 $x $t
+    via via2 $x $t
     reg_reach $ch $net $x
 }
 
 proc draw_reg {} {
-    set ::reg_shapes {}
     set ::reg_tracks [dict create]
     set ::reg_spans [dict create]
     set nmos sky130_fd_pr__nfet_01v8
     set pmos sky130_fd_pr__pfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
+    set res35 sky130_fd_pr__res_high_po_0p35
+
+    # netlist sizes
+    set n 16
+    set e2 14
+    set e1 140
+    set filters {xt5 1800 nbias nbf xf1 7200 top vr0 xf2 7200 mid vmid}
+    set rdeg {5p73 21.3}
+    set rz 2.5
+    set cc 3
 
     # channels and rows, bottom to top
-    reg_channel c0 0.6 {{VSS 1.5} VCTRL IB top mid nbias nbf vr0 vmid rz o1}
-    set capy 14.0
-    set row1 12.5
-    reg_channel c1 31.6 {{VSS 1.0} sa1 sa2 sb1 sb2 sc1 sc2 nbf VCTRL IB vr0 vmid rz gate VREG EN enb}
-    set row2 47.0
-    reg_channel c2 95.0 {da o1 bias EN}
-    set row3 99.2
-    reg_channel c3 112.4 {{VDD 1.5} gate bias nbias top}
-    set row4 118.6
+    reg_channel c0 0.6 {{VSS 1.5} {VSSREF 1.0} VCTRL IB CPEN top mid nbias nbf vr0 vmid rz o1}
+    set row1 17.4
+    set capy 18.9
+    reg_channel c1 46.1 {{VSS 1.0} sa1 sa2 sc1 sc2 sd1 sd2 nbf nbias VCTRL IB vr0 vmid rz gate VREG VSENSE EN enb CPEN cpenb nca ncb nn1 nn2 nn3}
+    set row2 68.5
+    reg_channel c2 100.0 {da o1 bias EN CPEN cpenb top vr0 mid vmid pc pct pg pgt nca xb4 pp2 pt1 nbias VSS}
+    set row3 116.5
+    reg_channel c3 129.7 {{VDD 1.5} gate bias nbias top pg pc pp1 ps1 xb4}
+    set row4 140.0
 
-    # reference string, XS2 to XS5 in two segments each and XS6 to XS9 in three
-    # segments are shortened by the heads of the extra joints, so every resistor keeps its value
+    # reference string, each resistor three segments in parallel, joined to its
+    # neighbours by the bars over their ends
     set ::reg_below c0
-    set a [reg_res xsa sky130_fd_pr__res_high_po_5p73 0.5 $row1 87.08 8 gl]
-    set b [reg_res xsb sky130_fd_pr__res_high_po_5p73 52.4 $row1 123.9 12 gr]
-    lassign [lindex [dict get $a bot] 7] p1 p2; lassign [lindex [dict get $b bot] 0] _ _ p3 p4
-    reg_wire s3 metal1 $p1 $p2 $p3 $p4
-    reg_tap top [lindex [dict get $a bot] 0]
-    lassign [lindex [dict get $a bot] 3] p1 p2; lassign [lindex [dict get $a bot] 4] _ _ p3 p4
-    reg_note mid metal1 [list $p1 $p2 $p3 $p4]
-    reg_tap mid [lindex [dict get $a bot] 3]
-    reg_tap VSS [lindex [dict get $b bot] 11]
+    set x 0.5
+    set ends {}
+    foreach name {xs2 xs3 xs4 xs5 xs6 xs7 xs8 xs9} l {9.76 9.76 9.76 9.76 22.22 22.22 22.22 22.22} {
+        set r [reg_res $name sky130_fd_pr__res_high_po_5p73 $x $row1 $l 3 gl 0]
+        lappend ends [list [dict get $r bot] [dict get $r top]]
+        set x [expr {[lindex [dict get $r box] 2] + 1.0}]
+    }
+    foreach k {0 1 2 3 4 5 6 7} {
+        foreach pads [lindex $ends $k] {
+            lassign [lindex $pads 0] x1 y1; lassign [lindex $pads end] - - x2 y2
+            rect metal1 $x1 $y1 $x2 $y2
+        }
+    }
+    foreach {k side} {0 1 2 1 4 1 6 1 1 0 3 0 5 0} {
+        set a [lindex $ends $k $side end]
+        set b [lindex $ends [expr {$k + 1}] $side 0]
+        # centres on the 10 nm grid, so that the via squares stay whole
+        set ym [expr {round(50 * ([lindex $a 1] + [lindex $a 3])) / 100.0}]
+        set xa [expr {round(100 * [reg_mid $a]) / 100.0}]
+        set xb [expr {round(100 * [reg_mid $b]) / 100.0}]
+        via via1 $xa $ym
+        via via1 $xb $ym
+        rect metal2 $xa [expr {$ym - 0.3}] $xb [expr {$ym + 0.3}]
+    }
+    reg_tap top [lindex $ends 0 0 0]
+    reg_tap mid [lindex $ends 1 0 0]
+    reg_tap VSSREF [lindex $ends 7 0 0]
 
-    # bias and reference filter resistors
-    set x 154.5
-    foreach {name l nx n1 n2} {xb7 45 4 nbias nbf xf1 45 2 top vr0 xf2 45 2 mid vmid} {
-        set r [reg_res $name sky130_fd_pr__res_high_po_0p35 $x $row1 $l $nx gl]
+    # bias and reference filter resistors in segments of about 100 um
+    set x [expr {$x + 2.0}]
+    foreach {name l n1 n2} $filters {
+        set nx [expr {2 * int(ceil($l / 200.0))}]
+        set r [reg_res $name $res35 $x $row1 [expr {$l / $nx}] $nx gl]
         reg_tap $n1 [lindex [dict get $r bot] 0]
         reg_tap $n2 [lindex [dict get $r bot] end]
         set x [expr {[lindex [dict get $r box] 2] + 1.0}]
     }
 
-    # long nfets: tails, bias diode, second stage and bleed
+    # ports at the left edge, trunks between the resistors and the rows
+    set x [expr {$x + 1.0}]
+    foreach net {VCTRL IB CPEN} { reg_reach c0 $net 0.16 }
+    set trunks {VCTRL IB CPEN nbias nbf top mid vr0 vmid rz o1 gate bias cpenb pg pc nca xb4}
+    set x0 [expr {$x + 0.8 * [llength $trunks] + 3.0}]
+
+    # long nfets: tails, bias diode, second stage and bleed, in fingers of at most
+    # 26 um so that every part of the diffusion is within 15 um of the guard
     set ::reg_below c0; set ::reg_above c1
-    set x 179.0
-    foreach {name nf d g} {
-        xb5 2 {nbias dn} {nbias dn}
-        xa4 2 {sa1 up} {nbf dn}  xa5 2 {sa2 up} {nbf dn}
-        xc4 2 {sb1 up} {nbf dn}  xc5 2 {sb2 up} {nbf dn}
-        xd4 2 {sc1 up} {nbf dn}  xd5 2 {sc2 up} {nbf dn}
-        xe2 8 {gate up} {nbf dn}
-        xbl 2 {VREG up} {nbf dn}
-    } {
-        set m [reg_mos $name $nmos $x $row1 16 2 $nf dn {VSS dn} $d $g]
+    set x $x0
+    foreach {name count s d g} [list \
+        xt3 8 {VSS dn} {nbias dn} {nbias dn} \
+        xa4 $n {VSS dn} {sa1 up} {nbf dn}  xa5 $n {VSS dn} {sa2 up} {nbf dn} \
+        xc4 $n {VSS dn} {sc1 up} {nbf dn}  xc5 $n {VSS dn} {sc2 up} {nbf dn} \
+        xd4 $n {VSS dn} {sd1 up} {nbf dn}  xd5 $n {VSS dn} {sd2 up} {nbf dn} \
+        xe2 $e2 {VSS dn} {gate up} {nbf dn} \
+        xbl 4 {VSS dn} {VREG up} {nbf dn}] {
+        set nf [expr {int(ceil(32.0 * $count / 26.0))}]
+        while {fmod(32.0 * $count * 200 / $nf, 1.0) > 1e-6} { incr nf }
+        set m [reg_mos $name $nmos $x $row1 [expr {32.0 * $count / $nf}] 2 $nf dn $s $d $g]
         set x [expr {[lindex [dict get $m box] 2] + 3.0}]
     }
 
-    # mapping pairs with their degeneration, bias switch and discharge
+    # mapping pairs with their degeneration, then the switches
+    # the row starts 0.6 um right of the first so that no drop up from the first
+    # row meets a drop down from this one
     set ::reg_below c1; set ::reg_above c2
-    set x 180.0
+    set x [expr {$x0 + 0.6}]
     foreach {name s d g r n1 n2} {
         xa1 sa1 da VCTRL xa3 sa1 sa2  xa2 sa2 o1 vmid {} {} {}
-        xc1 sb1 o1 VREG xc3 sb1 sb2   xc2 sb2 da vr0 {} {} {}
-        xd1 sc1 o1 VREG xd3 sc1 sc2   xd2 sc2 da vr0 {} {} {}
+        xc1 sc1 o1 VSENSE xc3 sc1 sc2   xc2 sc2 da vr0 {} {} {}
+        xd1 sd1 o1 VSENSE xd3 sd1 sd2   xd2 sd2 da vr0 {} {} {}
     } {
-        set m [reg_mos $name $nmos $x $row2 5 0.5 2 dn [list $s dn] [list $d up] [list $g dn]]
+        set m [reg_mos $name $nmos $x $row2 5 0.5 [expr {2*$n}] dn [list $s dn] [list $d up] [list $g dn]]
         set x [expr {[lindex [dict get $m box] 2] + 3.0}]
         if {$r eq ""} continue
-        set q [reg_res $r sky130_fd_pr__res_high_po_0p69 $x $row2 41.07 1 gl]
-        reg_tap $n1 [lindex [dict get $q bot] 0]
-        lassign [lindex [dict get $q top] 0] p1 p2 p3 p4
-        set xr [expr {[lindex [dict get $q box] 2] + 0.45}]
-        reg_wire $n2 metal1 $p1 $p2 [expr {$xr+0.15}] $p4
-        reg_drop $n2 c1 $xr $p2
-        set x [expr {$xr + 3.0}]
+        set x [reg_res2 $r sky130_fd_pr__res_high_po_[lindex $rdeg 0] $x $row2 [lindex $rdeg 1] $n1 $n2]
     }
-    set q [reg_res xe3 sky130_fd_pr__res_high_po_0p35 $x $row2 15 1 gl]
-    reg_tap gate [lindex [dict get $q bot] 0]
-    lassign [lindex [dict get $q top] 0] p1 p2 p3 p4
-    set xr [expr {[lindex [dict get $q box] 2] + 0.45}]
-    reg_wire rz metal1 $p1 $p2 [expr {$xr+0.15}] $p4
-    reg_drop rz c1 $xr $p2
-    set x [expr {$xr + 3.0}]
-    set m [reg_mos xb1 $nmos $x $row2 2 0.15 1 dn {bias up} {IB dn} {EN dn}]
-    set x [expr {[lindex [dict get $m box] 2] + 3.0}]
-    set m [reg_mos xdis $nmos $x $row2 2 0.15 1 dn {VSS dn} {VREG dn} {enb dn}]
-    set x [expr {[lindex [dict get $m box] 2] + 3.0}]
-    # too short for two vias, so the source meets the guard where the lower gate contact would be
-    reg_mos xb6 $nmos $x $row2 0.5 0.15 1 dn {VSS tie} {nbf dn} {enb dn} {botc 0}
-
-    # mirror load, second stage and enable pull-ups
-    set ::reg_below c2; set ::reg_above c3
-    set x 179.0
-    set r3 {}
-    foreach {name type w nf s d g extra} {
-        xl1 plvt 7.5 4 {VDD up} {da dn} {da dn} {}
-        xl2 plvt 7.5 4 {VDD up} {o1 dn} {da dn} {}
-        xe1 plvt 10 4 {VDD up} {gate up} {o1 dn} {}
-        xoff pmos 1 1 {VDD tie} {gate up} {EN dn} {topc 0}
-        xb3 pmos 1 1 {VDD tie} {bias up} {EN dn} {topc 0}
+    set x [reg_res2 xe3 $res35 $x $row2 $rz gate rz]
+    set x [reg_res2 xn1 $res35 $x $row2 25 nca ncb]
+    foreach {name w l nf s d g extra} {
+        xn2 4 1 1 {nn1 dn} {ncb dn} {nca dn} {}
+        xn3 4 1 1 {VSS dn} {nn1 dn} {ncb dn} {}
+        xn5 4 1 8 {VSS dn} {nn2 dn} {ncb dn} {}
+        xn6 4 1 8 {nn2 dn} {pc up} {nca dn} {}
+        xn7 4 1 2 {VSS dn} {nn3 dn} {ncb dn} {}
+        xn8 4 1 2 {nn3 dn} {pct up} {nca dn} {}
+        xb1 2 0.15 1 {bias up} {IB dn} {EN dn} {}
+        xdis 2 0.15 1 {VSS dn} {VREG dn} {enb dn} {}
+        xf9 4 0.15 1 {nbf dn} {nbias dn} {cpenb dn} {}
+        xf6 2 0.15 1 {vr0 dn} {top up} {cpenb dn} {}
+        xf8 2 0.15 1 {vmid dn} {mid up} {cpenb dn} {}
+        xi2 0.5 0.15 1 {VSS tie} {cpenb dn} {CPEN dn} {botc 0}
+        xt4 0.5 0.15 1 {VSS tie} {nbf dn} {enb dn} {botc 0}
+        xn4 0.5 0.15 1 {VSS tie} {ncb dn} {enb dn} {botc 0}
     } {
-        set l [expr {$type eq "plvt" ? 0.5 : 0.15}]
-        set m [reg_mos $name [set $type] $x $row3 $w $l $nf up $s $d $g $extra]
-        lappend r3 [dict get $m box]
+        set m [reg_mos $name $nmos $x $row2 $w $l $nf dn $s $d $g $extra]
         set x [expr {[lindex [dict get $m box] 2] + 3.0}]
     }
-    rect nwell 179.0 [tcl::mathfunc::min {*}[lmap b $r3 {lindex $b 1}]] \
-        [expr {$x - 3.0}] [tcl::mathfunc::max {*}[lmap b $r3 {lindex $b 3}]]
 
-    # bias mirror and reference feed, then the pass device
-    set ::reg_below c3; set ::reg_above ""
-    set x 179.0
-    set r4 {}
-    foreach {name nf d} {xs1 4 top xb2 4 bias xb4 8 nbias} {
-        set m [reg_mos $name $pmos $x $row4 12 4 $nf dn {VDD dn} [list $d dn] {bias dn}]
-        lappend r4 [dict get $m box]
+    # mirror load, second stage, enable pull-ups and the bypass switches
+    set ::reg_below c2; set ::reg_above c3
+    set x $x0
+    set boxes {}
+    foreach {name type w l nf s d g extra} [list \
+        xl1 plvt 7.5 0.5 [expr {4*$n}] {VDD up} {da dn} {da dn} {} \
+        xl2 plvt 7.5 0.5 [expr {4*$n}] {VDD up} {o1 dn} {da dn} {} \
+        xe1 plvt 10 0.5 [expr {$e1/10}] {VDD up} {gate up} {o1 dn} {} \
+        xt1 plvt 8 0.5 16 {VDD up} {pt1 dn} {pgt dn} {} \
+        xt2 plvt 8 0.5 16 {pt1 dn} {nbias dn} {pct dn} {} \
+        xp6 plvt 8 0.5 2 {VDD up} {pp2 dn} {pgt dn} {} \
+        xp7 plvt 8 0.5 2 {pp2 dn} {pgt dn} {pct dn} {} \
+        xb5 plvt 10 1 2 {xb4 dn} {nca dn} {bias dn} {} \
+        xf5 pmos 6 0.15 1 {vr0 dn} {top dn} {CPEN dn} {} \
+        xf7 pmos 6 0.15 1 {vmid dn} {mid dn} {CPEN dn} {} \
+        xoff pmos 1 0.15 1 {VDD tie} {gate up} {EN dn} {topc 0} \
+        xb3 pmos 1 0.15 1 {VDD tie} {bias up} {EN dn} {topc 0} \
+        xi1 pmos 1 0.15 1 {VDD tie} {cpenb dn} {CPEN dn} {topc 0} \
+        xp4 pmos 1 0.15 1 {VDD tie} {pg dn} {EN dn} {topc 0} \
+        xp8 pmos 1 0.15 1 {VDD tie} {pgt dn} {EN dn} {topc 0}] {
+        set m [reg_mos $name [set $type] $x $row3 $w $l $nf up $s $d $g $extra]
+        lappend boxes [dict get $m box]
         set x [expr {[lindex [dict get $m box] 2] + 3.0}]
     }
-    set mp [reg_mos xmp $pmos $x $row4 15 0.2 20 dn {VDD {}} {VREG {}} {gate dn}]
-    lappend r4 [dict get $mp box]
-    set xmpr [lindex [dict get $mp box] 2]
-    rect nwell 179.0 [tcl::mathfunc::min {*}[lmap b $r4 {lindex $b 1}]] \
-        $xmpr [tcl::mathfunc::max {*}[lmap b $r4 {lindex $b 3}]]
+    reg_well $x0 $boxes $x
+    set x [reg_res2 xp1 $res35 $x $row3 1.8 pg pc]
+    set r [reg_res xp5 $res35 $x $row3 5.5 2 gl]
+    reg_tap pgt [lindex [dict get $r bot] 0]
+    reg_tap pct [lindex [dict get $r bot] end]
+
+    # bias mirror and reference feed
+    set ::reg_below c3; set ::reg_above ""
+    set x $x0
+    set boxes {}
+    foreach {name type w l nf s d g} {
+        xb2 pmos 12 4 4 VDD bias bias  xb4 pmos 12 4 4 VDD xb4 bias
+        xp2 plvt 16 1 16 VDD pp1 pg  xp3 plvt 16 1 16 pp1 pg pc
+        xs1 plvt 16 1 96 VDD ps1 pg  xs10 plvt 16 1 96 ps1 top pc
+    } {
+        set m [reg_mos $name [set $type] $x $row4 $w $l $nf dn [list $s dn] [list $d dn] [list $g dn]]
+        lappend boxes [dict get $m box]
+        set x [expr {[lindex [dict get $m box] 2] + 3.0}]
+    }
+    reg_well $x0 $boxes $x
+    select top cell
+    set rows_right [um [lindex [box values] 2]]
 
     # capacitors over the circuit, bottoms level with capy
     # the miller cap sits nearest the rows, because o1 on its bottom plate tolerates little extra load
-    set k [reg_mim xb8 16 16 1 4 0.5 $capy]
-    set x [expr {[lindex [dict get $k m3] 2] + 1.5}]
-    set f3 [reg_mim xf3 30 30 1 4 $x $capy]
-    set x [expr {[lindex [dict get $f3 m3] 2] + 1.5}]
-    set f4 [reg_mim xf4 30 30 1 4 $x $capy]
-    set x [expr {[lindex [dict get $f4 m3] 2] + 1.5}]
-    set e [reg_mim xe4 20 20 1 1 $x $capy]
-    set x [expr {[lindex [dict get $e m3] 2] + 1.5}]
-    set cd [reg_mim xcd 30 30 11 4 $x $capy]
-    foreach {c tnet bnet} [list $e rz o1 $k nbf VSS $f3 vr0 VSS $f4 vmid VSS] {
+    set x 0.5
+    foreach {name w l nx ny tnet bnet} [list xt6 16 16 1 4 nbf VSS xf3 30 25 1 3 vr0 VSSREF \
+                                           xf4 30 22.5 1 1 vmid VSSREF xe4 20 20 1 $cc rz o1] {
+        set c [reg_mim $name $w $l $nx $ny $x $capy]
         lassign [dict get $c lo] tops bots
-        foreach p $tops { reg_capdrop $tnet c0 {*}$p }
-        foreach p $bots { reg_capdrop $bnet c0 {*}$p }
+        foreach q $tops { reg_capdrop $tnet c0 {*}$q }
+        foreach q $bots { reg_capdrop $bnet c0 {*}$q }
+        set x [expr {[lindex [dict get $c m3] 2] + 1.5}]
     }
 
-    # decoupling plates joined beyond the strip ends
-    lassign [dict get $cd m3] cx1 cy1 cx2 cy2
-    lassign [dict get $cd lo] tops bots
-    set yb [expr {$cy1 - 1.8}]
-    foreach p $bots {
-        lassign $p px py
-        reg_wire VSS metal4 [expr {$px-0.26}] $yb [expr {$px+0.26}] $py
-    }
-    set bx1 [lindex $bots 0 0]; set bx2 [lindex $bots end 0]
-    reg_wire VSS metal4 [expr {$bx1-0.26}] [expr {$yb-3.0}] [expr {$bx2+0.26}] $yb
-    foreach p [lrange $bots 0 end-1] {
-        reg_capdrop VSS c0 [expr {[lindex $p 0] + 1.5}] [expr {$yb - 1.5}]
-    }
-    lassign [dict get $cd hi] tops bots
-    set yt [expr {$cy2 + 1.8}]
-    foreach p $tops {
-        lassign $p px py
-        reg_wire VREG metal4 [expr {$px-0.26}] $py [expr {$px+0.26}] $yt
-    }
-
-    # right trunks and ports
-    set xr [expr {$cx2 + 0.5}]
-    set xvss [expr {$xr - 2.0}]
-    set xvdd [expr {$xr - 7.0}]
-    set xvreg [expr {$xr - 12.0}]
-    set xenb [expr {$xr - 14.6}]
-    set xen [expr {$xr - 15.4}]
-    reg_wire VREG metal4 [expr {[lindex $tops 0 0]-0.26}] $yt [expr {$xvreg+1.6}] [expr {$yt+3.0}]
-    foreach dx {-1.2 0 1.2} {
-        foreach kind {via3 via2 via1} { reg_via VREG $kind [expr {$xvreg+$dx}] [expr {$yt+1.5}] }
-    }
-
-    # pass device bars to the supply and output trunks
-    set ysb [dict get $mp ys]; set ydb [dict get $mp yd]
-    set xa [lindex [dict get $mp sd] 0 0]
-    foreach {net yb xt} [list VDD $ysb $xvdd VREG $ydb $xvreg] {
-        reg_wire $net metal2 $xa [expr {$yb-1.0}] [expr {$xt+2.0}] [expr {$yb+1.0}]
-        set i 0
-        foreach r [dict get $mp sd] {
-            if {($i % 2) == ($net eq "VREG")} {
-                set xc [reg_mid $r]
-                foreach dy {-0.6 0 0.6} { reg_via $net via1 $xc [expr {$yb+$dy}] }
-            }
-            incr i
+    # right trunks, pins level with the core's
+    set xr [expr {$rows_right + 19.5}]
+    set ::reg_xr $xr
+    set ::reg_trunks [dict create VSS [expr {$xr - 2.0}] VDD [expr {$xr - 7.0}] VREG [expr {$xr - 12.0}] \
+        VSENSE [expr {$xr - 14.6}] VSSREF [expr {$xr - 15.4}] EN [expr {$xr - 16.2}] enb [expr {$xr - 17.0}]]
+    foreach {net y1 y2} {VSS 0.0 4.0 VDD 19.0 23.0 VSENSE 38.3 42.3 VREG 43.8 45.4 VSSREF 11.0 11.6} {
+        set xt [dict get $::reg_trunks $net]
+        set w [expr {$net in {VSS VDD VREG} ? 4.0 : 0.3}]
+        if {$net ne "VREG"} {
+            rect metal2 [expr {$xt - 0.16}] $y1 $xr $y2
+            for {set y [expr {$y1 + 0.3}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.6}]} { via via1 $xt $y }
         }
-        foreach dx {-1.5 -0.75 0 0.75 1.5} { foreach dy {-0.6 0 0.6} { reg_via $net via1 [expr {$xt+$dx}] [expr {$yb+$dy}] } }
+        reg_trunk $net $xt $w [list $y1 $y2]
+    }
+    foreach {net y} {EN 8.95 enb 9.7} {
+        set xt [dict get $::reg_trunks $net]
+        stack $xt $y metal1 metal3
+        rect metal3 [expr {$xt - 0.25}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+        reg_trunk $net $xt 0.3 [list [expr {$y - 0.16}] [expr {$y + 0.16}]]
     }
 
-    set ports {VSS 50.0 4.0 VDD 56.0 4.0 VREG 62.0 4.0 EN 68.0 0.5 enb 70.0 0.5}
-    foreach {net yp h} $ports {
-        set xt [dict get [list VSS $xvss VDD $xvdd VREG $xvreg EN $xen enb $xenb] $net]
-        reg_wire $net metal2 [expr {$xt-0.16}] $yp $xr [expr {$yp+$h}]
-        set nv [expr {$h > 1 ? 4 : 1}]
-        for {set i 0} {$i < $nv} {incr i} { reg_via $net via1 $xt [expr {$yp + 0.25 + $i*($h-0.5)/max(1,$nv-1)}] }
-    }
-    reg_trunk VSS $xvss 4.0 {50.0 54.0}
-    reg_trunk VDD $xvdd 4.0 [list 56.0 [expr {$ysb+1.0}]]
-    reg_trunk VREG $xvreg 4.0 [list 66.0 [expr {$ydb+1.0}] [expr {$yt+2.7}]]
-    reg_trunk EN $xen 0.3 {68.0 68.5}
-    reg_trunk enb $xenb 0.3 {70.0 70.5}
-
-    # left trunks between the string and the rows, ports at the left edge
-    foreach net {VCTRL IB} { reg_reach c0 $net 0.16 }
-    set x 168.0
-    foreach net {VCTRL IB nbias nbf top vr0 vmid rz o1 gate bias} {
+    # left trunks
+    set x [expr {$x0 - 0.8 * [llength $trunks] - 2.2}]
+    foreach net $trunks {
         reg_trunk $net $x 0.3
         set x [expr {$x + 0.8}]
     }
-    reg_tracks_draw
-    return [list $xr [expr {$yt + 3.0}]]
+    return $xr
 }
 
+# pass device under alternating metal2 and metal3 bars, source bars out to a
+# VDD spine on the left and drain bars out to a VREG spine on the right; the
+# gate rows leave over the right guard to a metal1 spine
+proc draw_pass {name type x y w l nf} {
+    set m [dev $name $type $x $y w $w l $l nf $nf viagl 100]
+    lassign [dict get $m box] bx1 by1 bx2 by2
+    set strips [dict get $m sd]
+    lassign [lindex $strips 0] - sy1 - sy2
+    set first [reg_mid [lindex $strips 0]]
+    set last [reg_mid [lindex $strips end]]
+    set left [expr {$bx1 - 4.5}]
+    set right [expr {$bx2 + 4.5}]
+    set xgd [reg_mid [lindex [lsort -real -index 0 [dict get $m guard]] 0]]
+
+    set n [expr {int(($sy2 - $sy1) / 1.6)}]
+    set pitch [expr {($sy2 - $sy1) / $n}]
+    for {set k 0} {$k < $n} {incr k} {
+        set y1 [expr {$sy1 + $k * $pitch + 0.1}]
+        set y2 [expr {$y1 + $pitch - 0.45}]
+        set drain [expr {$k % 2}]
+        set xs {}
+        foreach r $strips i [lsearch -all $strips *] {
+            if {$i % 2 == $drain} { lappend xs [reg_mid $r] }
+        }
+        if {!$drain} { lappend xs $xgd }
+        set ym [expr {($y1 + $y2) / 2}]
+        foreach xc $xs {
+            rect metal1 [expr {$xc - 0.185}] $y1 [expr {$xc + 0.185}] $ym
+            rect via1 [expr {$xc - 0.13}] [expr {$y1 + 0.09}] [expr {$xc + 0.13}] [expr {$ym - 0.09}]
+        }
+        lassign [expr {$drain ? [list [expr {$first - 0.3}] $right] : [list $left [expr {$last + 0.3}]]}] a b
+        rect metal2 $a $y1 $b $y2
+        # via2 keeps off the via1 cuts and the spine's own cuts, because cut
+        # areas that touch or stack are not filled on one grid
+        via_area via2 [expr {max($a, $bx1) + 0.2}] [expr {$ym + 0.1}] [expr {min($b, $bx2) - 0.2}] [expr {$y2 - 0.1}]
+        rect metal3 $a $y1 $b $y2
+    }
+
+    set xgs [expr {$bx2 + 0.45}]
+    set rows [lsort -unique -real [lmap g [dict get $m gate] {lindex $g 1}]]
+    foreach gy $rows {
+        set row [lmap g [dict get $m gate] {expr {[lindex $g 1] == $gy ? $g : [continue]}}]
+        set x1 [tcl::mathfunc::min {*}[lmap g $row {lindex $g 0}]]
+        set y2 [tcl::mathfunc::max {*}[lmap g $row {lindex $g 3}]]
+        rect metal1 $x1 $gy [expr {$xgs + 0.15}] $y2
+    }
+    rect metal1 [expr {$xgs - 0.15}] [lindex $rows 0] [expr {$xgs + 0.15}] [expr {[lindex $rows end] + 0.34}]
+    return [dict create box [list $bx1 $by1 $bx2 $by2] vdd [list $left [expr {$bx1 - 1.0}]] \
+                vreg [list [expr {$bx2 + 1.0}] $right] bars [list $sy1 $sy2] \
+                gate [list $xgs [expr {[lindex $rows 0] + 0.17}] [expr {[lindex $rows end] + 0.17}]]]
+}
+
+# thin-oxide capacitor with every strip and its guard on metal2 bars out to a
+# VSS strap on the left, and its gate rows on a metal1 spine at the right
+proc draw_moscap {name x y w l nf} {
+    set m [dev $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf $nf viagl 100]
+    lassign [dict get $m box] bx1 by1 bx2 by2
+    set strips [dict get $m sd]
+    lassign [lindex $strips 0] - sy1 - sy2
+    set xs [lmap r $strips {reg_mid $r}]
+    lappend xs [reg_mid [lindex [lsort -real -index 0 [dict get $m guard]] 0]]
+    set n [expr {int(($sy2 - $sy1) / 1.6)}]
+    set pitch [expr {($sy2 - $sy1) / $n}]
+    for {set k 0} {$k < $n} {incr k} {
+        set y1 [expr {$sy1 + $k * $pitch + 0.1}]
+        set y2 [expr {$y1 + $pitch - 0.45}]
+        foreach xc $xs {
+            rect metal1 [expr {$xc - 0.185}] $y1 [expr {$xc + 0.185}] $y2
+            rect via1 [expr {$xc - 0.13}] [expr {$y1 + 0.09}] [expr {$xc + 0.13}] [expr {$y2 - 0.09}]
+        }
+        rect metal2 [expr {$bx1 - 1.6}] $y1 [expr {[lindex $xs end-1] + 0.3}] $y2
+    }
+    set xgs [expr {$bx2 + 0.45}]
+    set rows [lsort -unique -real [lmap g [dict get $m gate] {lindex $g 1}]]
+    foreach gy $rows {
+        set row [lmap g [dict get $m gate] {expr {[lindex $g 1] == $gy ? $g : [continue]}}]
+        set x1 [tcl::mathfunc::min {*}[lmap g $row {lindex $g 0}]]
+        set y2 [tcl::mathfunc::max {*}[lmap g $row {lindex $g 3}]]
+        rect metal1 $x1 $gy [expr {$xgs + 0.15}] $y2
+    }
+    rect metal1 [expr {$xgs - 0.2}] [lindex $rows 0] [expr {$xgs + 0.2}] [expr {[lindex $rows end] + 0.34}]
+    rect via1 [expr {$xgs - 0.13}] [expr {[lindex $rows 0] + 0.09}] [expr {$xgs + 0.13}] [expr {[lindex $rows end] + 0.25}]
+    return [list [expr {$bx1 - 1.6}] $xgs $by1 $by2]
+}
+
+# the supply half of the regulator beside the core at (cx, 0): pass device
+# above the core, decoupling array to its right, VSS column in between
+proc draw_power {cx} {
+    # pass device above the core's VREG rail
+    set p [draw_pass xmp sky130_fd_pr__pfet_01v8 [expr {$cx + 28.0}] 45.0 10 0.2 20]
+    lassign [dict get $p box] bx1 by1 bx2 by2
+    lassign [dict get $p bars] sy1 sy2
+    lassign [dict get $p gate] gx gy
+    via via1 $gx $gy
+
+    # gate down a trunk beside the others and along under the device
+    set xg [expr {$::reg_xr - 17.8}]
+    reg_trunk gate $xg 0.3 {43.2 43.5}
+    via via1 $xg 43.35
+    rect metal2 [expr {$xg - 0.16}] 43.19 [expr {$gx + 0.16}] 43.51
+    rect metal2 [expr {$gx - 0.16}] 43.19 [expr {$gx + 0.16}] $gy
+
+    # spines
+    set top [expr {$by2 + 6.0}]
+    lassign [dict get $p vdd] a b
+    foreach layer {metal2 metal3 metal4} { rect $layer $a $sy1 $b $top }
+    via_area via2 [expr {$a + 0.2}] [expr {$sy1 + 0.2}] [expr {$b - 0.2}] [expr {$top - 0.2}]
+    via_area via3 [expr {$a + 0.2}] [expr {$sy1 + 0.2}] [expr {$b - 0.2}] [expr {$top - 0.2}]
+    set ::vdd_port [list $a [expr {$top - 3.0}] $b $top]
+    lassign [dict get $p vreg] c d
+    foreach layer {metal2 metal3 metal4} { rect $layer $c 42.6 $d $sy2 }
+    via_area via2 [expr {$c + 0.2}] 42.8 [expr {$d - 0.2}] [expr {$sy2 - 0.2}]
+    via_area via3 [expr {$c + 0.2}] 42.8 [expr {$d - 0.2}] [expr {$sy2 - 0.2}]
+    via_area via4 [expr {$c + 0.4}] 43.0 [expr {$d - 0.4}] [expr {$sy2 - 0.4}]
+    set ::vreg_spine [list $c $d]
+
+    # analog VDD along its channel to the spine
+    reg_reach c3 VDD [expr {$a + 1.0}]
+    rect metal2 $a $top $b [reg_ty c3 VDD]
+
+    # decoupling array, top plates to the VREG sheet, bottom plates to a bar below
+    set ax [expr {$cx + 63.8}]
+    set ay 7.0
+    set cd [reg_mim xcd 30 30 8 4 $ax $ay]
+    lassign [dict get $cd m3] ax1 ay1 ax2 ay2
+    lassign [dict get $cd hi] tops
+    set yt [expr {$ay2 + 1.8}]
+    foreach q $tops {
+        lassign $q qx qy
+        rect metal4 [expr {$qx - 0.26}] $qy [expr {$qx + 0.26}] $yt
+    }
+    rect metal4 [expr {[lindex $tops 0 0] - 0.26}] $yt [expr {$ax2 + 1.0}] [expr {$yt + 3.0}]
+    via_area via4 [expr {[lindex $tops 0 0] + 0.2}] [expr {$yt + 0.4}] [expr {[lindex $tops end 0] - 0.2}] [expr {$yt + 2.6}]
+
+    # MOS capacitors under the array in two stacks, their straps shared up and down
+    set x [expr {$ax + 1.5}]
+    foreach pair {{xcm1 xcm3} {xcm2 xcm4}} {
+        set y [expr {$ay + 1.0}]
+        set tops {}
+        foreach name $pair {
+            lassign [draw_moscap $name $x $y 10 5 14] xvss xgs by1 by2
+            set y [expr {$by2 + 4.0}]
+        }
+        rect metal2 $xvss [expr {$ay1 - 3.8}] [expr {$xvss + 0.8}] $by2
+        rect metal2 [expr {$xgs - 0.2}] [expr {$ay + 1.0}] [expr {$xgs + 0.2}] [expr {$ay2 + 3.8}]
+        foreach kind {via2 via3} {
+            via_area $kind [expr {$xvss + 0.1}] [expr {$ay1 - 3.7}] [expr {$xvss + 0.7}] [expr {$ay1 - 2.9}]
+            via_area $kind [expr {$xgs - 0.2}] [expr {$ay2 + 2.9}] [expr {$xgs + 0.2}] [expr {$ay2 + 3.7}]
+        }
+        set x [expr {$xgs + 4.0}]
+    }
+
+    lassign [dict get $cd lo] tops bots
+    set yb [expr {$ay1 - 1.8}]
+    foreach q $bots {
+        lassign $q qx qy
+        rect metal4 [expr {$qx - 0.26}] $yb [expr {$qx + 0.26}] $qy
+    }
+    set vx1 [expr {$cx + 58.6}]
+    set vx2 [expr {$cx + 61.6}]
+    rect metal4 $vx1 [expr {$yb - 3.0}] [expr {[lindex $bots end 0] + 0.26}] $yb
+
+    # VSS column beside the core, on to the analog VSS under the core on metal5
+    foreach layer {metal3 metal4} { rect $layer $vx1 0.5 $vx2 27.75 }
+    via_area via3 [expr {$vx1 + 0.2}] 0.7 [expr {$vx2 - 0.2}] 27.55
+    via_area via4 [expr {$vx1 + 0.4}] 0.9 [expr {$vx2 - 0.4}] 3.1
+    set xv [dict get $::reg_trunks VSS]
+    rect metal5 [expr {$xv - 1.5}] 0.6 $vx2 3.4
+    foreach kind {via2 via3} { via_area $kind [expr {$xv - 1.0}] 1.0 [expr {$xv + 1.0}] 3.0 }
+    via_area via4 [expr {$xv - 1.0}] 1.0 [expr {$xv + 1.0}] 3.0
+
+    # VREG sheet over the array, the pass device and the analog trunk
+    set xt [dict get $::reg_trunks VREG]
+    rect metal5 $ax1 42.6 $ax2 [expr {$yt + 3.0}]
+    rect metal5 [expr {$xt - 1.5}] 42.6 $ax2 $top
+    foreach kind {via1 via2 via3 via4} { via_area $kind [expr {$xt - 1.0}] 43.8 [expr {$xt + 1.0}] 45.4 }
+}
 
 # via1 on each contact rectangle at height y, joined by a metal2 bar
 proc core_strap {rects y} {
@@ -840,16 +1033,27 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # halves
 load vco_reg -silent
-lassign [draw_reg] width height
-foreach {net layer} {VCTRL metal2 IB metal2} {
+set xr [draw_reg]
+set cx [expr {$xr + 4.0}]
+draw_power $cx
+reg_tracks_draw
+foreach net {VCTRL IB CPEN} {
     lassign [dict get $::reg_tracks c0 $net] y w
-    pin $net $layer 0 [expr {$y - $w/2}] 0.5 [expr {$y + $w/2}]
+    pin $net metal2 0 [expr {$y - $w/2}] 0.5 [expr {$y + $w/2}]
 }
-set reg_pins {VSS {50.0 4.0} VDD {56.0 4.0} VREG {62.0 4.0} EN {68.0 0.5} enb {70.0 0.5}}
-dict for {net pin} $reg_pins {
-    lassign $pin y h
-    pin $net metal2 [expr {$width - 0.5}] $y $width [expr {$y + $h}]
+set joints {
+    VSS metal2 0.0 4.0
+    EN metal3 8.8 9.1
+    enb metal3 9.55 9.85
+    VDD metal2 19.0 23.0
+    VSENSE metal2 38.3 42.3
 }
+foreach {net layer y1 y2} $joints {
+    pin $net $layer [expr {$xr - 0.5}] $y1 $xr $y2
+}
+pin VSSREF metal2 [expr {$xr - 0.5}] 11.0 $xr 11.6
+lassign $::vreg_spine a b
+pin VREG metal2 $a 42.6 $b 43.0
 save vco_reg
 
 load vco_core -silent
@@ -879,54 +1083,70 @@ proc place {cell x y} {
     box [expr {[u $x] + $bx}]i [expr {[u $y] + $by}]i [expr {[u $x] + $bx}]i [expr {[u $y] + $by}]i
     getcell $cell
 }
-
-# the core sits right of the regulator and above its pins, so no joint crosses another
-set cx [expr {$width + 14.0}]
-set cy 90.0
 place vco_reg 0 0
-place vco_core $cx $cy
+place vco_core $cx 0
 
-# joints, a metal3 riser each, in the order of the regulator's pins
-set x [expr {$width + 1.0}]
-foreach {net riser} {VSS 1.5 VDD 1.5 VREG 1.5 enb 0.3 EN 0.3} {
-    set from [dict get $reg_pins $net]
-    set to [lsearch -inline -all -index 0 [lmap {n l x1 y1 x2 y2} $core_pins {list $n $l $y1 $y2}] $net]
-    lassign [lindex $to 0] - layer y1 y2
-    set y1 [expr {$cy + $y1}]
-    set y2 [expr {$cy + $y2}]
-    set y0 [lindex $from 0]
-    set top [expr {$y0 + [lindex $from 1]}]
-    rect metal3 $x $y0 [expr {$x + $riser}] $y2
-    rect metal2 [expr {$width - 0.5}] $y0 [expr {$x + $riser}] $top
-    rect $layer $x $y1 [expr {$cx + 0.5}] $y2
-    set xc [expr {$x + $riser / 2}]
-    for {set y [expr {$y0 + 0.25}]} {$y < $top - 0.2} {set y [expr {$y + 0.8}]} { via via2 $xc $y }
-    if {$layer eq "metal2"} {
-        for {set y [expr {$y1 + 0.25}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.8}]} { via via2 $xc $y }
-    }
-    set joint($net) [list $x $y0 [expr {$x + $riser}] $y2]
-    set x [expr {$x + $riser + 0.8}]
+# joints across the channel, level with the core's pins
+foreach {net layer y1 y2} $joints {
+    rect $layer $xr $y1 [expr {$cx + 0.5}] $y2
+}
+
+# references' ground from the left end of the ring's VSS rail, on metal5 up the
+# channel first and then across, so that the strip stays off the ring's bank
+rect metal2 $xr 11.0 [expr {$xr + 2.3}] 11.6
+set xs [expr {$xr + 1.5}]
+foreach kind {via2 via3 via4} { via_area $kind [expr {$xs - 0.6}] 10.7 [expr {$xs + 0.6}] 11.9 }
+set xv [expr {$cx + 25.0}]
+foreach kind {via2 via3} { via_area $kind [expr {$xv - 0.6}] 26.3 [expr {$xv + 0.6}] 26.9 }
+via_area via4 [expr {$xv - 0.6}] 25.9 [expr {$xv + 0.6}] 27.1
+rect metal5 [expr {$xs - 0.9}] 10.4 [expr {$xs + 0.9}] 27.4
+rect metal5 [expr {$xs - 0.9}] 25.6 [expr {$xv + 0.9}] 27.4
+
+# VREG from the spine over the ring's rail, VSS from the ring's rail to the column
+lassign $::vreg_spine a b
+rect metal2 $a 38.3 $b 43.0
+set right [expr {max($b, $cx + 55.6)}]
+foreach layer {metal3 metal4} { rect $layer [expr {$cx + 20.0}] 38.3 $right 42.3 }
+foreach layer {metal3 metal4} { rect $layer $a 38.3 $b 43.0 }
+foreach kind {via2 via3} { via_area $kind [expr {$cx + 20.3}] 38.6 [expr {$cx + 55.3}] 42.0 }
+rect metal5 [expr {$cx + 20.0}] 38.3 $right 43.0
+via_area via4 [expr {$cx + 20.5}] 38.7 [expr {$cx + 55.1}] 41.9
+rect metal3 [expr {$cx + 26.0}] 26.05 [expr {$cx + 61.6}] 27.0
+
+# the strap's cuts stop short of the tap loads' own via2 on the rail
+set x1 [expr {$cx + 26.2}]
+foreach x2 [list [expr {$cx + 41.6}] [expr {$cx + 51.6}] [expr {$cx + 55.3}]] {
+    via_area via2 $x1 26.2 $x2 26.85
+    set x1 [expr {$x2 + 0.95}]
+}
+
+# band inputs down to the bottom edge
+foreach name {BAND0 BAND1 BAND2} k {0 1 2} {
+    lassign [lrange [lsearch -inline -index 0 [lmap {n l x1 y1 x2 y2} $core_pins {list $n $y1 $y2}] $name] 1 2] y1 y2
+    set xb [expr {$cx + 56.3 + 0.8 * $k}]
+    rect metal1 [expr {$cx + 55.1}] $y1 [expr {$xb + 0.16}] $y2
+    via via1 $xb [expr {($y1 + $y2) / 2}]
+    rect metal2 [expr {$xb - 0.16}] 0 [expr {$xb + 0.16}] [expr {($y1 + $y2) / 2}]
+    pin $name metal2 [expr {$xb - 0.16}] 0 [expr {$xb + 0.16}] 0.5
 }
 
 # ports of the vco, on metal of the top cell
-foreach net {VCTRL IB} {
+foreach net {VCTRL IB CPEN} {
     lassign [dict get $::reg_tracks c0 $net] y w
     rect metal2 0 [expr {$y - $w/2}] 0.5 [expr {$y + $w/2}]
     pin $net metal2 0 [expr {$y - $w/2}] 0.5 [expr {$y + $w/2}]
 }
-foreach net {VDD VSS EN} {
-    lassign $joint($net) x1 y1 x2 y2
-    set ym [expr {($y1 + $y2) / 2}]
-    rect metal3 $x1 $ym $x2 [expr {$ym + 0.5}]
-    pin $net metal3 $x1 $ym $x2 [expr {$ym + 0.5}]
-}
-foreach {name layer x1 y1 x2 y2} $core_pins {
-    if {$name in {BAND0 BAND1 BAND2 RING}} {
-        set at [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
-        rect $layer {*}$at
-        pin $name $layer {*}$at
-    }
-}
+rect metal4 {*}$::vdd_port
+pin VDD metal4 {*}$::vdd_port
+set at [list [expr {$cx + 58.6}] 26.05 [expr {$cx + 61.6}] 27.0]
+rect metal3 {*}$at
+pin VSS metal3 {*}$at
+set at [list [expr {$xr + 1.0}] 8.8 [expr {$xr + 2.0}] 9.1]
+rect metal3 {*}$at
+pin EN metal3 {*}$at
+set at [list [expr {$cx + 17.0}] 0 [expr {$cx + 17.5}] 0.5]
+rect metal4 {*}$at
+pin RING metal4 {*}$at
 save vco
 gds write vco
 puts "vco drawn"

@@ -17,7 +17,7 @@ xpump UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 CP_EN IBCP VCTRL VDD VSS chargepump
 xfilter VCTRL VINT VSS loopfilter
 
 * oscillator, output and feedback
-xvco VCTRL VCO_EN BAND0 BAND1 BAND2 IBREG RING VDD VSS vco
+xvco VCTRL VCO_EN CP_EN BAND0 BAND1 BAND2 IBREG RING VDD VSS vco
 xout RING CLK_OUT VDD VSS clkbuf
 xdiv RING NSEL0 NSEL1 RSTB FB VDD VSS divider
 

@@ -93,3 +93,26 @@ def test_missing_inputs_fail():
         correction.judge(ref, fb, out, RATIO, 10, time, volts, volts, C1, C2)
     with pytest.raises(measure.MeasureError):
         correction.charge_steps(time[:100], volts[:100], volts[:100], ref, C1, C2)
+
+
+def test_charge_weighs_vint_by_c1_and_vctrl_by_c2():
+    # each cycle's charge lands on C2 and leaks to C1 through R (tau 14 ns), so
+    # VCTRL and VINT still differ at every mark
+    r = 12e3
+    tau = r * C1 * C2 / (C1 + C2)
+    errors = 300e-12 * 0.8 ** np.arange(10)
+    ref, fb, out, time, _ = run(errors)
+    vctrl = np.full_like(time, 1.05)
+    vint = np.full_like(time, 1.05)
+    for edge, error in zip(ref[:10], errors):
+        charge = ICP * error
+        after = time >= edge + 0.5e-9
+        spread = np.exp(-(time[after] - edge - 0.5e-9) / tau) / (C1 + C2)
+        vctrl[after] += charge / (C1 + C2) + charge * C1 / C2 * spread
+        vint[after] += charge / (C1 + C2) - charge * spread
+    apart = np.interp(ref[1:] - 1e-9, time, vctrl - vint)
+    assert np.all(apart > 0.5e-3)
+
+    result = correction.judge(ref, fb, out, RATIO, 10, time, vctrl, vint, C1, C2)
+    assert result.passed
+    assert np.allclose(result.charges * 1e15, ICP * errors * 1e15, rtol=0, atol=1e-6)

@@ -110,3 +110,64 @@ def test_open_loop_phase_and_magnitude_term_by_term(f):
     assert abs(gain) == pytest.approx(magnitude, rel=1e-9, abs=0)
     difference = (math.degrees(np.angle(gain)) - phase + 180) % 360 - 180
     assert difference == pytest.approx(0, rel=0, abs=1e-6)
+
+
+class QuadraticBand:
+    """Every band runs at 1 GHz + 1.1 GHz/V x + 2 GHz/V^2 x^2, x = VCTRL - 1.05 V."""
+
+    def static_frequency(self, band, vctrl):
+        x = vctrl - 1.05
+        return 1e9 + 1.1e9 * x + 2e9 * x * x
+
+    def pump_current(self, code):
+        return 1e-6 * code
+
+
+LOCK_PARAMS = {"regulator_bandwidth_mhz": 50.0, "regulator_peaking_db": 0.0, "filter_r_kohm": 12.0,
+               "filter_c1_pf": 60.0, "filter_c2_pf": 1.2}
+
+
+@pytest.mark.parametrize("vctrl, kvco_mhz", [(1.15, 1500.0), (0.95, 700.0), (1.05, 1100.0)])
+def test_lock_point_takes_the_band_slope_at_vctrl(vctrl, kvco_mhz):
+    # a one-sided difference over 1 mV is 2 MHz/V off on this curve
+    point = loop.lock_point(QuadraticBand(), LOCK_PARAMS, 8, 3, vctrl, 11)
+    assert point.kvco / 1e6 == pytest.approx(kvco_mhz, rel=0, abs=1e-3)
+    assert point.ratio == 8
+    assert point.icp * 1e6 == pytest.approx(11.0, rel=0, abs=1e-9)
+
+
+def test_lock_point_samples_half_a_reference_period_late():
+    point = loop.lock_point(QuadraticBand(), LOCK_PARAMS, 10, 3, 1.05, 11)
+    assert point.delay * 1e12 == pytest.approx(5000.0, rel=0, abs=1e-6)
+    assert (point.r, point.c1, point.c2) == pytest.approx((12e3, 60e-12, 1.2e-12), rel=1e-12, abs=0)
+
+    # a maximally flat regulator has its natural frequency at its bandwidth
+    assert point.regulator / 1e6 == pytest.approx(50.0, rel=0, abs=1e-9)
+    assert point.zeta == pytest.approx(math.sqrt(0.5), rel=0, abs=1e-12)
+
+
+def type_two_margin(point):
+    """Margin in degrees of a loop with C1 and R alone and a pure delay, at the
+    unity-gain frequency solved from |G| = a sqrt(1 + (w tau)^2) / w^2 = 1."""
+    a = point.icp * point.kvco / (point.ratio * point.c1)
+    tau = point.r * point.c1
+    omega = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    return math.degrees(math.atan(omega * tau) - omega * point.delay)
+
+
+@pytest.mark.parametrize("r, delay, margin", [(12e3, 0.0, 83.44), (3e3, 0.0, 40.02),
+                                              (3e3, 20e-9, 34.68)])
+def test_phase_margin_of_a_type_two_loop(r, delay, margin):
+    point = loop.LockPoint(ratio=10, kvco=1e9, icp=10e-6, r=r, c1=60e-12, c2=1e-20,
+                           regulator=1e15, zeta=0.7, delay=delay)
+    assert type_two_margin(point) == pytest.approx(margin, rel=0, abs=0.01)
+
+    # the grid's first point past the crossing is up to 0.6 % high in frequency
+    assert loop.phase_margin(point) == pytest.approx(margin, rel=0, abs=0.2)
+
+
+def test_phase_margin_of_an_unstable_loop_is_negative():
+    point = loop.LockPoint(ratio=10, kvco=1e9, icp=10e-6, r=3e3, c1=60e-12, c2=1e-20,
+                           regulator=1e15, zeta=0.7, delay=200e-9)
+    assert type_two_margin(point) == pytest.approx(-13.44, rel=0, abs=0.01)
+    assert loop.phase_margin(point) == pytest.approx(-13.44, rel=0, abs=0.2)

@@ -391,9 +391,9 @@ def test_added_tie_of_a_known_modulation_and_drift():
     wobble = 7e-12 * np.sin(2 * np.pi * k / 100)
     rippled = clean + wobble + 0.01e-12 * k
     tie = measure.added_tie(clean, rippled, 100e-9, 400e-9, 100e-9)
-    assert ps(tie) == pytest.approx(14.0, rel=0.02)
+    assert ps(tie) == pytest.approx(14.0, rel=0, abs=0.01)
     doubled = measure.added_tie(clean, clean + 2 * wobble, 100e-9, 400e-9, 100e-9)
-    assert ps(doubled) == pytest.approx(28.0, rel=0.02)
+    assert ps(doubled) == pytest.approx(28.0, rel=0, abs=0.01)
 
 
 def test_added_tie_looks_only_inside_its_window():
@@ -402,9 +402,9 @@ def test_added_tie_looks_only_inside_its_window():
     wobble = 7e-12 * np.sin(2 * np.pi * k / 100)
     bump = np.where((clean < 120e-9) | (clean >= 420e-9), 60e-12, 0.0)
     tie = measure.added_tie(clean, clean + wobble + bump, 120e-9, 420e-9, 100e-9)
-    assert ps(tie) == pytest.approx(14.0, rel=0.02)
+    assert ps(tie) == pytest.approx(14.0, rel=0, abs=0.01)
     early = measure.added_tie(clean, clean[30:] + wobble[30:], 130e-9, 430e-9, 100e-9)
-    assert ps(early) == pytest.approx(14.0, rel=0.02)
+    assert ps(early) == pytest.approx(14.0, rel=0, abs=0.01)
 
 
 def test_added_tie_needs_paired_edges():
@@ -420,3 +420,15 @@ def test_added_tie_needs_paired_edges():
         measure.added_tie(clean, np.where(k == 0, np.nan, clean), 100e-9, 400e-9, 100e-9)
     with pytest.raises(measure.MeasureError):
         measure.added_tie(clean, clean, 600e-9, 700e-9, 100e-9)
+
+
+def test_added_tie_removes_only_the_line_under_two_harmonics():
+    # three ripple periods of 100 edges, phases taken about the window's centre
+    # so that the third harmonic owes nothing to the fitted terms
+    k = np.arange(400)
+    clean = (100.0 + k) * 1e-9
+    x = 2 * np.pi * (k - 149.5) / 100
+    ripple = 5e-12 * np.sin(x) + 3e-12 * np.sin(2 * x) + 2e-12 * np.cos(3 * x)
+    rippled = clean + ripple + 0.02e-12 * k + 4e-12
+    tie = measure.added_tie(clean, rippled, 99.5e-9, 399.5e-9, 100e-9)
+    assert ps(tie) == pytest.approx(ps(np.ptp(ripple[:300])), rel=0, abs=0.01)

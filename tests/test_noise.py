@@ -130,3 +130,21 @@ def test_a_missing_figure_is_an_error():
     del values["vco_noise_p7_n_white"]
     with pytest.raises(ValueError):
         noise.jitter(values, first_order())
+
+
+def test_levels_are_half_the_one_sided_spectrum_in_db():
+    # R alone through a first-order loop: S_phi = 4 kT R Kvco^2 / (f^2 + fc^2)
+    point = first_order(1e6)
+    f = noise.FREQUENCIES
+    _, _, levels = noise.jitter(figures(isf=0.0), point)
+    expected = 10 * np.log10(4 * KT * point.r * point.kvco ** 2 / (f ** 2 + 1e12) / 2)
+    assert levels["frequency"] is f
+    assert np.allclose(levels["resistor"], expected, rtol=0, atol=1e-3)
+    assert np.allclose(levels["total"], expected, rtol=0, atol=1e-3)
+
+    # flat buffer jitter of sqrt(2) x 100 fs at 1 GHz is -151.03 dBc/Hz
+    values = figures(isf=0.0)
+    values.update(clkbuf_noise_in_uv=300.0, vco_isf_ring_slope_v_per_ns=3.0)
+    _, _, levels = noise.jitter(values, point)
+    assert np.allclose(levels["buffer"], 10 * math.log10(8 * math.pi ** 2 * 1e-17), rtol=0, atol=1e-6)
+    assert 10 * math.log10(8 * math.pi ** 2 * 1e-17) == pytest.approx(-151.03, rel=0, abs=0.01)

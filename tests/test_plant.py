@@ -142,6 +142,21 @@ def test_regulator_step_rings_as_its_resonant_pair(params):
         assert (plant.vreg - low) / (high - low) == pytest.approx(rise, rel=2e-3, abs=0)
 
 
+@pytest.mark.parametrize("error_mv", [0.8, -0.3])
+def test_closure_offsets_vreg_while_the_pump_runs(params, error_mv):
+    vctrl = volts(params, "window_mid_mv")
+    plant = held(dict(params, regulator_closure_error_mv=error_mv), vctrl, band=3, vco_en=1)
+    plant.advance(1_000_000)
+    assert plant.vreg - static_vreg(params, plant.vctrl) == pytest.approx(0, abs=1e-6)
+    plant.controls(1_000_000, cp_en=1)
+    plant.advance(2_000_000)
+    offset = plant.vreg - static_vreg(params, plant.vctrl)
+    assert offset == pytest.approx(error_mv * 1e-3, abs=1e-6)
+    plant.controls(2_000_000, cp_en=0)
+    plant.advance(3_000_000)
+    assert plant.vreg - static_vreg(params, plant.vctrl) == pytest.approx(0, abs=1e-6)
+
+
 @pytest.mark.parametrize("peaking_db", [0.5, 2.8, 7.1])
 def test_resonance_gives_back_its_bandwidth_and_peak(peaking_db):
     natural, zeta = resonance(75e6, peaking_db)
@@ -245,6 +260,18 @@ def test_a_known_pump_charge_spreads_over_both_capacitors(params):
     capacitance = (params["filter_c1_pf"] + params["filter_c2_pf"]) * 1e-12
     assert plant.vctrl - start == pytest.approx(up * 2e-9 / capacitance, rel=1e-9, abs=0)
     assert plant.vint == pytest.approx(plant.vctrl, rel=0, abs=1e-12)
+
+
+def test_pump_currents_keep_up_and_down_apart_about_their_mean(params):
+    # mean (0.1 uA + 10 x 1 uA) x 0.9, split 1.5 : 1
+    params = dict(params, pump_unit_ua=1.0, pump_offset_ua=0.1, pump_up_down_ratio=1.5,
+                  pump_bias_scale=0.9)
+    plant = Plant(params)
+    up, down = plant.pump_currents(10)
+    assert up * 1e6 == pytest.approx(10.908, rel=0, abs=1e-9)
+    assert down * 1e6 == pytest.approx(7.272, rel=0, abs=1e-9)
+    assert plant.pump_current(10) * 1e6 == pytest.approx(9.09, rel=0, abs=1e-9)
+    assert plant.pump_currents(0) == (0.0, 0.0)
 
 
 def test_pump_mirrors_reach_half_their_current_halfway_through_their_settling(params):
@@ -382,7 +409,8 @@ def plan_figures():
                         f"vco_f_b{band}_vwh_mhz": 1.2 * mid})
     figures.update(monitor_bias_vwl_mv=850.0, monitor_bias_vmid_mv=1050.0, monitor_bias_vwh_mv=1250.0,
                    vco_vreg_vwl_mv=1150.0, vco_vreg_mid_mv=1250.0, vco_vreg_vwh_mv=1350.0,
-                   vco_reg_bw_mhz=30.0, vco_reg_peaking_db=1.0, vco_drift_pct=2.0)
+                   vco_reg_bw_mhz=30.0, vco_reg_peaking_db=1.0, vco_drift_pct=2.0,
+                   vco_wake_vreg_error_mv=0.4)
     for code in plant_params.PUMP_CODES:
         figures[f"chargepump_iup_{code}_1050_ua"] = 1.01 * code + 0.1
         figures[f"chargepump_idn_{code}_1050_ua"] = 0.99 * code + 0.1

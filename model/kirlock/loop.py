@@ -90,7 +90,11 @@ def bandwidth_and_peaking(point, f=FREQUENCIES):
 def phase_margin(point, f=FREQUENCIES):
     gain = open_loop(point, f)
     k = int(np.nonzero(np.abs(gain) < 1)[0][0])
-    return 180 + np.degrees(np.angle(gain[k]))
+    # phase followed up from the type-II loop's -180 deg at the grid's low end, so a
+    # loop past -180 deg at the crossing reads a negative margin
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round((phase[0] + 180) / 360)
+    return 180 + phase[k]
 
 
 def spur_dbc(point, i_up, i_down, reset, leak):

@@ -32,6 +32,7 @@ class Plant:
         # analog state
         self.vctrl = 0.0
         self.vint = 0.0
+        self._reference_error = 0.0
         self.vreg = self._static(0.0)
         self._vreg_rate = 0.0
         self._phase = 0.0
@@ -89,6 +90,9 @@ class Plant:
         natural, self._reg_zeta = resonance(p["regulator_bandwidth_mhz"] * 1e6,
                                             p["regulator_peaking_db"])
         self._reg_omega = 2 * math.pi * natural
+        # the filtered references and the bypass charge at closure, held over a relock
+        # because the filters' time constants are several times the relock limit
+        self._closure_error = p["regulator_closure_error_mv"] * mv
 
         # pump and transfer
         self._unit = p["pump_unit_ua"] * 1e-6
@@ -231,7 +235,12 @@ class Plant:
         if vco_en is not None:
             self._vco_en = _level("vco_en", vco_en)
         if cp_en is not None:
-            self._cp_en = _level("cp_en", cp_en)
+            cp_en = _level("cp_en", cp_en)
+            if cp_en and not self._cp_en:
+                self._reference_error = self._closure_error
+            elif not cp_en:
+                self._reference_error = 0.0
+            self._cp_en = cp_en
         if sar_sel is not None:
             self._sar_sel = _level("sar_sel", sar_sel)
         if mon_en is not None:
@@ -425,7 +434,7 @@ class Plant:
         self.vctrl, self.vint = vc1, vi1
 
         # regulator as a resonant pair, its input held at the step's midpoint
-        target = 0.5 * (self._static(vc0) + self._static(vc1))
+        target = 0.5 * (self._static(vc0) + self._static(vc1)) + self._reference_error
         omega, zeta = self._reg_omega, self._reg_zeta
         sigma = zeta * omega
         damped = omega * math.sqrt(1 - zeta * zeta)

@@ -34,7 +34,7 @@ FIGURES = (
     [f"vco_f_b{band}_{point}_mhz" for band in range(BANDS) for point in ("vwl", "mid", "vwh")]
     + [f"monitor_bias_{point}_mv" for point in ("vwl", "vmid", "vwh")]
     + [f"vco_vreg_{point}_mv" for point in ("vwl", "mid", "vwh")]
-    + ["vco_reg_bw_mhz", "vco_reg_peaking_db", "vco_drift_pct"]
+    + ["vco_reg_bw_mhz", "vco_reg_peaking_db", "vco_drift_pct", "vco_wake_vreg_error_mv"]
     + [f"chargepump_{way}_{code}_1050_ua" for code in PUMP_CODES for way in ("iup", "idn")]
     + ["chargepump_leak_off_na", "bias_ibcp_ua", "bias_ibmon_ua"]
     + [f"pump_q_{name}_fc" for name in TRANSFER_NAMES]
@@ -86,6 +86,7 @@ def from_figures(figures, corner, overrides=None):
     params.update(_mapping(figure))
     params["regulator_bandwidth_mhz"] = _positive("vco_reg_bw_mhz", figure("vco_reg_bw_mhz"))
     params["regulator_peaking_db"] = max(0.0, figure("vco_reg_peaking_db"))
+    params["regulator_closure_error_mv"] = figure("vco_wake_vreg_error_mv")
 
     # pump
     up = [figure(f"chargepump_iup_{code}_1050_ua") for code in PUMP_CODES]
@@ -155,11 +156,13 @@ def from_figures(figures, corner, overrides=None):
     return params
 
 
-def measured_loop(figures):
+def measured_loop(figures, base=None):
     """The parameters that a run of the ring, window and filter benches alone
-    gives: window taps, band curves, regulator mapping and filter."""
+    gives: window taps, band curves, regulator mapping and filter. A ring bench
+    that stopped its sweep at the lock band leaves the slower bands' curves to
+    the base parameter set."""
     figure = _reader(figures)
-    return {**_ring(figure), **_mapping(figure), **_filter(figure)}
+    return {**_ring(figure, base), **_mapping(figure), **_filter(figure)}
 
 
 def _reader(figures):
@@ -174,15 +177,20 @@ def _reader(figures):
     return figure
 
 
-def _ring(figure):
+def _ring(figure, base=None):
     params = {}
     window = [figure(f"monitor_bias_{point}_mv") for point in ("vwl", "vmid", "vwh")]
     if not window[0] < window[1] < window[2]:
         raise ValueError(f"window taps out of order: {window}")
     params["window_vwl_mv"], params["window_mid_mv"], params["window_vwh_mv"] = window
+    swept = BANDS if base is None else int(figure("vco_bands_run"))
+    if not 1 <= swept <= BANDS:
+        raise ValueError(f"ring bench swept {swept} bands")
     for point in ("vwl", "mid", "vwh"):
-        params[f"band_{point}_mhz"] = [figure(f"vco_f_b{band}_{point}_mhz") for band in range(BANDS)]
-    for band in range(BANDS):
+        key = f"band_{point}_mhz"
+        rest = [] if base is None else [float(value) for value in base[key][swept:]]
+        params[key] = [figure(f"vco_f_b{band}_{point}_mhz") for band in range(swept)] + rest
+    for band in range(swept):
         low, mid, high = (params[f"band_{point}_mhz"][band] for point in ("vwl", "mid", "vwh"))
         if not 0 < low < mid < high:
             raise ValueError(f"band {band} does not rise over the window: {low}, {mid}, {high}")
