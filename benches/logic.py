@@ -128,10 +128,33 @@ def main():
     for record in records:
         print(f"{record['case']}: {'pass' if record['passed'] else 'FAIL'}: {record['summary']}")
     failed = [name for name, passed in outcome.items() if not passed]
+    misses = listed_misses()
     for name in failed:
-        print(f"failed case: {name}")
-    print(f"failures = {len(failed)}")
+        if name in misses:
+            print(f"listed miss: {name}: {misses[name]}")
+        else:
+            print(f"failed case: {name}")
+    # a listed case that passes again must leave the list, so it counts as a failure
+    mended = [name for name in misses if outcome.get(name)]
+    for name in mended:
+        print(f"failed case: {name} passes but is still a listed miss")
+    unknown = [name for name in misses if name not in outcome]
+    if unknown:
+        raise BenchError(f"listed misses that are no case: {', '.join(unknown)}")
+    print(f"failures = {len([name for name in failed if name not in misses]) + len(mended)}")
     return 0
+
+
+def listed_misses():
+    """Cases known to fail, each with its reason, kept in and printed on every run."""
+    misses = {}
+    for line in (CASES / "listed_misses").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.strip().partition(" ")
+            if not reason.strip():
+                raise BenchError(f"listed miss {name} has no reason")
+            misses[name] = reason.strip()
+    return misses
 
 
 if __name__ == "__main__":

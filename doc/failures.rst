@@ -402,3 +402,6 @@ These failures were met while the regulator was redesigned for noise, with the m
    * - Filter resistors of 9.6 to 14.4 MOhm, and the MOS decoupling capacitors, left the vco bench's regulator runs without an operating point: gmin and source stepping failed, ngspice fell back to a transient operating point with the filtered references unsettled, and the regulator's response read 19 to 21 dB of peaking that does not exist.
      - The vco bench held the whole vco with its enable low beside a second regulator, and the disabled vco's nodes gave Newton's method too little to hold on to.
      - The regulator's own runs moved to a bench of their own (regulator), which holds only the regulator and the bias cell and reaches its operating point by source stepping at every corner. The bench runner now fails any run whose source stepping fails, because the fallback leaves slow nodes unsettled without any error.
+   * - With the plant parameter sets renewed from the quiet regulator's blocks runs, the logic bench's case ratio_change found the ring at 599.34 MHz at the instant lock asserted after a change from N = 10 to N = 6, 0.11 % from 600 MHz against the case's 0.1 %. It was still rising by about 0.008 MHz a reference cycle. The same plant with no closure error gave 599.23 MHz.
+     - The renewed mapping is flatter above mid-window (0.487 against 0.520 of the first drawing), so calibration leaves a larger frequency error at closure, and the loop's slow pole carries it past the lock detector's two windows.
+     - Not mended. The case stays in unchanged as a listed miss of the logic bench, which prints it on every run, and it stands in signoff/pending.

@@ -177,8 +177,10 @@ def pairing(params, error_ps, code=None, cp_en=1, leak=True):
         params = dict(params, pump_leak_na=0.0)
     code = params["transfer_code"] if code is None else code
     outputs = dict(band=1, nsel=2, icp=code, vco_en=1)
+    # the probe closes the loop as the plant does, because the references' closure
+    # error moves VREG when cp_en rises
     probe = held(params, volts(params, "window_mid_mv"), **outputs)
-    probe.controls(SETTLED_PS, div_rst_n=1)
+    probe.controls(SETTLED_PS, div_rst_n=1, cp_en=cp_en)
     fb = rising(probe.advance(SETTLED_PS + 20_000))[0]
 
     plant = held(params, volts(params, "window_mid_mv"), **outputs)
