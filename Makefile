@@ -12,14 +12,19 @@ test: check signoff
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# both configurations side by side with the cores split between them, so that no
-# more simulations run at once than the machine has cores
+# on four cores or more both configurations run side by side with the cores split
+# between them, and on fewer one after the other with every core, so that no more
+# simulations run at once than the machine has cores
 CORES := $(shell nproc)
-VCO_CORES := $(shell n=$(CORES); echo $$(( n >= 4 ? n / 4 : 1 )))
-KIRLOCK_CORES := $(shell n=$(CORES); echo $$(( n > $(VCO_CORES) ? n - $(VCO_CORES) : 1 )))
+VCO_CORES := $(shell n=$(CORES); echo $$(( n >= 4 ? n / 4 : n )))
+KIRLOCK_CORES := $(shell n=$(CORES); echo $$(( n >= 4 ? n - n / 4 : n )))
 
 signoff: layout
-	$(MAKE) -j2 -k -O signoff-kirlock signoff-vco
+	if [ $(CORES) -ge 4 ]; then \
+		$(MAKE) -j2 -k -O signoff-kirlock signoff-vco; \
+	else \
+		status=0; $(MAKE) signoff-vco || status=1; $(MAKE) signoff-kirlock || status=1; exit $$status; \
+	fi
 
 signoff-kirlock: layout
 	signoff run -j $(KIRLOCK_CORES) signoff/kirlock.toml

@@ -1,7 +1,9 @@
 Continuous integration
 ======================
 
-.ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`), draws the vco (`make layout`), and runs `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` side by side, then prints signoff/pending and its own wall time. signoff runs every bench at every corner and mismatch sample side by side, on as many workers as the machine has cores, in the order of the specification's rows: the blocks bench at three corners and five samples first, then the loop bench and the supply bench at three corners, and the logic bench and reset test once. The blocks bench ends each corner with the logic's cold starts around the plant fitted there (about 6 s), the logic bench takes about 50 s and the reset test 3 s, and the planted logic fault reruns the logic bench. The loop bench at each corner is the longest single run, so it sets the wall time on a machine with eight cores.
+.ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`), draws the vco (`make layout`), and runs `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` side by side with the machine's cores split between them (a quarter, at least one, for the vco's configuration and the rest for the macro's, so six and two on eight cores and one each on two), then prints signoff/pending and its own wall time. No more simulations run at once than the machine has cores: each bench runs its decks one after the other, and the loop bench runs its probes before its settling run. signoff runs the benches of each configuration in the order of the specification's rows: the blocks bench at three corners and five samples first, then the loop bench and the supply bench at three corners, and the logic bench and reset test once. The blocks bench ends each corner with the logic's cold starts around the plant fitted there, the logic bench takes about a minute and the reset test a few seconds, and the planted logic fault reruns the logic bench. The loop bench at each corner is the longest single run, so it sets the wall time.
+
+The extracted regulator holds 935 transistor fingers, and a simulation of the extracted vco took about ten times as long as one of the first drawing. The bench runner therefore joins the fingers of each extracted transistor that share model, size and all four nets into one device with m, adding up their junction areas and perimeters on the same nets, before it simulates a signoff netlist. The circuit is the same: a trim run of the ripple bench at tt_025C_1v80 on both netlists gave ring edges within 0.003 ps of each other over 119 edges, in 70 s of CPU against 715 s. Mismatch samples keep the fingers apart, because each finger draws its own mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -43,4 +45,11 @@ Continuous integration
      - 55.9 minutes (3353 s), commit 50f508f, of which 48 for the benches and 7.8 for the three faults of signoff/kirlock.toml, over the limit of 45
      - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN; exit 0
 
+   * - Quiet regulator, drawn again beside the ring, fingers joined for simulation, configurations side by side on six and two cores
+     - 8 cores, nothing else running
+     - 36.6 minutes (2196 s), commit 2686045, of which 8.7 for the three faults of signoff/kirlock.toml
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN; exit 0
+
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
+
+The ngspice runs of the CI run of commit 2686045 took 174 minutes of CPU in all: 55.5 for the blocks bench (three corners and five samples), 61.5 for the loop bench, 24.3 for the supply bench, 20.2 for the vco's ripple bench and 12.7 for the pump fault, which reruns the five samples; .ci/run as a whole used 186 minutes of CPU. The loop bench's settling run at each corner (11.4 to 12.7 minutes) is the longest single run. On a machine with two cores the configurations run one after the other with both cores each, and the same work would take about 95 to 100 minutes, inside CI's limit of 120.

@@ -77,7 +77,7 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The figures are those of the README's results table, from the CI run of commit 50f508f, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 were drawn before the vco was laid out (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell), and the drawn ring runs 5 to 9 % slower than they show:
+The figures are those of the README's results table, from the CI run of commit 2686045, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 were drawn before the vco was laid out (schematic, make tuning, nine points a band, the whole vco with its regulator and the bias cell), and the drawn ring runs 5 to 9 % slower than they show:
 
 .. image:: tuning_curves.png
 
@@ -239,7 +239,7 @@ Standby and wake timing
      -
      - 1.17
 
-A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. Wake to lock with the die 10 C warmer or cooler than at entry is 1.14 to 1.37 us over the three corners and N = 6, 8 and 10, and at most 1.81 us with the comparator and pump mismatch of five samples (model, blocks bench of the CI run of commit d90e59d). Standby power, with the codes kept and the reference running at the pins, is 0.03 uW at tt_025C_1v80, 0.23 uW at ss_105C_1v71 and 0.008 uW at ff_n40C_1v89 (schematic, standby bench of the same run).
+A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. Wake to lock with the die 10 C warmer or cooler than at entry is 1.14 to 1.37 us over the three corners and N = 6, 8 and 10, and at most 1.97 us with the comparator and pump mismatch of five samples (model, blocks bench of the CI run of commit 2686045). The plant takes the regulator's VREG error at closure from the regulator_wake bench (-0.52, -0.18 and -0.87 mV at tt, ss and ff, extracted vco). Standby power, with the codes kept and the reference running at the pins, is 0.03 uW at tt_025C_1v80, 0.35 uW at ss_105C_1v71 and 0.009 uW at ff_n40C_1v89 (standby bench of the same run).
 
 
 Physical design
@@ -254,22 +254,22 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - Value
      - Source
    * - vco area (outline of the top cell)
-     - 77,794 um2, 542.5 by 143.4 um
-     - drawn layout, signoff/vco.toml in the CI run of commit 50f508f
+     - 169,290 um2, 1070.9 by 158.1 um
+     - drawn layout, signoff/vco.toml in the CI run of commit 2686045
    * - of which the regulator (vco_reg)
-     - 472.9 by 143.4 um, most of it under the 80 pF decoupling capacitor
+     - the whole outline but a notch at its foot that holds the ring core, with 80 pF of decoupling (32 MiM units over four MOS capacitors) beside the core
      - drawn layout
    * - of which the ring core (vco_core)
      - 55.6 by 42.3 um
      - drawn layout
-   * - Wiring capacitance of the vco, all nets
-     - 6.36 pF
-     - extracted layout, same run
+   * - Wiring capacitance of VREG, without XCD and the MOS capacitors
+     - 3.47 pF
+     - extracted layout, capacitance only, tt_025C_1v80
    * - Ring node capacitance to everything
      - 21.5 to 23.7 fF a node
      - extracted vco_core alone, tt_025C_1v80
    * - Added time-interval error from 20 mV peak-to-peak at 10 MHz on the vco's supply alone (vco_supply_ripple, at most 30 ps)
-     - 15.46 ps at tt_025C_1v80, 15.40 ps at ss_105C_1v71, 15.13 ps at ff_n40C_1v89
+     - 10.22 ps at tt_025C_1v80, 12.62 ps at ss_105C_1v71, 8.21 ps at ff_n40C_1v89
      - extracted layout, ripple bench of the same run
 
 The layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic. Its floorplan, ports and node capacitances are described in the vco layout chapter.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, again by a second reading of the plan, and a third time after the first transistor loop, when the ring's supply mapping was revised. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. A cover marked "to come" belongs to a part that is not built yet, and that part stands in signoff/pending.
+The plan was reviewed against the specification before any circuit was drawn, again by a second reading of the plan, and a third time after the first transistor loop, when the ring's supply mapping was revised. The landing with the drawn vco was read again and the revised plan reviewed a fourth time. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. A cover marked "to come" belongs to a part that is not built yet, and that part stands in signoff/pending.
 
 First review
 ------------
@@ -147,12 +147,12 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - -32 dB of 20 mV is 0.50 mV on VREG, 20 ps at 2.5 GHz/V, so the split left too little for the direct paths.
      - minor
      - -36 dB including the VR0 path, and the datasheet states that the locked loop shows about 20 % more than the bench.
-     - Row supply_ripple, 15.2 to 16.1 ps, and vco_psrr_10mhz_db (present). The regulator reaches -35.0 to -36.6 dB at the three corners and -33.6 dB at the crossing ff, 105 C, 1.71 V (listed).
+     - Row supply_ripple, 21.6 to 22.0 ps in the CI run of commit 2686045, and vco_psrr_10mhz_db of the regulator bench, -40.9 to -44.1 dB with VCTRL through 1 kOhm (present). With VCTRL on the loop filter the quiet regulator gives about -33 dB (listed as regulator_psrr_loop).
    * - R17
      - The regulator noise line was under-counted.
      - minor
      - 6.5 nV/sqrt(Hz) at VREG from 0.1 to 30 MHz.
-     - Row jitter with the per-source table. The regulator as built gives about 68 nV/sqrt(Hz) and 27.1 ps of jitter (listed).
+     - Row jitter with the per-source table. The regulator as first drawn gave about 68 nV/sqrt(Hz) and 27.1 ps, and the quiet regulator gives 17 to 20 nV/sqrt(Hz) from 1 to 10 MHz and 6.13 ps (present, see R20).
    * - R18
      - VR0 shared a tap with the clocked HI comparator, so kickback reached VREG.
      - minor
@@ -163,3 +163,75 @@ After the first transistor loop failed to hold lock, the plan moved the ring to 
      - minor
      - Band 7 at VWL is sized against ff at 105 C and 1.71 V.
      - vco bench at the crossing ff, 105 C, 1.71 V: band 7 at VWL is 481 MHz against 540 MHz, and 518 MHz with VREG forced to 1.15 V (present, runs outside CI recorded in the datasheet). No CI row keeps the crossing yet (listed).
+
+Review of the drawn vco and the regulator's noise
+-------------------------------------------------
+
+After the vco was drawn, its landing was read as a designer would read it: the jitter row recomputed, the regulator's noise traced device by device, the supply path extracted with resistance, the settling run and model comparison read against their waveforms, and the logic run through cases of its own and the stock flow. The plan then took limits on the regulator's own noise, a bypass of its filtered references while cp_en is low, a short supply path in the drawing, a settled-state lock test, a model comparison on the loop's dynamics, and repairs of the logic. The revised plan was reviewed again against the specification (R26 to R29).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R20
+     - The regulator's 79, 68 and 77 nV/sqrt(Hz) at 1, 3 and 10 MHz and 281 nV/sqrt(Hz) at 100 kHz gave 26.7 ps of jitter, because the loop's zero at 221 kHz leaves only -6.6 dB of suppression at 1 MHz.
+     - serious
+     - Limits on VREG noise (20 nV/sqrt(Hz) from 1 to 10 MHz, 50 nV/sqrt(Hz) at 100 kHz, 6.5 ps), the mapping at 16 times its current, filtered references and tail bias, new compensation.
+     - Row jitter and the regulator's noise, peaking and rejection at every corner in the blocks bench (present): jitter 7.00 ps at tt_025C_1v80 with 6.13 ps from the regulator (extracted vco); VREG noise 43.8, 19.9, 17.4 and 17.4 nV/sqrt(Hz) at 0.1, 1, 3 and 10 MHz; peaking 2.81, 3.06 and 3.48 dB at tt, ss and ff (the last two listed); rejection at 10 MHz -43.1, -40.9 and -44.1 dB with VCTRL through 1 kOhm, and about -33 dB with VCTRL on the loop filter (listed).
+   * - R21
+     - The settling run was judged locked while its mean of 17.75 ps still rose 0.138 ps a cycle with a 460 ns tail.
+     - serious
+     - Fit an offset plus one exponential, print the static phase offset (within 10 ps) and count the hold once the remaining tail is under 2 ps.
+     - To come (listed as settled_lock_test).
+   * - R22
+     - Started at the ring's frequency, the model comparison hid a 0.8 % static mapping difference and passed with the plant's pump current 25 % high.
+     - serious
+     - The plant's mapping is offset to the transistors' operating point and the offset printed, and the measure compares the dynamics so that 0.8 and 1.25 times the pump current fail.
+     - To come (listed as model_dynamics).
+   * - R23
+     - 19.5 Ohm to the pass device, 18.4 plus 24.7 Ohm from it to the ring and 20.5 Ohm to VSS slowed the ring by 4 to 5 % and put 3 to 11 mV of the ring's own ripple on its supply, while signoff extracts capacitance only.
+     - serious
+     - Pass device, VREG tap and decoupling beside the ring, at most 3 Ohm a path, VREG sensed at the ring, and a recorded resistance extraction with a supply bench run on it.
+     - Layout document (present): 0.94, 2.42 and 0.57 Ohm to the metal side of the devices' contacts, from a resistance extraction outside CI. The supply bench on that extraction was stopped unfinished (listed as supply_bench_rc).
+   * - R24
+     - A change of N written in standby was lost, standby was ignored after cal_fail, and the lock test's phase window of two delay cells spans 0.3 ns at the fast cell corner and 0.9 ns at the slow one.
+     - serious
+     - The request stays pending, standby is taken in every state, and the window stays within 0.35 to 0.7 ns at every library corner.
+     - To come (listed as logic_standby_repairs and lock_phase_window).
+   * - R25
+     - Two configurations of eight workers each and the probes beside the settling run ran up to sixteen simulations on eight cores, each 1.8 to 2.2 times slower, for 55.9 minutes.
+     - minor
+     - Never more simulations than cores, and the loop bench's ring sweep stops at the band that calibration would choose.
+     - The configurations run one after the other, the probes before the settling run, and the loop bench's vco bench stops at the first band below 1 GHz at mid-window (present). CI wall time in the CI document: 36.6 minutes in the CI run of commit 2686045 (listed as ci_wall_time, over the aim of 30).
+   * - R26
+     - Square-root scaling of the first regulator's noise to 16 times its current gives 19.8, 17.0 and 19.3 nV/sqrt(Hz), over an 18 nV/sqrt(Hz) limit.
+     - minor
+     - The limit is 20 nV/sqrt(Hz) with the regulator's 6.5 ps line, and the current may go higher.
+     - Regulator noise figures of the blocks bench and the jitter row's regulator line (present).
+   * - R27
+     - A static difference of 0.2 % walks the phase 20 ps a cycle, about 100 ps by cycle 10, while 0.8 and 1.25 times the pump current move cycle 10 by only 33 ps.
+     - serious
+     - Offset the plant's mapping to the transistors' operating point, print the offset, and compare the fitted decay per cycle.
+     - To come (listed as model_dynamics).
+   * - R28
+     - Standby taken during calibration, or a change of N written in standby, left codes of another band or N, so wake closed the loop on them.
+     - serious
+     - A valid flag set only by a completed calibration at the current N, standby during calibration taken when it ends, and a wake without valid codes calibrates.
+     - To come (listed as logic_standby_repairs).
+   * - R29
+     - The two-window hold test passes a slow pole: the loop's own pole near 650 ns carries about 13 % of the start error with the opposite sign, so the test passed with 4.4 ps still to come.
+     - serious
+     - The exponential fit of R21, and a start error as small as 200 ps.
+     - To come (listed as settled_lock_test).
+   * - R30
+     - Through the stock flow the logic missed setup by 1.28 ns at 100 MHz at the slow corner through the lock-code product, the FB counter reached 209 MHz against a fastest FB near 290 MHz, the wake latch did not map to a cell, and ref_lost reached the status register unsynchronised.
+     - serious
+     - Sequence the product, a counter fast enough for the fastest FB, synchronised status, declared asynchronous clears and a mappable wake flop.
+     - To come (listed as logic_timing).
+
+The review of the revised plan also found that 3 Ohm a path could still put too much of the ring's own ripple on its supply. The ripple row's 10 MHz path does not run through the ring's current, so the plan keeps 3 Ohm and adds the sensing at the ring and the recorded supply bench run on a resistance extraction.

@@ -83,7 +83,7 @@ Checks and extraction
 
 signoff/vco.toml holds the drawn vco to Magic's full design rules and the kit's KLayout deck, to an LVS match by netgen against spice/vco.spice with its two halves, and to the ripple row on its capacitance-only extraction. In signoff/kirlock.toml the two halves are cells of their own, each with its layout, because a listed parent would hide its children's layout. The loop and block benches therefore simulate both extractions, but not the joints between them.
 
-.. list-table:: signoff run of signoff/vco.toml on this drawing
+.. list-table:: signoff run of signoff/vco.toml on this drawing, CI run of commit 2686045
    :header-rows: 1
 
    * - Check
@@ -93,11 +93,11 @@ signoff/vco.toml holds the drawn vco to Magic's full design rules and the kit's 
    * - LVS
      - match
    * - ripple.tie_pp_ps at tt, ss, ff (extracted, limit 30 ps)
-     - no value, every corner's bench ran past its 60 minutes
+     - 10.22, 12.62 and 8.21 ps
    * - LVS with the fault bank_switch_via applied
      - no match (one net more in the layout, the open bottom plate of a bank capacitor), so the fault is caught
 
-Each of the ripple bench's 400 ns runs takes about 38 minutes on this extraction, against about 20 minutes on the drawing of the regulator before its cascoded bias (13.41, 14.54 and 13.71 ps at tt, ss and ff on that drawing).
+The extraction holds 935 transistor fingers, most of them in the regulator, and a 400 ns ripple run on it took about 38 minutes of CPU. The bench runner joins the fingers that share model, size and all four nets into one device with m before it simulates, which gives the same edges within 0.003 ps in about a tenth of the time, so the ripple bench at three corners took 14 minutes in CI. The supply bench was also started once on the resistance extraction at tt_025C_1v80, as a check of the supply path, but there every finger sits on its own node of the resistance network, so the fingers cannot be joined, and the run was stopped unfinished. No tie_pp_ps on the resistance extraction is recorded, and the check stands in signoff/pending. The capacitance-only figure at tt is 10.22 ps (ripple bench) and 21.60 ps with clkbuf (supply bench of signoff/kirlock.toml), both from the CI run of commit 2686045.
 
 The core is drawn as before. The drawn ring runs at 0.915 of the schematic with its former 15 fF wire estimates in band 0 and at 0.95 in band 7 (VREG forced at 1.15 and 1.35 V, tt_025C_1v80). Each ring node carries 21.5 to 23.7 fF to everything in the core's own extraction, about 5.7 fF of it to VREG, 4.6 to 5.6 fF to VSS and 8.9 fF to its own bank's bottom plates. n3 carries 2 fF more than the others for the closing wire. The joints add 0.2 to 0.4 fF to each ring node and 1.4 fF to t1, which the VSSREF strip passes over.
 

@@ -134,8 +134,8 @@ def phase_noise(blocks, plant_file, run, target):
     ax.set_ylim(-170, max(-60, float(np.max(levels["total"])) + 5))
     ax.set_xlabel("offset from 1.0 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(f"Phase noise by source, N = 10, {CORNER}, blocks bench of {run}\n"
-                 "estimate from device noise, extracted vco", fontsize=9)
+    ax.set_title(f"Phase noise by source, N = 10, {CORNER}, estimate from device noise\n"
+                 f"extracted vco, blocks bench of {run}", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()

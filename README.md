@@ -1,6 +1,6 @@
 # kirlock
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V. It clocks the network-on-chip of a packet switch at 600, 800 or 1000 MHz from a 100 MHz LVDS-level reference. A three-stage inverter ring runs from its own two-stage Miller regulator, which maps the control voltage VCTRL onto the ring supply as VREG = VR0 + 0.5 (VCTRL - VMID), so the ring is tuned through its supply between 1.15 and 1.35 V, well above the pfet threshold. A 3-bit switched capacitor bank sets the band. A clocked monitor with a 6-bit resistor-string DAC lets the control logic search the band, flag a control voltage that leaves its window, store VCTRL before standby and restore it on wake.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V. It clocks the network-on-chip of a packet switch at 600, 800 or 1000 MHz from a 100 MHz LVDS-level reference. A three-stage inverter ring runs from its own two-stage Miller regulator, which maps the control voltage VCTRL onto the ring supply as VREG = VR0 + 0.5 (VCTRL - VMID), so the ring is tuned through its supply between 1.15 and 1.35 V, well above the pfet threshold. The regulator's mapping pairs run at about 2 mA for low noise, its references VR0 and VMID and its tail bias are filtered near a few kHz and bypassed while the pump is off, so that they settle within the wake, and it senses VREG at the ring. A 3-bit switched capacitor bank sets the band. A clocked monitor with a 6-bit resistor-string DAC lets the control logic search the band, flag a control voltage that leaves its window, store VCTRL before standby and restore it on wake.
 
 ```
 REFP,REFN -> refrx --REFCLK--+-------------------------------------------------> logic (100 MHz)
@@ -21,42 +21,42 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit 50f508f, in which `signoff run signoff/kirlock.toml` ended SIGNOFF OPEN with every failing row on signoff/pending and `signoff run signoff/vco.toml` ended SIGNOFF PASS (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The jitter row is missed because of the regulator's noise, and the flow rows wait for the logic's OpenROAD flow.
+The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit 2686045, in which `signoff run signoff/kirlock.toml` ended SIGNOFF OPEN with only the flow rows failing, all on signoff/pending, and `signoff run signoff/vco.toml` ended SIGNOFF PASS (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows wait for the logic's OpenROAD flow.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ring_low | at most 570 MHz | 325.4 | 267.9 | 404.8 | extracted vco, blocks | met |
-| ring_high | at least 1030 MHz | 1428.9 | 1181.8 | 1741.2 | extracted vco, blocks | met |
-| band_overlap | at least 10 % | 57.6 | 47.5 | 63.8 | extracted vco, blocks | met |
+| ring_low | at most 570 MHz | 325.2 | 261.2 | 408.4 | extracted vco, blocks | met |
+| ring_high | at least 1030 MHz | 1405.8 | 1153.8 | 1741.6 | extracted vco, blocks | met |
+| band_overlap | at least 10 % | 56.1 | 48.2 | 63.0 | extracted vco, blocks | met |
 | calibration | 0 failures | 0 | 0 | 0 | model (kirlock_ctrl around the plant fitted at the corner), blocks | met |
-| loop_bandwidth | 2 to 6 MHz | 3.85 to 4.25 | 4.30 to 4.51 | 3.81 to 4.06 | model, blocks (N = 6, 8, 10) | met |
-| loop_peaking | at most 1.5 dB | 0.72 | 0.60 | 0.85 | model, blocks (largest of N = 6, 8, 10) | met |
-| jitter | at most 10 ps rms (tt) | 26.9 | | | model, blocks (estimate from device noise, 26.7 ps from the regulator) | missed, pending |
-| jitter_stretch | 7 ps rms (tt, stretch) | 26.9 | | | model, blocks | stretch, missed |
-| ramp_tie | at most 100 ps | 6 | 24 | 13 | model, blocks (200 us ramp) | met |
+| loop_bandwidth | 2 to 6 MHz | 3.60 to 3.80 | 3.70 to 4.04 | 3.58 to 3.75 | model, blocks (N = 6, 8, 10) | met |
+| loop_peaking | at most 1.5 dB | 0.68 | 0.56 | 0.83 | model, blocks (largest of N = 6, 8, 10) | met |
+| jitter | at most 10 ps rms (tt) | 7.00 | | | model, blocks (estimate from device noise on the extracted vco, 6.13 ps from the regulator) | met |
+| jitter_stretch | 7 ps rms (tt, stretch) | 7.00 | | | model, blocks | stretch, missed by 0.002 ps |
+| ramp_tie | at most 100 ps | 1 | 28 | 9 | model, blocks (200 us ramp) | met |
 | ramp_lock_drops | 0 | 0 | 0 | 0 | model, blocks | met |
 | ramp_band_changes | 0 | 0 | 0 | 0 | model, blocks | met |
-| relock | at most 2 us | 1.28 | 1.37 | 1.14 | model, blocks (largest of N = 6, 8, 10 and 10 C either way) | met |
+| relock | at most 2 us | 1.17 | 1.37 | 1.14 | model, blocks (largest of N = 6, 8, 10 and 10 C either way) | met |
 | relock_mismatch | at most 2 us, 5 samples | 1.97 | | | model, blocks (largest of five samples) | met |
-| spur_mismatch | at most -32 dBc, 5 samples | -121.0 | | | model, blocks (largest of five samples) | met |
-| standby_power | 0.2 mW (stretch) | 0.00003 | 0.00023 | 0.00001 | schematic, blocks (standby bench) | stretch, not judged (signoff reads the mW figure as lacking its prefix) |
+| spur_mismatch | at most -32 dBc, 5 samples | -95.9 | | | model, blocks (largest of five samples) | met |
+| standby_power | 0.2 mW (stretch) | 0.00003 | 0.00035 | 0.00001 | schematic and extracted vco, blocks (standby bench) | stretch, met |
 | lock_typical | locked (tt) | 1 | | | extracted vco, loop (two runs) | met |
 | lock_corners | locked | 1 | 1 | 1 | extracted vco, loop (two runs) | met |
-| reference_spur | at most -32 dBc (ss) | | -90.7 | | extracted vco, loop (settling run, held cycles) | met |
-| active_power | at most 12 mW (tt) | 4.15 | | | extracted vco, loop (ten-cycle run, 3.65 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
-| model_agreement | at most 20 % | 5.46 | 5.97 | 1.83 | model against extracted vco, loop (settling run) | met |
-| supply_ripple | at most 30 ps | 20.04 | 20.00 | 19.47 | extracted vco, supply (vco and clkbuf) | met |
-| logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic | met |
+| reference_spur | at most -32 dBc (ss) | | -76.2 | | extracted vco, loop (settling run, held cycles) | met |
+| active_power | at most 12 mW (tt) | 9.22 | | | extracted vco, loop (ten-cycle run, 8.72 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
+| model_agreement | at most 20 % | 5.74 | 3.18 | 11.55 | model against extracted vco, loop (settling run) | met |
+| supply_ripple | at most 30 ps | 21.60 | 21.96 | 21.90 | extracted vco, supply (vco and clkbuf) | met |
+| logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic, with ratio_change a listed miss | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, reset | met |
 | flow_routed | 0 violations | | | | flow | not built |
 | flow_setup_slack | at least 0 ns | | | | flow | not built |
 | flow_hold_slack | at least 0 ns | | | | flow | not built |
 | divider_recovery (own row) | 0 unrecovered states | 0 | 0 | 0 | schematic, divider_recovery | met |
-| vco_supply_ripple (signoff/vco.toml) | at most 30 ps | 15.46 | 15.40 | 15.13 | extracted vco alone, ripple | met |
+| vco_supply_ripple (signoff/vco.toml) | at most 30 ps | 10.22 | 12.62 | 8.21 | extracted vco alone, ripple | met |
 
-The drawn vco passes Magic's full design rules and the kit's KLayout deck and matches its schematic in netgen. It covers 77,794 um2 (542.5 by 143.4 um), most of it the regulator's 80 pF decoupling capacitor, with 6.36 pF of wiring capacitance in all, and its planted layout fault (a missing via on one bank switch) is caught by LVS.
+The drawn vco passes Magic's full design rules and the kit's KLayout deck and matches its schematic in netgen. It covers 169,290 um2 (1070.9 by 158.1 um), most of it the regulator with its 80 pF of decoupling, of which about 22 pF are MOS capacitors under the MiM beside the ring core. The supply path measures 0.94, 2.42 and 0.57 Ohm from the VDD port to the pass device, from the pass device to the ring and from the ring to the VSS port (resistance extraction outside CI, described in doc/layout.rst), and the planted layout fault (a missing via on one bank switch) is caught by LVS.
 
-locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (regulator step and noise, pump offset at the fast corner, ring drift at the slow corner), are listed in signoff/pending. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
+locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 1 ns and holds within 5 ps of its own mean for 20 reference cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (the regulator's peaking at ss and ff, its rejection with VCTRL on the loop filter, its references at closure on the extraction, its step and power, the pump offset at the fast corner, the ring drift at the slow corner), are listed in signoff/pending, with the parts not built yet. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
 ## Sign-off
 
