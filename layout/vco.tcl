@@ -566,6 +566,19 @@ proc draw_reg {} {
     return $xr
 }
 
+# joins each row of a device's gate contacts with a metal1 bar out to x; returns
+# the rows' heights, lowest first
+proc gate_rows {m x} {
+    set rows [lsort -unique -real [lmap g [dict get $m gate] {lindex $g 1}]]
+    foreach gy $rows {
+        set row [lmap g [dict get $m gate] {expr {[lindex $g 1] == $gy ? $g : [continue]}}]
+        set x1 [tcl::mathfunc::min {*}[lmap g $row {lindex $g 0}]]
+        set y2 [tcl::mathfunc::max {*}[lmap g $row {lindex $g 3}]]
+        rect metal1 $x1 $gy [expr {$x + 0.15}] $y2
+    }
+    return $rows
+}
+
 # pass device under alternating metal2 and metal3 bars, source bars out to a
 # VDD spine on the left and drain bars out to a VREG spine on the right; the
 # gate rows leave over the right guard to a metal1 spine
@@ -605,13 +618,7 @@ proc draw_pass {name type x y w l nf} {
     }
 
     set xgs [expr {$bx2 + 0.45}]
-    set rows [lsort -unique -real [lmap g [dict get $m gate] {lindex $g 1}]]
-    foreach gy $rows {
-        set row [lmap g [dict get $m gate] {expr {[lindex $g 1] == $gy ? $g : [continue]}}]
-        set x1 [tcl::mathfunc::min {*}[lmap g $row {lindex $g 0}]]
-        set y2 [tcl::mathfunc::max {*}[lmap g $row {lindex $g 3}]]
-        rect metal1 $x1 $gy [expr {$xgs + 0.15}] $y2
-    }
+    set rows [gate_rows $m $xgs]
     rect metal1 [expr {$xgs - 0.15}] [lindex $rows 0] [expr {$xgs + 0.15}] [expr {[lindex $rows end] + 0.34}]
     return [dict create box [list $bx1 $by1 $bx2 $by2] vdd [list $left [expr {$bx1 - 1.0}]] \
                 vreg [list [expr {$bx2 + 1.0}] $right] bars [list $sy1 $sy2] \
@@ -639,13 +646,7 @@ proc draw_moscap {name x y w l nf} {
         rect metal2 [expr {$bx1 - 1.6}] $y1 [expr {[lindex $xs end-1] + 0.3}] $y2
     }
     set xgs [expr {$bx2 + 0.45}]
-    set rows [lsort -unique -real [lmap g [dict get $m gate] {lindex $g 1}]]
-    foreach gy $rows {
-        set row [lmap g [dict get $m gate] {expr {[lindex $g 1] == $gy ? $g : [continue]}}]
-        set x1 [tcl::mathfunc::min {*}[lmap g $row {lindex $g 0}]]
-        set y2 [tcl::mathfunc::max {*}[lmap g $row {lindex $g 3}]]
-        rect metal1 $x1 $gy [expr {$xgs + 0.15}] $y2
-    }
+    set rows [gate_rows $m $xgs]
     rect metal1 [expr {$xgs - 0.2}] [lindex $rows 0] [expr {$xgs + 0.2}] [expr {[lindex $rows end] + 0.34}]
     rect via1 [expr {$xgs - 0.13}] [expr {[lindex $rows 0] + 0.09}] [expr {$xgs + 0.13}] [expr {[lindex $rows end] + 0.25}]
     return [list [expr {$bx1 - 1.6}] $xgs $by1 $by2]
