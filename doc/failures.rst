@@ -405,3 +405,24 @@ These failures were met while the regulator was redesigned for noise, with the m
    * - With the plant parameter sets renewed from the quiet regulator's blocks runs, the logic bench's case ratio_change found the ring at 599.34 MHz at the instant lock asserted after a change from N = 10 to N = 6, 0.11 % from 600 MHz against the case's 0.1 %. It was still rising by about 0.008 MHz a reference cycle. The same plant with no closure error gave 599.23 MHz.
      - The renewed mapping is flatter above mid-window (0.487 against 0.520 of the first drawing), so calibration leaves a larger frequency error at closure, and the loop's slow pole carries it past the lock detector's two windows.
      - Not mended. The case stays in unchanged as a listed miss of the logic bench, which prints it on every run, and it stands in signoff/pending.
+
+vco drawn again
+---------------
+
+These failures were met while the vco was drawn again for the quiet regulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ripple bench of signoff/vco.toml gave no figure at any corner, because each 400 ns run on the extraction took about 38 minutes of CPU and the bench passed its 60 minutes.
+     - The extraction holds every finger of the regulator's transistors as a device of its own, 935 in all, against about a hundred devices in the regulator's schematic.
+     - The bench runner joins the fingers that share model, size and all four nets into one device with m before it simulates. The circuit is the same, and a run takes about a tenth of the time. The ripple bench at three corners took 14 minutes in the CI run of commit 2686045.
+   * - Contact areas of different types that touched or stacked broke the kit's KLayout via rules, while Magic's rules passed.
+     - Magic fills each contact area with cuts on the area's own grid, so the cuts of two touching areas do not line up.
+     - The via2 areas on the pass device's bars stand beside their via1 areas and stop short of the spines.
+   * - A metal3 strap along the ring's VSS rail could not be drawn wider than 0.95 um.
+     - It must keep 1.34 um from the MiM capacitors of the banks below and of the tap loads above (capm.11).
+     - Kept at 0.95 um with via2 along its length. The VSS path measures 0.57 Ohm to the metal side of the ring's contacts.
