@@ -49,6 +49,10 @@ The extracted regulator holds 935 transistor fingers, and a simulation of the ex
      - 8 cores, nothing else running
      - 36.6 minutes (2196 s), commit 2686045, of which 8.7 for the three faults of signoff/kirlock.toml
      - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN; exit 0
+   * - The same with documents and the configurations one after the other below four cores
+     - 8 cores, nothing else running
+     - 42.6 minutes (2558 s), commit aaa58dd, the same branch of the Makefile on eight cores, 221 minutes of CPU against 186 in the run of 2686045
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN; exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
 
