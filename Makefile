@@ -1,7 +1,7 @@
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
 
-.PHONY: all check test flow loop loop-full blocks supply tuning loop-behavioural loop-swaps plots crossings signoff signoff-kirlock signoff-vco layout layout-plot clean ramp logic
+.PHONY: all check test flow flow-build logic-power loop loop-full blocks supply tuning loop-behavioural loop-swaps plots crossings signoff signoff-kirlock signoff-vco layout layout-plot clean ramp logic
 
 all: loop
 
@@ -12,26 +12,21 @@ test: check signoff
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# on four cores or more both configurations run side by side with the cores split
-# between them, and on fewer one after the other with every core, so that no more
-# simulations run at once than the machine has cores; the vco's configuration takes
-# an eighth of them, at least one, since its ripple benches end long before the loop
+# every simulation takes one of nproc core tokens (benches/cores.py), so the route of the
+# logic and both configurations run side by side: the macro's with one worker fewer than
+# the machine has cores, and the vco's with one worker inside one token, which also covers
+# signoff's own DRC, LVS and extraction of the vco; the flow bench then finds the route
 CORES := $(shell nproc)
-VCO_CORES := $(shell n=$(CORES); echo $$(( n >= 16 ? n / 8 : n >= 4 ? 1 : n )))
-KIRLOCK_CORES := $(shell n=$(CORES); echo $$(( n >= 4 ? n - $(VCO_CORES) : n )))
+KIRLOCK_WORKERS := $(shell n=$(CORES); echo $$(( n > 1 ? n - 1 : 1 )))
 
 signoff: layout
-	if [ $(CORES) -ge 4 ]; then \
-		$(MAKE) -j2 -k -O signoff-kirlock signoff-vco; \
-	else \
-		status=0; $(MAKE) signoff-vco || status=1; $(MAKE) signoff-kirlock || status=1; exit $$status; \
-	fi
+	$(MAKE) -j3 -k -O flow-build signoff-kirlock signoff-vco
 
 signoff-kirlock: layout
-	signoff run -j $(KIRLOCK_CORES) signoff/kirlock.toml
+	signoff run -j $(KIRLOCK_WORKERS) signoff/kirlock.toml
 
 signoff-vco: layout
-	signoff run -j $(VCO_CORES) signoff/vco.toml
+	$(CORE) signoff run -j 1 signoff/vco.toml
 
 layout: build/layout/vco.mag
 
@@ -43,27 +38,53 @@ build/layout/vco.mag: layout/vco.tcl
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/vco.gds -rd png=doc/layout.png
 
-# the logic through the kit's stock OpenROAD flow, then timed at the library's slow and
-# fast corners one at a time; prints the flow bench's figures and nothing else
+# the logic through the kit's stock OpenROAD flow into build/flow, once for the benches
+# that read it (check.tcl, sta.tcl and power.tcl only read the route); the lock keeps a
+# second request waiting, without a core token, until the first has routed it
 FLOW_HOME ?= /opt/orfs/flow
-FLOW_WORK ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(CURDIR)/build/flow)
+FLOW_WORK ?= $(CURDIR)/build/flow
+FLOW_LOCK ?= $(CURDIR)/build/flow.lock
 FLOW_RESULTS = $(FLOW_WORK)/results/sky130hd/kirlock_ctrl/base
 FLOW_REPORTS = $(FLOW_WORK)/reports/sky130hd/kirlock_ctrl/base
 FLOW_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
+CORE = $(PYTHON) benches/cores.py
 
-flow:
-	@mkdir -p $(FLOW_WORK)
-	@MAKEFLAGS= $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
-		> $(FLOW_WORK)/flow.log 2>&1 || (tail -20 $(FLOW_WORK)/flow.log >&2; false)
-	@RESULTS=$(FLOW_RESULTS) REPORTS=$(FLOW_REPORTS) openroad -exit flow/check.tcl \
+flow-build:
+	@mkdir -p $(dir $(FLOW_LOCK))
+	@flock $(FLOW_LOCK) flow/build.sh $(FLOW_HOME) $(FLOW_WORK)
+
+# the flow bench: the routed block's violations, then its timing at the library's slow and
+# fast corners one at a time; prints the flow bench's figures and nothing else
+flow: flow-build
+	@RESULTS=$(FLOW_RESULTS) REPORTS=$(FLOW_REPORTS) $(CORE) openroad -exit flow/check.tcl \
 		> $(FLOW_WORK)/check.log 2>&1 || (tail -20 $(FLOW_WORK)/check.log >&2; false)
 	@grep "^violations = " $(FLOW_WORK)/check.log
 	@for corner in ss_100C_1v60 ff_n40C_1v95; do \
-		LIBERTY=$(FLOW_LIBERTY)$$corner.lib RESULTS=$(FLOW_RESULTS) sta -no_init -exit flow/sta.tcl \
+		LIBERTY=$(FLOW_LIBERTY)$$corner.lib RESULTS=$(FLOW_RESULTS) $(CORE) sta -no_init -exit flow/sta.tcl \
 			> $(FLOW_WORK)/sta_$$corner.log 2>&1 || { tail -20 $(FLOW_WORK)/sta_$$corner.log >&2; exit 1; }; \
 		grep -c "_slack_ns = " $(FLOW_WORK)/sta_$$corner.log | grep -qx 2 || { echo "no slack in sta_$$corner.log" >&2; exit 1; }; \
 		grep "_slack_ns = " $(FLOW_WORK)/sta_$$corner.log; \
 	done
+
+# the logic's power while locked, N = 10 on the 100 MHz REFCLK: five microseconds of the
+# logic bench's locked case, read onto the routed netlist and its parasitics at the Liberty
+# of CORNER. The loop's corners are not the library's: ss_105C_1v71 takes ss_100C_1v60, the
+# hot slow table nearest 1.71 V (the other is 1.40 V), and ff_n40C_1v89 takes ff_n40C_1v95,
+# the cold fast table nearest 1.89 V (the next is 1.76 V); dynamic power goes about with the
+# supply squared, so these read some 12 % low and 6 % high against the loop's own supplies
+POWER_LIBRARY_tt_025C_1v80 = tt_025C_1v80
+POWER_LIBRARY_ss_105C_1v71 = ss_100C_1v60
+POWER_LIBRARY_ff_n40C_1v89 = ff_n40C_1v95
+POWER_WORK = $(FLOW_WORK)/power/$(CORNER)
+
+logic-power: flow-build
+	@test -n "$(POWER_LIBRARY_$(CORNER))" || { echo "no Liberty for the corner $(CORNER)" >&2; exit 1; }
+	@mkdir -p $(POWER_WORK)
+	@$(PYTHON) benches/logic.py vcd --out $(POWER_WORK) --netlist $(FLOW_RESULTS)/6_final.v \
+		> $(POWER_WORK)/vcd.log 2>&1 || { tail -20 $(POWER_WORK)/vcd.log >&2; exit 1; }
+	@LIBERTY=$(FLOW_LIBERTY)$(POWER_LIBRARY_$(CORNER)).lib RESULTS=$(FLOW_RESULTS) VCD=$(POWER_WORK)/locked.vcd \
+		$(CORE) sta -no_init -exit flow/power.tcl > $(POWER_WORK)/power.log 2>&1 || { tail -20 $(POWER_WORK)/power.log >&2; exit 1; }
+	@grep "^logic_power_mw = " $(POWER_WORK)/power.log || { tail -20 $(POWER_WORK)/power.log >&2; exit 1; }
 
 loop:
 	$(PYTHON) benches/blocks.py loop --corner $(CORNER)

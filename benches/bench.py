@@ -18,6 +18,8 @@ import threading
 import tomllib
 from pathlib import Path
 
+from cores import core
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
          "divider", "monitor"]
@@ -212,10 +214,11 @@ def check_log(text, deck):
             raise BenchError(f"{deck}: {line.strip()}")
 
 
-def ngspice(run, name, timeout):
+def ngspice(run, name, timeout, priority=False):
     """One batch run's exit code, output and CPU seconds. The CPU time is that of
     this process alone, because a bench may run two decks at once."""
-    with open(run / "stdout.txt", "w") as out, open(run / "stderr.txt", "w") as err:
+    with core(priority), open(run / "stdout.txt", "w") as out, \
+            open(run / "stderr.txt", "w") as err:
         proc = subprocess.Popen(["ngspice", "-b", name], cwd=run, stdout=out, stderr=err)
         timer = threading.Timer(timeout, proc.kill)
         timer.start()
@@ -232,7 +235,8 @@ def ngspice(run, name, timeout):
     return os.waitstatus_to_exitcode(status), stdout, stderr, usage.ru_utime + usage.ru_stime
 
 
-def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=True):
+def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=True,
+             priority=False):
     """Run one deck in its own folder and return the figures it printed."""
     deck = Path(deck)
     run = Path(workdir) / deck.stem
@@ -256,7 +260,7 @@ def run_deck(deck, workdir, corner, params=None, timeout=3600, require_figures=T
         raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")
     (run / deck.name).write_text(text)
     (run / "stdcells.spice").write_text(stdcell_text(text))
-    returncode, stdout, stderr, cpu = ngspice(run, deck.name, timeout)
+    returncode, stdout, stderr, cpu = ngspice(run, deck.name, timeout, priority)
     log = stdout + stderr
     (run / "run.log").write_text(log + f"\nngspice cpu seconds: {cpu:.1f}\n")
     if returncode != 0:

@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
+from bench import FIGURE, ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
 from kirlock import agreement, correction, lock, measure, plant_params  # noqa: E402
 from kirlock import loop as loop_model  # noqa: E402
 from kirlock import noise  # noqa: E402
@@ -62,7 +63,6 @@ RESET_RELEASE = 40e-9
 STEP_CYCLES = 10
 PLAN_ICP_UA = 11.0
 PLAN_KVCO_MHZ_PER_V = 1150.0
-LOGIC_BUDGET_MW = 0.5
 
 
 def taps(figures):
@@ -134,15 +134,25 @@ def deck_params(name, figures, whole, lock_band_only=False):
     return None
 
 
-def run_blocks(out, corner, decks, whole=False, lock_band_only=False):
+def run_blocks(out, corner, decks, whole=False, lock_band_only=False, priority=False):
     figures = {}
     for name in decks:
         deck = ROOT / "benches" / f"{name}.sp"
         if not deck.exists():
             raise BenchError(f"bench deck {deck.name} is missing")
-        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole, lock_band_only))
+        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole, lock_band_only),
+                             priority=priority)
         merge(figures, result, deck.name)
     return figures
+
+
+def side_by_side(*calls):
+    """Each call in a thread of its own, their results in order. Every
+    simulation takes a core token, so this never runs more at once than the
+    machine has cores."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def edges(wave, node, vdd, edge="rise"):
@@ -205,10 +215,10 @@ def mapping_slope(figures, vctrl):
     return (vreg[upper] - vreg[upper - 1]) / (window[upper] - window[upper - 1])
 
 
-def timed_run(deck, folder, corner, params, output, timeout=3600):
+def timed_run(deck, folder, corner, params, output, timeout=3600, priority=False):
     """A waveform deck's written columns and the CPU minutes it took."""
     _, run = run_deck(ROOT / "benches" / deck, folder, corner, params, timeout=timeout,
-                      require_figures=False)
+                      require_figures=False, priority=priority)
     cpu = re.search(r"ngspice cpu seconds: ([\d.]+)", (run / "run.log").read_text())
     return measure.read_wrdata(run / output), float(cpu.group(1)) / 60
 
@@ -232,14 +242,15 @@ def settle(out, corner, figures, code):
     probe = dict(params, vctrl=f"{vctrl:.5f}", vint=f"{vctrl:.5f}", cpen=0,
                  tstop=f"{PRESET_RUN * 1e9:.0f}n")
     wave, probe_minutes = timed_run("loop_settle.sp", out / "preset", corner, probe,
-                                    "settle_out.txt")
+                                    "settle_out.txt", priority=True)
     late = wave["time"] >= PRESET_RUN - PRESET_READ
     vreg = measure.average(wave["time"][late], wave["v(vreg)"][late])
     vctrl += (fitted_vreg(fit) - vreg) / mapping_slope(figures, vctrl)
 
     params.update({"vctrl": f"{vctrl:.5f}", "vint": f"{vctrl:.5f}", "cpen": 1,
                    "tstop": f"{SETTLE_RUN * 1e9:.0f}n"})
-    wave, minutes = timed_run("loop_settle.sp", out / "settle", corner, params, "settle_out.txt")
+    wave, minutes = timed_run("loop_settle.sp", out / "settle", corner, params, "settle_out.txt",
+                              priority=True)
     minutes += probe_minutes
     ref = edges(wave, "v(refclk)", vdd)
     fb = edges(wave, "v(fb)", vdd)
@@ -320,7 +331,7 @@ def loop_deck_params(band, code):
     return params
 
 
-def step_run(out, corner, figures, params, found, vint_offset):
+def step_run(out, corner, figures, params, found):
     """Ten reference cycles on transistors from the probed lock voltage, with
     FB about 300 ps behind the reference."""
     vdd, _ = corner_values(corner)
@@ -329,7 +340,7 @@ def step_run(out, corner, figures, params, found, vint_offset):
     first_ref = fb[0] - OFFSET
     tref = first_ref - delay - LVDS_EDGE / 2
     stop = first_ref + STEP_CYCLES / FREF + LAG
-    main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl + vint_offset:.6f}",
+    main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl:.6f}",
                 tref=f"{tref * 1e9:.4f}n", tstop=f"{stop * 1e9:.1f}n", tstep="20p")
     wave, minutes = timed_run("loop.sp", out / "step", corner, main, "loop_out.txt")
     ref = edges(wave, "v(refclk)", vdd)
@@ -349,7 +360,7 @@ def step_run(out, corner, figures, params, found, vint_offset):
     later = fb[fb > ref[0] - 0.5 / FREF]
     return {
         "result": result, "failure": failure, "probe_mhz": frequency / 1e6,
-        "probes": len(trials), "vctrl": vctrl, "vint": vctrl + vint_offset,
+        "probes": len(trials), "vctrl": vctrl, "vint": vctrl,
         "power_mw": supply * vdd * 1e3, "cpu_minutes": minutes, "ref_edges": ref,
         "first_fb": float(later[0]) if later.size else float("nan"),
     }
@@ -402,10 +413,15 @@ def run_loop(out, corner, figures):
     params = loop_deck_params(band, code)
     kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
 
-    # one simulation at a time, because signoff already runs a bench on every core
-    found = find_lock_voltage(out, corner, params, vctrl, kvco)
-    first = settle(out, corner, figures, code)
-    second = step_run(out, corner, figures, params, found, first["vint_offset"])
+    # the settling run is the bench's longest chain, so the probes and the ten cycles run
+    # beside it; these start with VINT at VCTRL, where the settling runs end within 0.01 mV
+    def ten_cycles():
+        found = find_lock_voltage(out, corner, params, vctrl, kvco)
+        return step_run(out, corner, figures, params, found)
+
+    first, second = side_by_side(lambda: settle(out, corner, figures, code), ten_cycles)
+    # the integrator's fit against the loaded transistor ring, through the ring's gain
+    gap_pct = 100 * (first["vctrl_end"] - second["vctrl"]) * kvco / (RATIO * FREF)
     comparisons, failures = model_agreement(corner, figures, first, second, band, code)
     settled = first["result"]
     step = second["result"]
@@ -424,6 +440,7 @@ def run_loop(out, corner, figures):
         "step": {"probe_mhz": second["probe_mhz"], "probes": second["probes"],
                  "vctrl": second["vctrl"], "power_mw": second["power_mw"],
                  "cpu_minutes": second["cpu_minutes"], "failure": second["failure"]},
+        "vctrl_gap_pct": gap_pct,
     }
     if step is not None:
         summary["step"].update({"errors_ps": list(step.errors * 1e12),
@@ -457,6 +474,9 @@ def run_loop(out, corner, figures):
     print(f"loop_settle_cpu_min = {first['cpu_minutes']:.2f}")
     print(f"loop_step_probe_mhz = {second['probe_mhz']:.4f}")
     print(f"loop_step_vctrl_v = {second['vctrl']:.5f}")
+    print(f"loop_settle_vint_offset_mv = {first['vint_offset'] * 1e3:.4f}")
+    # printed only, like the plant's mapping offset
+    print(f"loop_vctrl_gap_pct = {gap_pct:.3f}")
     if step is None:
         print(f"loop step run not judged: {second['failure']}", file=sys.stderr)
     else:
@@ -482,11 +502,31 @@ def run_loop(out, corner, figures):
     # the spur row is judged on the settling run's held cycles only
     if settled.locked:
         print(f"spur_dbc = {first['spur_dbc']:.1f}")
-    # the logic has no gate netlist yet, so its share is the plan's budget
+    # the logic's share from its routed netlist over the logic bench's locked case
+    logic_mw = logic_power(corner)
     print(f"loop_power_blocks_mw = {second['power_mw']:.3f}")
-    print(f"loop_power_logic_budget_mw = {LOGIC_BUDGET_MW}")
-    print(f"power_mw = {second['power_mw'] + LOGIC_BUDGET_MW:.3f}")
+    print(f"loop_logic_power_mw = {logic_mw:.3g}")
+    print(f"power_mw = {second['power_mw'] + logic_mw:.3f}")
     return summary
+
+
+def logic_power(corner):
+    """The logic's power (mW) at the corner: make logic-power, which builds the routed
+    block first if need be, waiting for a build that another make has started."""
+    result = subprocess.run(["make", "-s", "--no-print-directory", "logic-power", f"CORNER={corner}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise BenchError(f"make logic-power failed: {result.stderr.strip()[-1000:]}")
+    return parse_logic_power(result.stdout)
+
+
+def parse_logic_power(text):
+    """logic_power_mw from make logic-power's output, which must print it once."""
+    values = [float(match.group(2)) for match in map(FIGURE.match, text.splitlines())
+              if match and match.group(1) == "logic_power_mw"]
+    if len(values) != 1:
+        raise BenchError(f"make logic-power printed logic_power_mw {len(values)} times, not once")
+    return values[0]
 
 
 def run_full(out, corner, figures):
@@ -606,8 +646,13 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     if os.environ.get("SIGNOFF_SEED"):
-        # mismatch samples feed only the pump and monitor figures
-        figures = run_blocks(out, corner, MISMATCH_DECKS)
+        # mismatch samples feed only the pump and monitor figures, two decks that
+        # share no figure, so they run side by side
+        figures = {}
+        results = side_by_side(*(lambda name=name: run_blocks(out, corner, [name])
+                                 for name in MISMATCH_DECKS))
+        for name, result in zip(MISMATCH_DECKS, results):
+            merge(figures, result, name)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.mode == "blocks":
@@ -620,7 +665,9 @@ def main():
         decks = BLOCK_DECKS + (noise_decks if corner == JITTER_CORNER else [])
         figures = run_blocks(out, corner, decks, whole=True)
     else:
-        figures = run_blocks(out, corner, LOOP_DECKS, lock_band_only=True)
+        # the loop's runs up to the end of its settling run are CI's longest chain
+        figures = run_blocks(out, corner, LOOP_DECKS, lock_band_only=True,
+                             priority=args.mode == "loop")
     if args.mode == "blocks":
         merge(figures, measure.band_figures(band_curves(figures)), "band curves")
         figures["vco_pump_code"] = pump_code(figures)

@@ -1,4 +1,5 @@
-divider recovery from illegal states at 1 GHz, corner and cells from signoff
+divider recovery from illegal states at 1 GHz
+.include corner.spice
 
 .subckt clock_driver in out vdd vss
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

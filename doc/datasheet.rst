@@ -77,11 +77,23 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The figures are those of the README's results table, from the CI run of commit 13fca89, with the vco extracted from its layout and every other block on its schematic. The tuning curves below at tt_025C_1v80 come from the schematic (make tuning on the tree of commit 13fca89, nine points a band, the whole vco with its regulator and the bias cell). The drawn ring runs slower than they show: on its extraction band 0 reaches 1405.7 MHz at VWH against 1891.6 MHz here, band 1 runs 965.3 MHz mid-window against 1230.1 MHz, and band 7 starts at 325.2 MHz at VWL against 365.6 MHz (blocks bench of the CI run of the same commit):
+The table below is generated from the signoff values of the CI run of commit 13fca89, in which the vco was simulated as its capacitance-only extraction and every other block as its schematic with estimated wire loads. The model rows come from kirlock_ctrl in Icarus around a plant fitted at each corner to the blocks bench's figures, and from the linear loop and noise model at the lock point that it reaches. Min and max are taken over the corners, or over the mismatch samples where a row has them, and Typ is at tt_025C_1v80. A row judged at one corner gives that corner's value under Typ.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The lock rows come from the loop bench's two runs at each corner. In the settling run a phase integrator fitted to the ring bench at that corner stands in for the ring and divider, and the ten-cycle run has every block on transistors and starts 300 ps from lock. The reference spur is taken from the settling run's held cycles. Active power is the ten-cycle run's supply power plus the logic's budget of 0.5 mW, because the power of the routed logic has not been measured. The flow rows were not part of that run and stood on the pending list. The one run of the flow outside CI is given under Physical design.
+
+.. include:: characteristics.rst
+
+Tuning curves
+~~~~~~~~~~~~~
+
+The tuning curves below at tt_025C_1v80 come from the schematic (make tuning on the tree of commit 13fca89, nine points a band, the whole vco with its regulator and the bias cell). The drawn ring runs slower than they show. On its extraction, band 0 at VWH and band 7 at VWL give the ring_high and ring_low rows of the table, against 1891.6 and 365.6 MHz here, and band 1 runs at 965.3 MHz mid-window against 1230.1 MHz (blocks bench of the CI run of commit 13fca89).
 
 .. image:: tuning_curves.png
 
-The vco bench was also run once outside CI at the crossings of the specification's ranges, with the window taps that the monitor's string gives at each (schematic, benches/blocks.py's monitor-bias and vco benches with hand-made corners). Every crossing keeps the range and the overlap. Band 7 at VWL fast and hot stays under the 540 MHz that the plan asks of it.
+Crossings
+~~~~~~~~~
+
+The vco bench was also run outside CI at the crossings of the specification's ranges, on the schematic, with the window taps that the monitor's string gives at each crossing. The window, band and overlap figures and Kvco below are those of make crossings on commit 0fed54f (Crossings chapter, section Results), which came before the vco was drawn and before its regulator was changed to the present one. The rejection and overshoot columns come from an earlier run of the same benches outside CI, recorded with this table in commit 0c1d3a6, and were not repeated by make crossings. Every crossing keeps the range and the overlap, and band 7 at VWL fast and hot stays under the 540 MHz that the plan asks of it.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +140,21 @@ The vco bench was also run once outside CI at the crossings of the specification
      - 26.2
 
 The window taps move by up to 80 mV between these crossings, because the string current follows the bias reference and the resistor corner, which the window's error budget does not cover yet.
+
+Lock transient
+~~~~~~~~~~~~~~
+
+The plot shows the loop bench of the CI run of commit 13fca89 at tt_025C_1v80 and N = 10 (extracted vco, other blocks schematic): the settling run from 200 ps with the tail that the lock test fits, and the ten reference cycles on transistors from 300 ps with the pump's charge in each cycle. Its fourth panel is empty, because the all-transistor settling run of make loop-full was not made on that tree.
+
+.. image:: lock_transient.png
+   :width: 100 %
+
+Phase noise
+~~~~~~~~~~~
+
+The plot gives L(f) at 1.0 GHz by source at tt_025C_1v80 and N = 10, estimated by the loop model from the device noise of the extracted vco and the other blocks' schematics, with the noise decks and the N = 10 cold start of the blocks bench of the CI run of commit 13fca89.
+
+.. image:: phase_noise.png
 
 Register map
 ------------
@@ -179,6 +206,8 @@ REFCLK stops in standby, so a write presented while it is stopped is not taken u
 Calibration and lock timing
 ---------------------------
 
+The cycle counts below and under Standby and wake timing are those of the RTL, and the times follow from REFCLK at 100 MHz. Reset to lock comes from the logic bench of the CI run of commit 13fca89 (model, kirlock_ctrl in Icarus around the committed tt, ss and ff plants).
+
 .. list-table::
    :header-rows: 1
 
@@ -210,6 +239,8 @@ Calibration and lock timing
 Standby and wake timing
 -----------------------
 
+A rising edge on standby requests standby, and the request is kept until it is taken. It is taken once the loop is closed, so a request made during calibration waits for the loop to close (or for cal_fail). The logic then converts VCTRL through the DAC and the low comparator, stores the code with the band and pump codes, and turns off the pump, vco and monitor and then the receiver, which stops REFCLK. After cal_fail there is no conversion, and the blocks are turned off at once. WAKE turns the receiver, vco and monitor on at once with the pump's switches still off, and after the clean cycles the DAC precharges VINT to the stored code before the loop closes.
+
 .. list-table::
    :header-rows: 1
 
@@ -225,9 +256,12 @@ Standby and wake timing
    * - pump, vco and monitor off, then the receiver
      - 2
      - 0.02
-   * - WAKE to REFCLK, bias and receiver start (blocks bench at tt_025C_1v80)
+   * - entry, standby request to REFCLK stopped
+     - 41
+     - 0.41
+   * - WAKE to REFCLK, bias and receiver start
      -
-     - 0.14
+     - 0.14 at tt_025C_1v80, 0.18 at ss_105C_1v71, 0.12 at ff_n40C_1v89
    * - wake latch through its synchroniser, 16 clean cycles
      - 19
      - 0.19
@@ -237,28 +271,29 @@ Standby and wake timing
    * - loop settling and two lock windows
      - at least 36
      - at least 0.36
-   * - wake to lock, logic bench on the tt plant at N = 10
+   * - wake to lock, tt plant at N = 10
      -
      - 1.17
 
-A rising edge on standby requests standby, and the request is kept until it is taken. It is taken once the loop is closed, so a request made during calibration waits for the loop to close (or for cal_fail). After cal_fail there is no conversion, and the pump, vco, monitor and then the receiver are turned off at once.
+WAKE to REFCLK is the start of the bias cell and the receiver in the blocks bench of the CI run of commit 13fca89 (schematic). In the same bench the DAC buffer brings VINT to its code in 209 ns at tt_025C_1v80, 270 ns at ss_105C_1v71 and 196 ns at ff_n40C_1v89, ending within 1.2 mV of it (schematic monitor), inside the 300 ns precharge. Wake to lock at tt comes from the logic bench of that run (model), and the relock and relock_mismatch rows of the characteristics give it at every corner and N with the die 10 C warmer or cooler than at entry. The plant takes the regulator's VREG error at closure from the regulator_wake bench of the same blocks bench (-0.49, -0.17 and -0.85 mV at tt, ss and ff, extracted vco).
+
+In standby the band, pump and DAC codes are held in the logic's flops and stay on the outputs, while rx_en, vco_en, cp_en and mon_en are low. The codes are kept for as long as VDD is present, so standby has no time limit. VCTRL is not held, and the precharge restores it from the stored code. The relock rows hold for a die within 10 C of its entry temperature, and no run covers a larger change. Standby power is the standby_power row of the characteristics.
 
 The retained codes carry a valid flag. Only a calibration that reaches closure at the current N sets it, and a write of N or of the recalibrate bit, the start of a calibration and cal_fail clear it. A wake whose codes are not valid, or with a request pending, runs a full calibration with lock low instead of the restore. Wake to lock is then that of a cold start (13.0 to 13.3 us on the tt plant at N = 8 and 10, logic bench of the CI run of commit 13fca89). The phase window of the lock detector is measured again during the wake's clean cycles.
 
-A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping. In standby the band, pump and DAC codes stay on the outputs and rx_en, vco_en, cp_en and mon_en are low. Wake to lock with the die 10 C warmer or cooler than at entry is 1.14 to 1.53 us over the three corners and N = 6, 8 and 10, and at most 1.97 us with the comparator and pump mismatch of five samples (model, blocks bench of the CI run of commit 13fca89). The plant takes the regulator's VREG error at closure from the regulator_wake bench (-0.49, -0.17 and -0.85 mV at tt, ss and ff, extracted vco). Standby power, with the codes kept and the reference running at the pins, is 0.04 uW at tt_025C_1v80, 0.37 uW at ss_105C_1v71 and 0.010 uW at ff_n40C_1v89 (standby bench of the same run).
-
+A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping (lock 126 REFCLK cycles after the pulse in the same logic bench).
 
 Loss of lock
 ------------
 
-When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (60 REFCLK cycles in the logic bench). STATUS bit 3 records the event until the next calibration.
+When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (60 REFCLK cycles in the logic bench of the CI run of commit 13fca89, model). STATUS bit 3 records the event until the next calibration.
 
-Lock also drops on a window whose FB count is off by more than one, on a REF-to-FB phase error beyond the phase window at any reference edge, or on two samples in a row outside the control window. The loop then stays closed with its band, pump and DAC codes, and lock returns by itself once two windows pass. The logic never recalibrates on its own. If lock does not return, or oow stays set, the host writes the recalibrate bit. The phase window is 0.38 to 0.45 ns either side at the library corners (logic bench, the window's cell delays from the Liberty tables).
+Lock also drops on a window whose FB count is off by more than one, on a REF-to-FB phase error beyond the phase window at any reference edge, or on two samples in a row outside the control window. The loop then stays closed with its band, pump and DAC codes, and lock returns by itself once two windows pass. The logic never recalibrates on its own. If lock does not return, or oow stays set, the host writes the recalibrate bit. The phase window is 0.38 to 0.45 ns either side at the library corners (logic bench of the same run, with the window's cell delays from the Liberty tables). In the routed block REF reaches its tap line 43 ps after FB at ss_100C_1v60, which narrows the early side of the window to 0.338 ns there (stock flow outside CI on the RTL of commit 3459350, Control logic chapter, section Timing closure). That skew is not in the logic bench, and the shortfall against the plan's 0.35 ns floor stands on the pending list.
 
 Physical design
 ---------------
 
-The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The other analog blocks and the logic are not drawn yet.
+The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The logic kirlock_ctrl has been placed and routed once by the kit's stock OpenROAD flow on sky130hd (make flow, outside CI, on the RTL of commit 3459350, which is unchanged since). The other analog blocks are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -277,15 +312,26 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - drawn layout
    * - Wiring capacitance of VREG, without XCD and the MOS capacitors
      - 3.48 pF
-     - extracted layout, capacitance only, tt_025C_1v80
+     - extracted layout, capacitance only, tt_025C_1v80 (Magic outside signoff, on the drawing of commit 13fca89)
    * - Ring node capacitance to everything
      - 21.5 to 23.7 fF a node
-     - extracted vco_core alone, tt_025C_1v80
+     - extracted vco_core alone, tt_025C_1v80 (Magic outside signoff, on the same drawing)
    * - Added time-interval error from 20 mV peak-to-peak at 10 MHz on the vco's supply alone (vco_supply_ripple, at most 30 ps)
      - 9.91 ps at tt_025C_1v80, 12.26 ps at ss_105C_1v71, 7.95 ps at ff_n40C_1v89
-     - extracted layout, ripple bench of the same run
+     - extracted layout, ripple bench of the CI run of commit 13fca89
+   * - kirlock_ctrl die
+     - 63,313 um2, 251.6 by 251.6 um
+     - routed layout, stock flow outside CI on the RTL of commit 3459350
+   * - kirlock_ctrl core and its utilisation
+     - 61,598 um2, 45.6 % taken by standard cells (floorplan set for 40 %)
+     - routed layout, the same run
+   * - kirlock_ctrl standard-cell area
+     - 28,111 um2 in 3,475 cells (2,638 logic and 837 tap cells), besides 5,543 fill cells
+     - routed layout, the same run
 
-The layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic. Its floorplan, ports and node capacitances are described in the vco layout chapter.
+The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 13fca89). Its floorplan, ports and node capacitances are described in the vco layout chapter.
+
+The run of the stock flow in the table ended detailed routing with no routing or antenna violation. OpenSTA on its routed netlist with the extracted parasitics gave a worst setup slack of 0.68 ns at ss_100C_1v60 and 1.41 ns at ff_n40C_1v95 and a worst hold slack of 0.22 and 0.13 ns, with a derate of 5 %. The CI run of commit 13fca89 did not run the flow, so the flow rows of the characteristics are not measured there. The constraints and their exceptions are described in the Control logic chapter, section Timing closure.
 
 .. image:: layout.png
    :width: 100 %

@@ -235,3 +235,68 @@ After the vco was drawn, its landing was read as a designer would read it: the j
      - Present outside CI. The lock-code step takes one cycle an operation, the FB counter has no long carry, status reads the synchronised ref_lost, the asynchronous clears are declared, and the wake latch is the library's dfbbp flop. A stock-flow run recorded in the control logic chapter (section Timing closure) routed with no violation, with worst setup 0.68 ns and hold 0.22 ns at ss_100C_1v60 and setup 1.41 ns and hold 0.13 ns at ff_n40C_1v95. The flow rows are not built yet (listed as flow).
 
 The review of the revised plan also found that 3 Ohm a path could still put too much of the ring's own ripple on its supply. The ripple row's 10 MHz path does not run through the ring's current, so the plan keeps 3 Ohm and adds the sensing at the ring and the recorded supply bench run on a resistance extraction.
+
+Review of the CI time and the routed logic
+------------------------------------------
+
+CI took 50.4 minutes on eight cores with the settling run of 3.0 us, against the limit of 45, and the stock flow's 23 minutes on one thread did not fit beside it. Two revisions of the plan were reviewed against the specification. The first left the monitor's tap decoder out of the settling run and built the routed logic beside the two configurations on a core of its own (R31 to R35). The second, which replaced it, kept the decoder and gave every simulation a core token, ran the ten-cycle run beside the settling run, and took the logic's power from the routed netlist (R36 to R40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R31
+     - The specification lets the settling run make only the oscillator and the dividers behavioural, and a decoder replaced by one resistor is neither. A tap one off or code bits reversed would not show, because the DAC node drives nothing that is on.
+     - serious
+     - The decoder stays on transistors in the settling run. The time comes from running the ten-cycle run beside it instead (R36).
+     - The settling deck instantiates the whole monitor (benches/loop_settle.sp).
+   * - R32
+     - The loop bench's power step read a VCD and a routed netlist that no rule ordered ahead of it, so it could find them missing, half written or left from an earlier landing.
+     - serious
+     - The loop bench makes its own VCD and asks for the route through the same lock as the flow bench. The route is marked done only once every file is written.
+     - make logic-power, flow/build.sh (the stamp is written last).
+   * - R33
+     - An RTL VCD read onto the routed netlist by name annotates nothing when the scope or the flops' names differ, and the figure still prints.
+     - minor
+     - The VCD takes the netlist's pin names, and the power fails unless every port and at least nine tenths of the flop outputs are annotated. The logic's share is printed on its own as a Liberty estimate.
+     - flow/power.tcl prints flop_outputs_annotated and ports_annotated, and the loop bench prints loop_logic_power_mw beside power_mw.
+   * - R34
+     - A route judged current by file times alone survives a change of the flow's configuration, a tool or the platform, and a fault's copy could route again.
+     - minor
+     - The route's stamp hashes the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files. No fault reruns a bench that needs the route.
+     - flow/build.sh. The planted faults rerun the logic bench, the divider recovery bench and the blocks bench's mismatch samples.
+   * - R35
+     - The plan's CPU budget (15 minutes a loop bench, CI near 30 minutes) contradicted its measured 31 to 37 minutes a loop bench.
+     - minor
+     - The budget is restated from the measured figures and the aim of 30 minutes is recorded as not reached.
+     - Continuous integration document, and ci_wall_time in signoff/pending.
+   * - R36
+     - Tokens that cover only ngspice leave Icarus runs of the plant, OpenSTA, OpenROAD and signoff's own checks of the vco running beside eight token holders.
+     - serious
+     - Every CPU-bound program of the project takes a token. The vco's configuration runs with one worker inside one token, which covers signoff's own checks. The tokens sit at a fixed path, are counted from nproc or a cgroup quota, and ngspice runs on one thread.
+     - benches/cores.py and its tests (no more holders than tokens, a waiting priority run keeps free tokens back, a second token in one thread fails, a child of a holder takes none). The divider recovery bench runs through the bench runner.
+   * - R37
+     - A requester that holds a token while it waits on the build lock can deadlock the flow, and a failed flow would run again for every requester.
+     - serious
+     - The lock is taken first and the stamp checked under it, and a token is taken only for the flow's own run. A failure is recorded under its stamp, so that later requesters fail at once with its log.
+     - flow/build.sh.
+   * - R38
+     - Without an order among waiters, the settling runs could start after most of the short decks and end near minute 47.
+     - serious
+     - The loop bench's runs up to the end of its settling run, and the flow, wait ahead of the other runs.
+     - benches/cores.py (priority waiters), and the CI run's wall time in the continuous integration document.
+   * - R39
+     - The ten-cycle run's new start with VINT at VCTRL no longer checks the settling run's fitted integrator against the loaded ring.
+     - minor
+     - The gap between the settling run's final VCTRL and the probes' VCTRL, through the ring's gain, is printed.
+     - loop_vctrl_gap_pct in the loop bench (-0.094, -0.158 and -0.035 % in the runs of commit 13fca89).
+   * - R40
+     - On two cores the work of about 270 CPU-minutes needs about 135 minutes, over CI's 120.
+     - serious
+     - None in this revision. The two-core figure is recorded and stands in signoff/pending.
+     - ci_two_cores in signoff/pending.

@@ -451,3 +451,25 @@ These failures were met while the settling run's static phase offset was traced.
    * - With the offset removed, the settling run from 200 ps was still judged unlocked at ss_105C_1v71 after 2.1 us on the extracted vco (loop bench of signoff sim, outside CI), and at ff_n40C_1v89 or tt_025C_1v80 when the schematic runs were cut at 2.6 or 2.8 us.
      - The loop's slow pole, slower at ss where the ring's gain is lowest, still carried 2 to 3 ps, and once settled the error wanders by about 1 ps over a few hundred nanoseconds. The tail fit over the last 60 cycles read either as a ramp with no bend.
      - The settling run lasts 3.0 us, at which every corner of the schematic runs was judged locked with under 0.2 ps of tail.
+
+Routed logic and CI time
+------------------------
+
+These failures were met while the logic's power was measured on its routed netlist and while CI's wall time was brought back under its limit. Power figures come from `make logic-power` (the routed kirlock_ctrl with its parasitics, five microseconds of the logic bench's locked case at N = 10, Liberty tt_025C_1v80), outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The routed logic drew 3.89 mW while locked, against the plan's 0.5 mW, which put the active power at about 12.6 mW against 12 mW.
+     - The stock flow built its clock trees mostly from clkbuf_16 (1.88 mW in 74 buffers), and all 459 clocked flops saw every REFCLK and FB edge (1.89 mW), although most of them hold still while the loop is locked.
+     - The trees use clkbuf_2 to clkbuf_8 with larger sink clusters (3.23 mW), and five register groups that are idle while locked (sequencer, divider, FB count measurement, phase-window calibration and register block, 333 flops) run on REFCLK through library clock gates (1.34 mW at tt, 1.07 mW at ss and 1.55 mW at ff). The logic bench's output is the same line for line.
+   * - CI took 50.4 minutes on eight cores against 45, and the stock flow's 23 minutes had no room beside it.
+     - The two configurations had a fixed share of the cores each, each bench ran its decks one after the other, and the chain of the blocks bench's mismatch samples, one loop bench (31 to 37 minutes) and the pump fault's samples two at a time set the wall time.
+     - Every simulation takes a core token from one pool for the machine, the loop bench runs its probes and ten-cycle run beside its settling run, a mismatch sample runs its two decks side by side, and the longest chains wait ahead of the others (continuous integration document).
+   * - The first plan for the CI time left the monitor's tap decoder out of the settling run, which saved a fifth of each step and changed no edge by more than 0.01 ps over 300 ns.
+     - The specification lets the settling run make only the oscillator and the dividers behavioural.
+     - The decoder stays on transistors, and the time comes from running the two runs side by side (design review, R31).

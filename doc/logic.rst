@@ -234,7 +234,7 @@ A short configuration runs kirlock_ctrl through the stock OpenROAD flow on sky13
 
 The heads take REF and FB at the ports because the two clock trees differ. In a run with the window's sampling flops inside the trees, REF reached its line and its sampling flops 1.27 ns after the port at ss_100C_1v60 and FB 0.71 ns after, which moves the window by 0.56 ns to one side. With the heads cut from the timing graph the sampling flops are unclocked in STA. Their picks are one and-or level into their synchronisers.
 
-The figures below come from one run of that flow outside CI on this revision (OpenROAD 26Q2, two threads), read back by OpenSTA on the routed netlist and its extracted parasitics, one library corner at a time, with propagated clocks.
+The figures below come from one run of that flow outside CI on the RTL of commit 3459350, before the clock gating (OpenROAD 26Q2, one thread), read back by OpenSTA on the routed netlist and its extracted parasitics, one library corner at a time, with propagated clocks.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +264,81 @@ The figures below come from one run of that flow outside CI on this revision (Op
 Detailed routing ended with no violation, and the antenna check found no pin or net violation. Synthesis gave 2,556 cells (24,924 um2) with none unmapped. The routed block has 2,638 cells besides 837 tap and 5,543 fill cells, 28,111 um2 of them, at 46 % of a 61,598 um2 core. OpenSTA lists the ripple counter as unclocked, rst_n and wake with no input delay, and the ring as a loop cut at its gate.
 
 The 43 ps between REF and FB at ss_100C_1v60 comes from the placement of the two heads and the buffers that clock tree synthesis puts before them. It narrows the early side of the window to 0.338 ns and widens the late side to 0.424 ns, so the early side misses the 0.35 ns floor by 12 ps in the routed block at that corner (0.398 and 0.426 ns at ff_n40C_1v95). The logic bench does not see this skew.
+
+Clock gating and the clock tree
+-------------------------------
+
+Five register groups hold still while the loop is locked, and each takes REFCLK through its own integrated clock gate (``kirlock_clock_gate``, a sky130_fd_sc_hd__dlclkp_1 in synthesis and a latch and an AND gate in simulation). The gate latches its enable while REFCLK is low, so the gated clock cannot glitch, and each enable is asserted in every cycle in which a register of its group can change. The gated logic is therefore cycle for cycle the same as the free-running logic, and the logic bench prints the same figures for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Flops
+     - Clocked while
+   * - sequencer
+     - 175
+     - the state is not RUN, or recalibrate, a pending recalibration, the synchronised lost reference, a standby request or a measure, divide or window pulse is set
+   * - divider
+     - 69
+     - start, busy or done is set
+   * - FB count over a window
+     - 36
+     - measure_go, measure_busy or measure_done is set
+   * - phase window calibration and tap select
+     - 31
+     - calibrate is set, the calibration is not idle, or the tap select differs from the decoded taps
+   * - register block
+     - 22
+     - reg_we or recalibrate is set
+
+The lock detector, the FB counter and its synchroniser, the watchdog, the synchronisers, the standby edge detector and the window's sampling flops stay on the free clocks. OpenSTA carries REFCLK through the gates, so the SDC declares no generated clock, and it checks each enable against its gate's setup and hold.
+
+Clock tree synthesis is limited to clkbuf_2, clkbuf_4 and clkbuf_8 (CTS_BUF_LIST), with sink clusters of up to 20 flops within 60 um. The stock settings put a clkbuf_16 in front of every ten or so flops, and those buffers took 1.13 mW of internal power.
+
+The figures below come from ``make logic-power`` on runs of the flow outside CI (one thread): the routed netlist and its extracted parasitics, with the activity of the logic bench's locked case at N = 10. The power is split as report_power gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_025C_1v80
+     - stock tree, no gating
+     - small buffers, no gating
+     - small buffers and gating
+   * - logic power (mW)
+     - 3.89
+     - 3.23
+     - 1.34
+   * - clock trees and gates (mW)
+     - 1.88
+     - 1.22
+     - 0.69
+   * - flops (mW)
+     - 1.92
+     - 1.91
+     - 0.56
+   * - other cells (mW)
+     - 0.09
+     - 0.09
+     - 0.09
+   * - flops, of which gated
+     - 502, 0
+     - 502, 0
+     - 501, 333
+   * - clock buffers
+     - 74
+     - 54
+     - 82
+   * - worst setup and hold slack at ss_100C_1v60 (ns)
+     - 0.68 and 0.22
+     - 0.68 and 0.21
+     - 0.59 and 0.22
+   * - worst setup and hold slack at ff_n40C_1v95 (ns)
+     - 1.41 and 0.13
+     - 1.41 and 0.12
+     - 1.41 and 0.13
+
+The last run routed with no violation and no antenna violation. Its worst setup path is still the FB counter's Gray register at FB's 3.4 ns. The same run gives 1.07 mW at ss_105C_1v71 and 1.55 mW at ff_n40C_1v89, read at the Liberty corners that ``make logic-power`` takes for them.
 
 Verification
 ------------

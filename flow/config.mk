@@ -15,6 +15,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIRLOCK_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIRLOCK_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# small clock buffers in sink clusters of up to 20 flops, because the stock
+# tree gives every handful of flops its own clkbuf_16
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 20
+export CTS_CLUSTER_DIAMETER = 60
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export SETUP_SLACK_MARGIN = 0.2

@@ -201,8 +201,14 @@ module kirlock_ctrl (
             else if (standby_sync && !standby_last) standby_armed <= 1'b1;
         end
 
-    // FB count over a settled window
-    always_ff @(posedge clk or negedge rst_n_sync)
+    // FB count over a settled window, clocked until the cycle that clears done
+    logic measure_clk;
+
+    kirlock_clock_gate measure_gate (
+        .clk, .enable(measure_go || measure_busy || measure_done), .gated_clk(measure_clk)
+    );
+
+    always_ff @(posedge measure_clk or negedge rst_n_sync)
         if (!rst_n_sync) begin
             measure_busy <= 1'b0;
             measure_counting <= 1'b0;
@@ -265,7 +271,17 @@ module kirlock_ctrl (
     assign sar_next = lo_sync ? sar_kept : dac_q;
 
     // sequencer
-    always_ff @(posedge clk or negedge rst_n_sync)
+    // In RUN with no request pending the sequencer holds every register, so its
+    // clock stops there. Each term below is an event that RUN acts on, or a pulse
+    // that RUN must clear.
+    logic sequencer_clk, sequencer_enable;
+
+    assign sequencer_enable = state != RUN || recalibrate || recal_pending || ref_lost_sync
+        || standby_armed || measure_go || divide_go || window_go;
+
+    kirlock_clock_gate sequencer_gate (.clk, .enable(sequencer_enable), .gated_clk(sequencer_clk));
+
+    always_ff @(posedge sequencer_clk or negedge rst_n_sync)
         if (!rst_n_sync) begin
             state <= START;
             timer <= 6'(CLEAN_CYCLES - 1);

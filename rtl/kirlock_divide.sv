@@ -19,7 +19,12 @@ module kirlock_divide #(
 
     assign trial = {remainder[WIDTH-1:0], dividend[WIDTH-1]} - {1'b0, divisor};
 
-    always_ff @(posedge clk or negedge rst_n)
+    // clocked from start until the cycle that clears done
+    logic divide_clk;
+
+    kirlock_clock_gate divide_gate (.clk, .enable(start || busy || done), .gated_clk(divide_clk));
+
+    always_ff @(posedge divide_clk or negedge rst_n)
         if (!rst_n) begin
             divisor <= '0;
             dividend <= '0;

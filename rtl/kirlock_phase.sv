@@ -43,16 +43,28 @@ module kirlock_phase #(
         if (!rst_n) late_bank <= '0;
         else late_bank <= ref_line[TAPS:1];
 
-    logic [TAPS:1] polarity, tap_select;
+    logic [TAPS:1] polarity, tap_select, tap_decoded;
 
     for (genvar i = 1; i <= TAPS; i++) begin : tap_polarity
         assign polarity[i] = i % 2;
     end
 
+    // calibration and tap select, clocked only while either can change
+    typedef enum logic [1:0] {IDLE, CLEAR, RUN, STOP} step_t;
+    step_t step;
+    logic calibrate_clk;
+
+    assign tap_decoded = TAPS'(1) << (taps - 1'b1);
+
+    kirlock_clock_gate calibrate_gate (
+        .clk, .enable(calibrate || step != IDLE || tap_select != tap_decoded),
+        .gated_clk(calibrate_clk)
+    );
+
     // one-hot tap select, registered, so each pick is one and-or level in either domain
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge calibrate_clk or negedge rst_n)
         if (!rst_n) tap_select <= '0;
-        else tap_select <= TAPS'(1) << (taps - 1'b1);
+        else tap_select <= tap_decoded;
 
     // FB early: FB delayed by the window already high at REF
     logic early_meta, early;
@@ -107,14 +119,12 @@ module kirlock_phase #(
     // Half a ring period is 16 inverters and the nand, and a line tap is slower
     // than a ring stage because it also drives a sampling flop. RING_CYCLES and
     // RING_SHIFT put the window between 0.38 and 0.45 ns at the library corners.
-    typedef enum logic [1:0] {IDLE, CLEAR, RUN, STOP} step_t;
-    step_t step;
     logic [5:0] timer;
     logic [COUNT_BITS-1:0] rounded;
 
     assign rounded = ring_count + COUNT_BITS'(1 << (RING_SHIFT - 1));
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge calibrate_clk or negedge rst_n)
         if (!rst_n) begin
             step <= IDLE;
             timer <= '0;

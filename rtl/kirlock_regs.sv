@@ -43,7 +43,12 @@ module kirlock_regs (
 
     assign nsel_written = (reg_wdata[1:0] == 2'd3) ? 2'd2 : reg_wdata[1:0];
 
-    always_ff @(posedge clk or negedge rst_n)
+    // clocked for a write and for the cycle that clears its recalibrate pulse
+    logic write_clk;
+
+    kirlock_clock_gate write_gate (.clk, .enable(reg_we || recalibrate), .gated_clk(write_clk));
+
+    always_ff @(posedge write_clk or negedge rst_n)
         if (!rst_n) begin
             nsel <= 2'd2;
             heat_faster <= 1'b1;

@@ -48,6 +48,12 @@ def pin_cap(corner, cell, pin):
     return float(re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", _pin(_cell(corner, cell), pin)).group(1))
 
 
+def is_output(corner, cell, pin):
+    """Whether `pin` of the cell sky130_fd_sc_hd__`cell` is an output."""
+    block = _pin(_cell(corner, cell), pin)
+    return re.search(r'\bdirection\s*:\s*"?output\b', block) is not None
+
+
 def _table(block, name, related):
     for match in re.finditer(r"timing\s*\(\)\s*\{", block):
         arc = _group(block, match.start())

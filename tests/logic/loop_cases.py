@@ -5,6 +5,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
@@ -897,6 +898,30 @@ def free_ring(corner):
         record(case.__name__, passed, summary, window_ns=window, taps=taps, ring_count=count)
         assert passed, summary
     return case
+
+
+# locked operation for the logic's power: not a case of the logic bench, but run alone by
+# benches/logic.py vcd, which dumps the whole run and keeps this window of it
+POWER_WINDOW_CYCLES = 500
+
+
+@cocotb.test()
+async def locked_window(dut):
+    """Calibrated and held locked at N = 10, then POWER_WINDOW_CYCLES reference cycles
+    whose start and stop (ps of simulation time) go to the record."""
+    loop = await locked(dut, 10)
+    watch = Watch(loop, ["lock"])
+    start = get_sim_time("ps")
+    await loop.cycles(POWER_WINDOW_CYCLES)
+    stop = get_sim_time("ps")
+    ring = loop.plant.ring_hz / 1e6
+    passed = (not watch.fell["lock"] and loop.value("lock") and loop.value("nsel") == NSEL[10]
+              and abs(ring / 1000 - 1) < 1e-3)
+    summary = (f"{POWER_WINDOW_CYCLES} cycles from {start / 1e6:.3f} us, lock drops "
+               f"{len(watch.fell['lock'])}, ring {ring:.2f} MHz")
+    record("locked_window", passed, summary, start_ps=start, stop_ps=stop,
+           cycles=POWER_WINDOW_CYCLES)
+    assert passed, summary
 
 
 WINDOW_CASES = {}

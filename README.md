@@ -75,6 +75,6 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff`:
 | The vco's layout, as Magic cells and GDS in build/layout | `make layout` |
 | Tests and sign-off, as CI runs them | `bash .ci/run` |
 
-Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models, on schematics), `make loop-full CORNER=...` the all-transistor settling run on the netlist of the last signoff run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, `make layout-plot` the layout picture in `doc/`, and `make check` the tests of the measurement code.
+Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models, on schematics), `make loop-full CORNER=...` the all-transistor settling run on the netlist of the last signoff run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, `make layout-plot` the layout picture in `doc/`, `make flow` the route of kirlock_ctrl through the stock OpenROAD flow into build/flow (about 20 minutes on one thread, once for every change of the RTL or the flow's configuration) with the flow bench's figures, `make logic-power CORNER=...` the logic's power on that route, and `make check` the tests of the measurement code. Every simulation takes a core token from one pool for the machine (`benches/cores.py`), so runs started by hand beside CI share its cores instead of adding to them.
 
-Python packages come from PyPI (numpy, matplotlib, pytest, cocotb). ngspice 45, Magic, netgen, KLayout, Icarus Verilog, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
+Python packages come from PyPI (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow under /opt/orfs, Yosys, OpenSTA, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
