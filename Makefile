@@ -13,11 +13,12 @@ test: check signoff
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # every simulation takes one of nproc core tokens (benches/cores.py), so the route of the
-# logic and both configurations run side by side: the macro's with one worker fewer than
-# the machine has cores, and the vco's with one worker inside one token, which also covers
+# logic and both configurations run side by side: the macro's with two workers more than
+# the machine has cores, so that no bench waits for a worker while a core is idle and each
+# fault run gets three, and the vco's with one worker inside one token, which also covers
 # signoff's own DRC, LVS and extraction of the vco; the flow bench then finds the route
 CORES := $(shell nproc)
-KIRLOCK_WORKERS := $(shell n=$(CORES); echo $$(( n > 1 ? n - 1 : 1 )))
+KIRLOCK_WORKERS := $(shell echo $$(( $(CORES) + 2 )))
 
 signoff: layout
 	$(MAKE) -j3 -k -O flow-build signoff-kirlock signoff-vco

@@ -414,7 +414,7 @@ def run_loop(out, corner, figures):
     kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
 
     # the settling run is the bench's longest chain, so the probes and the ten cycles run
-    # beside it; these start with VINT at VCTRL, where the settling runs end within 0.01 mV
+    # beside it; these start with VINT at VCTRL, where the settling runs end within 0.05 mV
     def ten_cycles():
         found = find_lock_voltage(out, corner, params, vctrl, kvco)
         return step_run(out, corner, figures, params, found)

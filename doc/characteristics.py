@@ -38,7 +38,7 @@ CONDITIONS = {
     "lock_typical": "N = 10",
     "lock_corners": "N = 10",
     "reference_spur": "N = 10",
-    "active_power": "N = 10, logic as its 0.5 mW budget",
+    "active_power": "N = 10, logic from its routed netlist (Liberty estimate)",
     "model_agreement": "N = 10",
     "supply_ripple": "N = 10",
     "logic_bench": f"{EACH_N}, plants of tt, ss and ff, library corners ss_100C_1v60, "

@@ -1,5 +1,5 @@
-.. Generated from the signoff values of the CI run of commit 13fca89 by
-   python3 doc/characteristics.py build/signoff/kirlock/spec/values.csv 13fca89
+.. Generated from the signoff values of the CI run of commit d4a085d by
+   python3 doc/characteristics.py build/signoff/kirlock/spec/values.csv d4a085d
    Regenerate it rather than edit it.
 
 .. list-table::
@@ -21,7 +21,7 @@
      - 408.414
      - MHz
      - at most 570
-     - extracted vco, blocks bench, CI run of commit 13fca89
+     - extracted vco, blocks bench, CI run of commit d4a085d
    * - Highest ring frequency of the fastest band inside the control window (ring_high)
      - tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 1152.92
@@ -29,7 +29,7 @@
      - 1741.33
      - MHz
      - at least 1030
-     - extracted vco, blocks bench, CI run of commit 13fca89
+     - extracted vco, blocks bench, CI run of commit d4a085d
    * - Least overlap of adjacent bands, as a share of the narrower band's span (band_overlap)
      - tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 48.0403
@@ -37,7 +37,7 @@
      - 62.9643
      - \%
      - at least 10
-     - extracted vco, blocks bench, CI run of commit 13fca89
+     - extracted vco, blocks bench, CI run of commit d4a085d
    * - Cold-start calibrations that fail to reach lock inside the window, each N (calibration)
      - N = 6, 8, 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 0
@@ -45,7 +45,7 @@
      - 0
      -
      - at most 0
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Closed-loop -3 dB bandwidth of the jitter transfer at the calibrated lock point, each N (loop_bandwidth)
      - N = 6, 8, 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 3.571
@@ -53,7 +53,7 @@
      - 3.962
      - MHz
      - 2 to 6
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Jitter-transfer peaking, each N (loop_peaking)
      - N = 6, 8, 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 0.542
@@ -61,7 +61,7 @@
      - 0.831
      - dB
      - at most 1.5
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Integrated random jitter at 1.0 GHz, 10 kHz to 50 MHz (jitter)
      - N = 10, tt_025C_1v80 only
      -
@@ -69,7 +69,7 @@
      -
      - ps
      - at most 10
-     - model, estimate from device noise, blocks bench, CI run of commit 13fca89
+     - model, estimate from device noise, blocks bench, CI run of commit d4a085d
    * - Integrated random jitter at 1.0 GHz, 10 kHz to 50 MHz (jitter_stretch)
      - N = 10, tt_025C_1v80 only
      -
@@ -77,7 +77,7 @@
      -
      - ps
      - at most 7 (stretch)
-     - model, estimate from device noise, blocks bench, CI run of commit 13fca89
+     - model, estimate from device noise, blocks bench, CI run of commit d4a085d
    * - Largest time-interval error through a 25 to 105 C ramp in 10 ms at 1.0 GHz (ramp_tie)
      - N = 10, 25 to 105 C in 200 us, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 2
@@ -85,7 +85,7 @@
      - 33
      - ps
      - at most 100
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Times the lock flag drops through the temperature ramp (ramp_lock_drops)
      - N = 10, 25 to 105 C in 200 us, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 0
@@ -93,7 +93,7 @@
      - 0
      -
      - at most 0
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Band changes through the temperature ramp (ramp_band_changes)
      - N = 10, 25 to 105 C in 200 us, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 0
@@ -101,7 +101,7 @@
      - 0
      -
      - at most 0
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Wake to lock with retained codes, die within 10 C of its entry temperature, each N (relock)
      - N = 6, 8, 10, 10 C either way, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 1.1425
@@ -109,7 +109,7 @@
      - 1.5325
      - us
      - at most 2
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Relock time with the mismatch of comparators, DAC and pump (relock_mismatch)
      - N = 6, 8, 10, 10 C either way, tt_025C_1v80, 5 mismatch samples
      - 1.1725
@@ -117,7 +117,7 @@
      - 1.9725
      - us
      - at most 2
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Reference spur at 1.0 GHz from pump mismatch and leakage (spur_mismatch)
      - N = 10, tt_025C_1v80, 5 mismatch samples
      - -104.94
@@ -125,7 +125,7 @@
      - -94.8
      - dBc
      - at most -32
-     - model, blocks bench, CI run of commit 13fca89
+     - model, blocks bench, CI run of commit d4a085d
    * - Standby power, codes kept, ring, pump and receiver off (standby_power)
      - tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 9.67401e-06
@@ -133,7 +133,7 @@
      - 0.000372505
      - mW
      - at most 0.2 (stretch)
-     - extracted vco, blocks bench, CI run of commit 13fca89
+     - extracted vco, blocks bench, CI run of commit d4a085d
    * - Closed loop on transistors reaches and holds lock from a preset phase error (lock_typical)
      - N = 10, tt_025C_1v80 only
      -
@@ -141,7 +141,7 @@
      -
      -
      - at least 1
-     - extracted vco, loop bench, CI run of commit 13fca89
+     - extracted vco, loop bench, CI run of commit d4a085d
    * - Closed loop on transistors reaches and holds lock at every corner (lock_corners)
      - N = 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 1
@@ -149,7 +149,7 @@
      - 1
      -
      - at least 1
-     - extracted vco, loop bench, CI run of commit 13fca89
+     - extracted vco, loop bench, CI run of commit d4a085d
    * - Reference spur at 1.0 GHz in the locked loop run (reference_spur)
      - N = 10, ss_105C_1v71 only
      -
@@ -157,23 +157,23 @@
      -
      - dBc
      - at most -32
-     - extracted vco, loop bench, CI run of commit 13fca89
+     - extracted vco, loop bench, CI run of commit d4a085d
    * - Active power locked at 1.0 GHz, receiver and logic included (active_power)
-     - N = 10, logic as its 0.5 mW budget, tt_025C_1v80 only
+     - N = 10, logic from its routed netlist (Liberty estimate), tt_025C_1v80 only
      -
-     - 9.239
+     - 10.079
      -
      - mW
      - at most 12
-     - extracted vco, loop bench, CI run of commit 13fca89
+     - extracted vco, loop bench, CI run of commit d4a085d
    * - Largest gap between model and transistors over the phase-step response, as a share of the step (model_agreement)
      - N = 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
-     - 2.47
+     - 2.75
      - 7.78
      - 14.51
      - \%
      - at most 20
-     - model against extracted vco, loop bench, CI run of commit 13fca89
+     - model against extracted vco, loop bench, CI run of commit d4a085d
    * - Added peak-to-peak time-interval error from 20 mV peak-to-peak at 10 MHz on the supply (supply_ripple)
      - N = 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 21.36
@@ -181,7 +181,7 @@
      - 21.76
      - ps
      - at most 30
-     - extracted vco, supply bench, CI run of commit 13fca89
+     - extracted vco, supply bench, CI run of commit d4a085d
    * - Failed checks of the self-checking logic bench around the model (logic_bench)
      - N = 6, 8, 10, plants of tt, ss and ff, library corners ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95
      -
@@ -189,7 +189,7 @@
      -
      -
      - at most 0
-     - model, logic bench, CI run of commit 13fca89
+     - model, logic bench, CI run of commit d4a085d
    * - Outputs unknown after reset in Icarus (logic_reset)
      -
      -
@@ -197,31 +197,31 @@
      -
      -
      - at most 0
-     - RTL in Icarus, reset bench, CI run of commit 13fca89
+     - RTL in Icarus, reset bench, CI run of commit d4a085d
    * - Routing and antenna violations after the stock OpenROAD flow (flow_routed)
      - library corners ss_100C_1v60 and ff_n40C_1v95
-     - not measured
-     - not measured
-     - not measured
+     -
+     - 0
+     -
      -
      - at most 0
-     - no flow bench in the CI run of commit 13fca89
+     - routed layout of the stock flow, flow bench, CI run of commit d4a085d
    * - Worst setup slack at the slow and fast corners with a 5 % derate (flow_setup_slack)
      - library corners ss_100C_1v60 and ff_n40C_1v95
-     - not measured
-     - not measured
-     - not measured
+     -
+     - 0.5945 to 1.411
+     -
      - ns
      - at least 0
-     - no flow bench in the CI run of commit 13fca89
+     - routed layout of the stock flow, flow bench, CI run of commit d4a085d
    * - Worst hold slack at the slow and fast corners with a 5 % derate (flow_hold_slack)
      - library corners ss_100C_1v60 and ff_n40C_1v95
-     - not measured
-     - not measured
-     - not measured
+     -
+     - 0.1293 to 0.2157
+     -
      - ns
      - at least 0
-     - no flow bench in the CI run of commit 13fca89
+     - routed layout of the stock flow, flow bench, CI run of commit d4a085d
    * - Forced illegal divider states at N = 6, 8 and 10 still illegal after six cycles at 1 GHz (divider_recovery)
      - N = 6, 8, 10, tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89
      - 0
@@ -229,4 +229,4 @@
      - 0
      -
      - at most 0
-     - schematic, divider_recovery bench, CI run of commit 13fca89
+     - schematic, divider_recovery bench, CI run of commit d4a085d

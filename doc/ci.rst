@@ -3,7 +3,7 @@ Continuous integration
 
 .ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`), draws the vco (`make layout`), and runs `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` side by side, then prints signoff/pending and its own wall time.
 
-Every simulation of the project takes a core token before it starts and gives it back when it ends: each ngspice run of a bench, each Icarus run of kirlock_ctrl (logic bench, reset test, the model's cold starts and ramp, the VCD of the locked case), each OpenSTA and OpenROAD run of the flow bench and the logic's power, and the stock flow itself. The tokens are nproc lock files in /tmp/kirlock-cores-UID, held with flock (benches/cores.py), so a run that crashes gives its token back with its process, and signoff's copies of the project for its fault runs draw on the same tokens. No more simulations therefore run at once than the machine has cores, whatever signoff's worker count, and a bench may run decks side by side. The macro's configuration runs with one worker fewer than the machine has cores, and the vco's with one worker inside one token, which also covers signoff's own DRC, LVS and extraction of the vco. The stock flow routes kirlock_ctrl beside them from the start, because the flow bench comes last in the macro's queue. The loop bench's runs up to the end of its settling run, and the stock flow, wait for tokens ahead of the other runs, because they are the longest chains. The loop bench runs its probes and ten-cycle run beside its settling run, and a mismatch sample of the blocks bench runs its pump and monitor decks side by side. The route is made once into build/flow under a lock (flow/build.sh, with a stamp of the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files), and the flow bench and the loop bench's logic power read that route.
+Every simulation of the project takes a core token before it starts and gives it back when it ends: each ngspice run of a bench, each Icarus run of kirlock_ctrl (logic bench, reset test, the model's cold starts and ramp, the VCD of the locked case), each OpenSTA and OpenROAD run of the flow bench and the logic's power, and the stock flow itself. The tokens are nproc lock files in /tmp/kirlock-cores-UID, held with flock (benches/cores.py), so a run that crashes gives its token back with its process, and signoff's copies of the project for its fault runs draw on the same tokens. No more simulations therefore run at once than the machine has cores, whatever signoff's worker count, and a bench may run decks side by side. The macro's configuration runs with two workers more than the machine has cores, so that no bench waits for a worker while a core is idle and each of its three fault runs gets three workers, and the vco's with one worker inside one token, which also covers signoff's own DRC, LVS and extraction of the vco. The stock flow routes kirlock_ctrl beside them from the start, because the flow bench comes last in the macro's queue. The loop bench's runs up to the end of its settling run, and the stock flow, wait for tokens ahead of the other runs, because they are the longest chains. The loop bench runs its probes and ten-cycle run beside its settling run, and a mismatch sample of the blocks bench runs its pump and monitor decks side by side. The route is made once into build/flow under a lock (flow/build.sh, with a stamp of the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files), and the flow bench and the loop bench's logic power read that route.
 
 The extracted regulator holds 935 transistor fingers, and a simulation of the extracted vco took about ten times as long as one of the first drawing. The bench runner therefore joins the fingers of each extracted transistor that share model, size and all four nets into one device with m, adding up their junction areas and perimeters on the same nets, before it simulates a signoff netlist. The circuit is the same: a trim run of the ripple bench at tt_025C_1v80 on both netlists gave ring edges within 0.003 ps of each other over 119 edges, in 70 s of CPU against 715 s. Mismatch samples keep the fingers apart, because each finger draws its own mismatch.
 
@@ -59,6 +59,10 @@ The extracted regulator holds 935 transistor fingers, and a simulation of the ex
      - 8 cores, nothing else running
      - 50.4 minutes (3023 s), commit 13fca89, of which 41.6 for the benches and 8.8 for the three faults of signoff/kirlock.toml, over the limit of 45
      - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN (the three flow rows, on signoff/pending); exit 0
+   * - Core tokens for every simulation, the logic routed beside the configurations with its power on the loop, the ten cycles beside the settling run, the macro's configuration on seven workers
+     - 8 cores, nothing else running
+     - 48.9 minutes (2936 s), commit d4a085d, of which 6.1 for the three faults of signoff/kirlock.toml, over the limit of 45
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF PASS; exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
 
@@ -66,3 +70,4 @@ The ngspice runs of the CI run of commit 2686045 took 174 minutes of CPU in all:
 
 The ngspice runs of the CI run of commit 13fca89 took 238.5 minutes of CPU in its benches and faults: 72.9 for the blocks bench (three corners and five samples), 103.8 for the loop bench, 27.8 for the supply bench, 21.8 for the vco's ripple bench and 12.2 for the pump fault, which reruns the five samples. The loop bench's settling run now lasts 3.0 us and took 23.5 to 25.5 minutes of CPU a corner, so each loop bench ran about 40 minutes from its start at about the fourth minute, and the faults followed it. On a machine with two cores the same work would take about 120 minutes, at CI's limit, so the run time stands in signoff/pending (ci_wall_time).
 
+The ngspice runs of the CI run of commit d4a085d took 277 minutes of CPU: 81.7 for the blocks bench (three corners and five samples), 118.6 for the loop bench (39.5, 37.1 and 42.0 a corner), 31.2 for the supply bench, 2.9 for the divider recovery bench, 26.6 for the vco's ripple bench and 15.7 for the faults, and the route of the logic took about 26 minutes of wall time on its own token. The same runs took 10 to 20 % more CPU than in the run of commit 13fca89 (the settling run 27.8 to 28.4 minutes with its preset run, against 23.5 to 25.5), because eight simulations now ran at once nearly all the time. The three settling runs started 8 to 11 minutes into the run, after the blocks bench's first four samples and each loop bench's ring, receiver and preset runs, and ended at about minute 37. The blocks bench's corners, which waited behind the settling runs for tokens, ended at minutes 33 to 40, and the supply bench at the fast corner, which waited for a worker until the blocks bench at tt ended, at minute 42. The pump fault then ran its five samples two at a time for six minutes. About 300 CPU-minutes on eight cores need at least 38 minutes, so the limit of 45 leaves little for the chain of samples, loop bench and faults. On two cores the same work needs about 150 minutes, over CI's 120, so CI needs four cores or more (ci_two_cores in signoff/pending).

@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 13fca89). The vco is drawn and its extraction is simulated in place of its schematic. The logic has been taken through the kit's stock OpenROAD flow once outside CI (see the control logic chapter), and the other blocks' layouts are not built yet.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 13fca89). The vco is drawn and its extraction is simulated in place of its schematic. The logic is routed by the kit's stock OpenROAD flow in CI (see the control logic chapter), and the other blocks' layouts are not built yet.
 
 Operating conditions
 --------------------
@@ -77,9 +77,9 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The table below is generated from the signoff values of the CI run of commit 13fca89, in which the vco was simulated as its capacitance-only extraction and every other block as its schematic with estimated wire loads. The model rows come from kirlock_ctrl in Icarus around a plant fitted at each corner to the blocks bench's figures, and from the linear loop and noise model at the lock point that it reaches. Min and max are taken over the corners, or over the mismatch samples where a row has them, and Typ is at tt_025C_1v80. A row judged at one corner gives that corner's value under Typ.
+The table below is generated from the signoff values of the CI run of commit d4a085d, in which the vco was simulated as its capacitance-only extraction and every other block as its schematic with estimated wire loads. The model rows come from kirlock_ctrl in Icarus around a plant fitted at each corner to the blocks bench's figures, and from the linear loop and noise model at the lock point that it reaches. Min and max are taken over the corners, or over the mismatch samples where a row has them, and Typ is at tt_025C_1v80. A row judged at one corner gives that corner's value under Typ.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The lock rows come from the loop bench's two runs at each corner. In the settling run a phase integrator fitted to the ring bench at that corner stands in for the ring and divider, and the ten-cycle run has every block on transistors and starts 300 ps from lock. The reference spur is taken from the settling run's held cycles. Active power is the ten-cycle run's supply power plus the logic's budget of 0.5 mW, because the power of the routed logic has not been measured. The flow rows were not part of that run and stood on the pending list. The one run of the flow outside CI is given under Physical design.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The lock rows come from the loop bench's two runs at each corner. In the settling run a phase integrator fitted to the ring bench at that corner stands in for the ring and divider, and the ten-cycle run has every block on transistors and starts 300 ps from lock. The reference spur is taken from the settling run's held cycles. Active power is the ten-cycle run's supply power plus the logic's power on its routed netlist (1.34 mW at tt_025C_1v80, a Liberty estimate with the activity of the logic bench's locked case). The row is judged at tt_025C_1v80, and the same sum is 8.16 mW at ss_105C_1v71 and 12.34 mW at ff_n40C_1v89 (loop bench of the same run). The flow rows come from the route of kirlock_ctrl that CI makes, timed at the library's slow and fast corners.
 
 .. include:: characteristics.rst
 
@@ -293,7 +293,7 @@ Lock also drops on a window whose FB count is off by more than one, on a REF-to-
 Physical design
 ---------------
 
-The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The logic kirlock_ctrl has been placed and routed once by the kit's stock OpenROAD flow on sky130hd (make flow, outside CI, on the RTL of commit 3459350, which is unchanged since). The other analog blocks are not drawn yet.
+The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The logic kirlock_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd in CI (make flow-build, CI run of commit d4a085d). The other analog blocks are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -320,18 +320,21 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - 9.91 ps at tt_025C_1v80, 12.26 ps at ss_105C_1v71, 7.95 ps at ff_n40C_1v89
      - extracted layout, ripple bench of the CI run of commit 13fca89
    * - kirlock_ctrl die
-     - 63,313 um2, 251.6 by 251.6 um
-     - routed layout, stock flow outside CI on the RTL of commit 3459350
+     - 63,109 um2, 251.2 by 251.2 um
+     - routed layout, stock flow in the CI run of commit d4a085d
    * - kirlock_ctrl core and its utilisation
-     - 61,598 um2, 45.6 % taken by standard cells (floorplan set for 40 %)
+     - 60,808 um2, 46 % taken by standard cells (floorplan set for 40 %)
      - routed layout, the same run
    * - kirlock_ctrl standard-cell area
-     - 28,111 um2 in 3,475 cells (2,638 logic and 837 tap cells), besides 5,543 fill cells
+     - 27,797 um2 in 3,468 cells (501 flops, 5 clock gates, 118 clock buffers and inverters, 782 tap cells), besides 5,625 fill cells
      - routed layout, the same run
+   * - kirlock_ctrl power while locked, N = 10
+     - 1.34 mW at tt_025C_1v80, 1.07 mW at ss_105C_1v71, 1.55 mW at ff_n40C_1v89
+     - routed netlist with its parasitics and the logic bench's locked case, Liberty estimate (loop bench of the same run)
 
 The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 13fca89). Its floorplan, ports and node capacitances are described in the vco layout chapter.
 
-The run of the stock flow in the table ended detailed routing with no routing or antenna violation. OpenSTA on its routed netlist with the extracted parasitics gave a worst setup slack of 0.68 ns at ss_100C_1v60 and 1.41 ns at ff_n40C_1v95 and a worst hold slack of 0.22 and 0.13 ns, with a derate of 5 %. The CI run of commit 13fca89 did not run the flow, so the flow rows of the characteristics are not measured there. The constraints and their exceptions are described in the Control logic chapter, section Timing closure.
+The route in the table ended detailed routing with no routing or antenna violation, and the flow rows of the characteristics give its slacks at the slow and fast library corners. The constraints and their exceptions are described in the Control logic chapter, section Timing closure.
 
 .. image:: layout.png
    :width: 100 %

@@ -9,14 +9,14 @@ Two-run loop bench
 The all-transistor settling run took 57 to 60 minutes a corner on one core in the first cut, so the loop bench (`make loop`, and the loop bench of signoff) uses the two runs that the specification allows above 30 minutes. Both runs start from the figures of the receiver, filter, monitor-bias, vco and ring benches at the same corner. The reference reaches the receiver at 200 mV differential, the level at which the receiver bench measures its delay.
 
 1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the preset is then corrected once by the VREG that a 60 ns run of the same deck with the pump off holds. The extracted regulator on the fit's steady current sits 0.3 to 7.4 mV of VREG away from the vco bench's mapping, which is read with the ring's pulsed current, and a preset that far off left a slow tail that had not settled by 2.4 us at ss_105C_1v71. The first FB edge comes 200 ps after the first REFCLK edge, which is enough to show the loop's response while the slow pole of the filter's zero, which carries part of the start error with the opposite sign, decays within the run. The run lasts 3.0 us with trtol = 1 and a 200 ps step ceiling. Shorter runs were judged on their first 2.1, 2.6 and 2.8 us outside CI (schematic runs at the three corners, and the loop bench of signoff sim on the extracted vco at ss_105C_1v71), and in each of them the fit of one corner or another still saw the error move 1.5 to 1.8 ps over its last 60 cycles. The error wanders by about 1 ps over a few hundred nanoseconds even once it has settled, so the fit needs the slow pole well decayed to tell its tail from that wander. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each. A slow tail can pass that test while the phase still creeps, so an offset plus one exponential is also fitted to the last 60 reference cycles. The fitted offset is the static phase offset, which must be within 10 ps, and the part of the exponential still to come after the last cycle must be under 2 ps (loop_settle_static_offset_ps, loop_settle_tail_ps, and the time constant as loop_settle_tail_ns). The time constant may lie between one reference cycle and twice the window's span (1.18 us). A fit that does not converge, a run shorter than the window, or a fit held at the longest time constant while the error still moves by more than twice the fit's residual noise leaves the run unlocked, and the bench prints the reason.
-2. The ten-cycle run (benches/loop.sp) has every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the vco bench's 1 GHz point until the ring runs at 1 GHz within 0.01 %, at most five probes. They and the ten-cycle run go beside the settling run, each on a core token of its own, because they do not depend on it. The vco bench that the loop bench runs first stops its band sweep at the first band whose mid-window frequency is below 1 GHz, since the lock band is that band or the one before it, and the plant of the model comparison takes the slower bands' curves from the committed parameter set. The whole loop then starts there, with VINT at VCTRL (the settling runs of the CI run of commit 13fca89 ended with VINT within 0.008 mV of VCTRL on average, under 1 nA in the filter's resistor), and with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset. It must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter (C1 times the change of VINT plus C2 times the change of VCTRL, read 1 ns ahead of successive edges) whose sign reduces the error measured at that edge.
+2. The ten-cycle run (benches/loop.sp) has every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the vco bench's 1 GHz point until the ring runs at 1 GHz within 0.01 %, at most five probes. They and the ten-cycle run go beside the settling run, each on a core token of its own, because they do not depend on it. The vco bench that the loop bench runs first stops its band sweep at the first band whose mid-window frequency is below 1 GHz, since the lock band is that band or the one before it, and the plant of the model comparison takes the slower bands' curves from the committed parameter set. The whole loop then starts there, with VINT at VCTRL (over their held cycles the settling runs of the CI run of commit d4a085d held VINT 0.023, 0.046 and 0.019 mV above VCTRL on average at tt, ss and ff, under 4 nA in the filter's resistor), and with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset. It must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter (C1 times the change of VINT plus C2 times the change of VCTRL, read 1 ns ahead of successive edges) whose sign reduces the error measured at that edge.
 
 locked is 1 only when both runs hold. The reference spur comes from the settling run's held cycles, as the periodic part of the integrator's phase, and power from the ten-cycle run's supply current plus the logic's power (loop_logic_power_mw), which `make logic-power` measures on the routed kirlock_ctrl with its parasitics, at the Liberty corner nearest the loop's corner, with the activity of five microseconds of the logic bench's locked case at N = 10. That figure is a Liberty estimate on the routed netlist, and power_mw is the sum of the two. The bench also prints loop_vctrl_gap_pct, the gap between the settling run's final VCTRL and the probes' VCTRL, through the ring's gain, as a check of the fitted integrator against the loaded transistor ring (it was -0.094, -0.158 and -0.035 % at tt, ss and ff in the CI run of commit 13fca89). Like the plant's mapping offset, it is printed and not judged.
 
 Results
 -------
 
-With the PFD and pump that remove the static phase offset, the loop bench of the CI run of commit 13fca89 (extracted vco, other blocks schematic, settling run of 3.0 us from 200 ps) gave these figures. Every corner is locked under the fitted test.
+With the PFD and pump that remove the static phase offset, the loop bench of the CI run of commit d4a085d (extracted vco, other blocks schematic, settling run of 3.0 us from 200 ps, ten-cycle run beside it from VINT at VCTRL) gave these figures. Every corner is locked under the fitted test. The settling runs are those of the CI run of commit 13fca89 edge for edge, and the ten-cycle runs differ from that run's, which started VINT from the settling run's offset, by at most 7.3 ps at their last cycle.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +38,9 @@ With the PFD and pump that remove the static phase offset, the loop bench of the
      - 5.36 ps, 0.00 ps, 10 ns
      - -3.63 ps, 0.04 ps, 302 ns
    * - Ten-cycle run, from and to (ps)
-     - 305.8 to 45.1
-     - 300.7 to 58.8
-     - 304.8 to 40.8
+     - 306.4 to 52.4
+     - 301.7 to 61.4
+     - 306.0 to 42.7
    * - Probed ring frequency (MHz)
      - 1000.0239
      - 999.9938
@@ -54,25 +54,29 @@ With the PFD and pump that remove the static phase offset, the loop bench of the
      - 0.1206, 0.1381
      - 0.1622, 0.1651
    * - Decay per cycle, ten cycles (transistors, plant)
-     - 0.1494, 0.1525
-     - 0.1293, 0.1382
-     - 0.1652, 0.1693
+     - 0.1431, 0.1514
+     - 0.1276, 0.1366
+     - 0.1635, 0.1679
    * - model_error_pct
      - 7.78
      - 14.51
-     - 2.47
+     - 2.75
+   * - VINT less VCTRL at the end of the settling run (mV), gap of the settling run's VCTRL to the probes' (%)
+     - 0.023, -0.095
+     - 0.046, -0.160
+     - 0.019, -0.037
    * - Reference spur of the held cycles (dBc)
      - -72.3
      - -80.1
      - -65.8
-   * - Power of the blocks in the ten-cycle run (mW)
-     - 8.74
-     - 7.09
-     - 10.79
-   * - CPU of the settling run and of the ten-cycle run (min)
-     - 25.5, 4.8
-     - 23.5, 4.2
-     - 24.9, 5.8
+   * - Power of the blocks in the ten-cycle run, of the logic on its route, and power_mw (mW)
+     - 8.74, 1.34, 10.08
+     - 7.09, 1.07, 8.16
+     - 10.79, 1.55, 12.34
+   * - CPU of the settling run with its preset run, and of the ten-cycle run (min)
+     - 28.4, 5.4
+     - 28.0, 4.3
+     - 27.8, 6.1
 
 The tail at tt_025C_1v80 is fitted at the longest time constant that the window can show, and its 1.53 ps is the part of that slow ramp still to come, under the limit of 2 ps.
 

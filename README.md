@@ -21,7 +21,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit 13fca89, in which `signoff run signoff/kirlock.toml` ended SIGNOFF OPEN with only the three flow rows failing, all on signoff/pending, and `signoff run signoff/vco.toml` ended SIGNOFF PASS (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from `make flow`, run once outside CI, and stay on signoff/pending until the flow runs in CI.
+The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit d4a085d, in which `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` both ended SIGNOFF PASS (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from the route of kirlock_ctrl through the stock OpenROAD flow that CI makes, timed by OpenSTA at the library's slow and fast corners.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -43,18 +43,20 @@ The vco is drawn, and every figure of its two halves comes from their extraction
 | lock_typical | locked (tt) | 1 | | | extracted vco, loop (two runs, fitted offset 3.66 ps and tail -1.53 ps) | met |
 | lock_corners | locked | 1 | 1 | 1 | extracted vco, loop (two runs, fitted offsets 3.66, 5.36 and -3.63 ps) | met |
 | reference_spur | at most -32 dBc (ss) | | -80.1 | | extracted vco, loop (settling run, held cycles) | met |
-| active_power | at most 12 mW (tt) | 9.24 | | | extracted vco, loop (ten-cycle run, 8.74 mW) plus the logic's 0.5 mW budget | met, logic share a budget |
-| model_agreement | at most 20 % | 7.78 | 14.51 | 2.47 | model against extracted vco, loop (decay per cycle, settling run and ten cycles) | met |
+| active_power | at most 12 mW (tt) | 10.08 | | | extracted vco, loop (ten-cycle run, 8.74 mW) plus the logic's 1.34 mW, a Liberty estimate on its routed netlist with the locked case's activity | met |
+| model_agreement | at most 20 % | 7.78 | 14.51 | 2.75 | model against extracted vco, loop (decay per cycle, settling run and ten cycles) | met |
 | supply_ripple | at most 30 ps | 21.36 | 21.60 | 21.76 | extracted vco, supply (vco and clkbuf) | met |
 | logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic, with ratio_change and feedback_at_reference listed misses | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, reset | met |
-| flow_routed | 0 violations | 0 | | | make flow outside CI on the RTL of commit 3459350 (slow and fast corners together) | pending, not yet in CI |
-| flow_setup_slack | at least 0 ns | 0.68 (ss), 1.41 (ff) | | | make flow outside CI on the RTL of commit 3459350 | pending, not yet in CI |
-| flow_hold_slack | at least 0 ns | 0.22 (ss), 0.13 (ff) | | | make flow outside CI on the RTL of commit 3459350 | pending, not yet in CI |
+| flow_routed | 0 violations | 0 | | | routed kirlock_ctrl, flow (routing and antenna checks) | met |
+| flow_setup_slack | at least 0 ns | 0.59 (ss_100C_1v60), 1.41 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
+| flow_hold_slack | at least 0 ns | 0.22 (ss_100C_1v60), 0.13 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
 | divider_recovery (own row) | 0 unrecovered states | 0 | 0 | 0 | schematic, divider_recovery | met |
 | vco_supply_ripple (signoff/vco.toml) | at most 30 ps | 9.91 | 12.26 | 7.95 | extracted vco alone, ripple | met |
 
 The drawn vco passes Magic's full design rules and the kit's KLayout deck and matches its schematic in netgen. It covers 169,290 um2 (1070.9 by 158.1 um), most of it the regulator with its 80 pF of decoupling, of which about 22 pF are MOS capacitors under the MiM beside the ring core. The supply path measures 0.94, 2.42 and 0.57 Ohm from the VDD port to the pass device, from the pass device to the ring and from the ring to the VSS port (resistance extraction outside CI, described in doc/layout.rst), and the planted layout fault (a missing via on one bank switch) is caught by LVS.
+
+kirlock_ctrl is routed by the kit's stock OpenROAD flow in CI: 2,578 cells after synthesis (24,844 um2) and 27,797 um2 of cells at 46 % of a 251.2 um square die after routing, with no routing or antenna violation (CI run of commit d4a085d). Five register groups that hold still while the loop is locked run on REFCLK through library clock gates, and the clock trees use buffers no larger than clkbuf_8, so the logic takes 1.34 mW while locked at tt_025C_1v80 (1.07 and 1.55 mW at ss and ff, Liberty estimates on the routed netlist with its parasitics and the activity of the logic bench's locked case). The stock flow repairs the slow and fast library corners, and OpenSTA times the route at each on its own with a 5 % derate.
 
 locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 200 ps, holds within 5 ps of its own mean for 20 reference cycles, and ends within 10 ps of static phase offset with under 2 ps of tail still to come in an exponential fitted to its last 60 cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (the regulator's peaking at ss and ff, its rejection with VCTRL on the loop filter, its references at closure on the extraction, its step and power, the pump's transfer error at 5 ps, the ring drift at the slow corner), are listed in signoff/pending, with the parts not built yet. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
