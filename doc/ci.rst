@@ -63,6 +63,10 @@ The extracted regulator holds 935 transistor fingers, and a simulation of the ex
      - 8 cores, nothing else running
      - 48.9 minutes (2936 s), commit d4a085d, of which 6.1 for the three faults of signoff/kirlock.toml, over the limit of 45
      - vco: SIGNOFF PASS; kirlock: SIGNOFF PASS; exit 0
+   * - The same with the macro's configuration on ten workers
+     - 8 cores, nothing else running
+     - 50.0 minutes (2997 s), commit 4512153, of which 4.4 for the three faults of signoff/kirlock.toml, over the limit of 45, every figure as in the run of d4a085d
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF PASS; exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
 
@@ -71,3 +75,10 @@ The ngspice runs of the CI run of commit 2686045 took 174 minutes of CPU in all:
 The ngspice runs of the CI run of commit 13fca89 took 238.5 minutes of CPU in its benches and faults: 72.9 for the blocks bench (three corners and five samples), 103.8 for the loop bench, 27.8 for the supply bench, 21.8 for the vco's ripple bench and 12.2 for the pump fault, which reruns the five samples. The loop bench's settling run now lasts 3.0 us and took 23.5 to 25.5 minutes of CPU a corner, so each loop bench ran about 40 minutes from its start at about the fourth minute, and the faults followed it. On a machine with two cores the same work would take about 120 minutes, at CI's limit, so the run time stands in signoff/pending (ci_wall_time).
 
 The ngspice runs of the CI run of commit d4a085d took 277 minutes of CPU: 81.7 for the blocks bench (three corners and five samples), 118.6 for the loop bench (39.5, 37.1 and 42.0 a corner), 31.2 for the supply bench, 2.9 for the divider recovery bench, 26.6 for the vco's ripple bench and 15.7 for the faults, and the route of the logic took about 26 minutes of wall time on its own token. The same runs took 10 to 20 % more CPU than in the run of commit 13fca89 (the settling run 27.8 to 28.4 minutes with its preset run, against 23.5 to 25.5), because eight simulations now ran at once nearly all the time. The three settling runs started 8 to 11 minutes into the run, after the blocks bench's first four samples and each loop bench's ring, receiver and preset runs, and ended at about minute 37. The blocks bench's corners, which waited behind the settling runs for tokens, ended at minutes 33 to 40, and the supply bench at the fast corner, which waited for a worker until the blocks bench at tt ended, at minute 42. The pump fault then ran its five samples two at a time for six minutes. About 300 CPU-minutes on eight cores need at least 38 minutes, so the limit of 45 leaves little for the chain of samples, loop bench and faults. On two cores the same work needs about 150 minutes, over CI's 120, so CI needs four cores or more (ci_two_cores in signoff/pending).
+
+With ten workers for the macro's configuration (commit 4512153) its ngspice runs took 267 minutes of CPU, the loop benches started in the first five minutes and the faults took 4.4 minutes with three workers each, but the run took 50.0 minutes. The loop benches ended at minutes 32 to 37. The blocks bench's corners, whose twenty or so decks each wait for a token at the normal rank, ended at minutes 41 to 46, and two mismatch samples, whose two decks wait likewise, took 15 and 30 minutes. A bench's serial chain of short decks therefore loses its turn to the other waiters at every deck, so the next step is a rank between the settling runs and the rest for the blocks bench's corners, or a token that a serial chain keeps from one deck to the next.
+
+Release run
+-----------
+
+`signoff run signoff/kirlock.toml --release`, which refuses anything still open, was run once on the clean clone of commit d4a085d after its CI run, with seven workers and nothing else running. It ended SIGNOFF PASS: every check passed (25 of 25 rows, the lock of the specification and the three planted faults) and nothing was refused, in 47.5 minutes (2438 s for the rows and 408 s for the faults). The open items of signoff/pending are the project's own (figures of the plan that are not rows of the specification, the CPU and wall-time aims, and the listed misses of the logic bench), which the release bars do not judge. The vco's configuration was not run with --release.

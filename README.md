@@ -21,7 +21,7 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit d4a085d, in which `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` both ended SIGNOFF PASS (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from the route of kirlock_ctrl through the stock OpenROAD flow that CI makes, timed by OpenSTA at the library's slow and fast corners.
+The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit d4a085d, in which `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` both ended SIGNOFF PASS, and the run of commit 4512153 gave every figure the same (see Continuous integration in doc/). CI took 50.0 minutes on eight cores, over its limit of 45, and that stands in signoff/pending. The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from the route of kirlock_ctrl through the stock OpenROAD flow that CI makes, timed by OpenSTA at the library's slow and fast corners.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
