@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 13fca89). The vco is drawn and its extraction is simulated in place of its schematic. The logic is routed by the kit's stock OpenROAD flow in CI (see the control logic chapter), and the other blocks' layouts are not built yet.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 4512153). The vco is drawn and its extraction is simulated in place of its schematic. The logic is routed by the kit's stock OpenROAD flow in CI (see the control logic chapter), and the other blocks' layouts are not built yet.
 
 Operating conditions
 --------------------
@@ -144,7 +144,7 @@ The window taps move by up to 80 mV between these crossings, because the string 
 Lock transient
 ~~~~~~~~~~~~~~
 
-The plot shows the loop bench of the CI run of commit 13fca89 at tt_025C_1v80 and N = 10 (extracted vco, other blocks schematic): the settling run from 200 ps with the tail that the lock test fits, and the ten reference cycles on transistors from 300 ps with the pump's charge in each cycle. Its fourth panel is empty, because the all-transistor settling run of make loop-full was not made on that tree.
+The plot shows the loop bench of the CI run of commit 4512153 at tt_025C_1v80 and N = 10 (extracted vco, other blocks schematic): the settling run from 200 ps with the tail that the lock test fits, and the ten reference cycles on transistors from 300 ps with the pump's charge in each cycle. Its fourth panel is empty, because the all-transistor settling run of make loop-full was not made on that tree.
 
 .. image:: lock_transient.png
    :width: 100 %
@@ -152,7 +152,7 @@ The plot shows the loop bench of the CI run of commit 13fca89 at tt_025C_1v80 an
 Phase noise
 ~~~~~~~~~~~
 
-The plot gives L(f) at 1.0 GHz by source at tt_025C_1v80 and N = 10, estimated by the loop model from the device noise of the extracted vco and the other blocks' schematics, with the noise decks and the N = 10 cold start of the blocks bench of the CI run of commit 13fca89.
+The plot gives L(f) at 1.0 GHz by source at tt_025C_1v80 and N = 10, estimated by the loop model from the device noise of the extracted vco and the other blocks' schematics, with the noise decks and the N = 10 cold start of the blocks bench of the CI run of commit 4512153.
 
 .. image:: phase_noise.png
 
@@ -206,7 +206,7 @@ REFCLK stops in standby, so a write presented while it is stopped is not taken u
 Calibration and lock timing
 ---------------------------
 
-The cycle counts below and under Standby and wake timing are those of the RTL, and the times follow from REFCLK at 100 MHz. Reset to lock comes from the logic bench of the CI run of commit 13fca89 (model, kirlock_ctrl in Icarus around the committed tt, ss and ff plants).
+The cycle counts below and under Standby and wake timing are those of the RTL, and the times follow from REFCLK at 100 MHz. Reset to lock comes from the logic bench of the CI run of commit 4512153 (model, kirlock_ctrl in Icarus around the committed tt, ss and ff plants).
 
 .. list-table::
    :header-rows: 1
@@ -275,18 +275,18 @@ A rising edge on standby requests standby, and the request is kept until it is t
      -
      - 1.17
 
-WAKE to REFCLK is the start of the bias cell and the receiver in the blocks bench of the CI run of commit 13fca89 (schematic). In the same bench the DAC buffer brings VINT to its code in 209 ns at tt_025C_1v80, 270 ns at ss_105C_1v71 and 196 ns at ff_n40C_1v89, ending within 1.2 mV of it (schematic monitor), inside the 300 ns precharge. Wake to lock at tt comes from the logic bench of that run (model), and the relock and relock_mismatch rows of the characteristics give it at every corner and N with the die 10 C warmer or cooler than at entry. The plant takes the regulator's VREG error at closure from the regulator_wake bench of the same blocks bench (-0.49, -0.17 and -0.85 mV at tt, ss and ff, extracted vco).
+WAKE to REFCLK is the start of the bias cell and the receiver in the blocks bench of the CI run of commit 4512153 (schematic). In the same bench the DAC buffer brings VINT to its code in 209 ns at tt_025C_1v80, 270 ns at ss_105C_1v71 and 196 ns at ff_n40C_1v89, ending within 1.2 mV of it (schematic monitor), inside the 300 ns precharge. Wake to lock at tt comes from the logic bench of that run (model), and the relock and relock_mismatch rows of the characteristics give it at every corner and N with the die 10 C warmer or cooler than at entry. The plant takes the regulator's VREG error at closure from the regulator_wake bench of the same blocks bench (-0.49, -0.17 and -0.85 mV at tt, ss and ff, extracted vco).
 
 In standby the band, pump and DAC codes are held in the logic's flops and stay on the outputs, while rx_en, vco_en, cp_en and mon_en are low. The codes are kept for as long as VDD is present, so standby has no time limit. VCTRL is not held, and the precharge restores it from the stored code. The relock rows hold for a die within 10 C of its entry temperature, and no run covers a larger change. Standby power is the standby_power row of the characteristics.
 
-The retained codes carry a valid flag. Only a calibration that reaches closure at the current N sets it, and a write of N or of the recalibrate bit, the start of a calibration and cal_fail clear it. A wake whose codes are not valid, or with a request pending, runs a full calibration with lock low instead of the restore. Wake to lock is then that of a cold start (13.0 to 13.3 us on the tt plant at N = 8 and 10, logic bench of the CI run of commit 13fca89). The phase window of the lock detector is measured again during the wake's clean cycles.
+The retained codes carry a valid flag. Only a calibration that reaches closure at the current N sets it, and a write of N or of the recalibrate bit, the start of a calibration and cal_fail clear it. A wake whose codes are not valid, or with a request pending, runs a full calibration with lock low instead of the restore. Wake to lock is then that of a cold start (13.0 to 13.3 us on the tt plant at N = 8 and 10, logic bench of the CI run of commit 4512153). The phase window of the lock detector is measured again during the wake's clean cycles.
 
 A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping (lock 126 REFCLK cycles after the pulse in the same logic bench).
 
 Loss of lock
 ------------
 
-When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (60 REFCLK cycles in the logic bench of the CI run of commit 13fca89, model). STATUS bit 3 records the event until the next calibration.
+When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (60 REFCLK cycles in the logic bench of the CI run of commit 4512153, model). STATUS bit 3 records the event until the next calibration.
 
 Lock also drops on a window whose FB count is off by more than one, on a REF-to-FB phase error beyond the phase window at any reference edge, or on two samples in a row outside the control window. The loop then stays closed with its band, pump and DAC codes, and lock returns by itself once two windows pass. The logic never recalibrates on its own. If lock does not return, or oow stays set, the host writes the recalibrate bit. The phase window is 0.38 to 0.45 ns either side at the library corners (logic bench of the same run, with the window's cell delays from the Liberty tables). In the routed block REF reaches its tap line 43 ps after FB at ss_100C_1v60, which narrows the early side of the window to 0.338 ns there (stock flow outside CI on the RTL of commit 3459350, Control logic chapter, section Timing closure). That skew is not in the logic bench, and the shortfall against the plan's 0.35 ns floor stands on the pending list.
 
@@ -303,7 +303,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - Source
    * - vco area (outline of the top cell)
      - 169,290 um2, 1070.9 by 158.1 um
-     - drawn layout, signoff/vco.toml in the CI run of commit 13fca89
+     - drawn layout, signoff/vco.toml in the CI run of commit 4512153
    * - of which the regulator (vco_reg)
      - the whole outline but a notch at its foot that holds the ring core, with 80 pF of decoupling (32 MiM units over four MOS capacitors) beside the core
      - drawn layout
@@ -318,7 +318,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - extracted vco_core alone, tt_025C_1v80 (Magic outside signoff, on the same drawing)
    * - Added time-interval error from 20 mV peak-to-peak at 10 MHz on the vco's supply alone (vco_supply_ripple, at most 30 ps)
      - 9.91 ps at tt_025C_1v80, 12.26 ps at ss_105C_1v71, 7.95 ps at ff_n40C_1v89
-     - extracted layout, ripple bench of the CI run of commit 13fca89
+     - extracted layout, ripple bench of the CI run of commit 4512153
    * - kirlock_ctrl die
      - 63,109 um2, 251.2 by 251.2 um
      - routed layout, stock flow in the CI run of commit d4a085d
@@ -332,7 +332,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - 1.34 mW at tt_025C_1v80, 1.07 mW at ss_105C_1v71, 1.55 mW at ff_n40C_1v89
      - routed netlist with its parasitics and the logic bench's locked case, Liberty estimate (loop bench of the same run)
 
-The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 13fca89). Its floorplan, ports and node capacitances are described in the vco layout chapter.
+The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 4512153). Its floorplan, ports and node capacitances are described in the vco layout chapter.
 
 The route in the table ended detailed routing with no routing or antenna violation, and the flow rows of the characteristics give its slacks at the slow and fast library corners. The constraints and their exceptions are described in the Control logic chapter, section Timing closure.
 

@@ -233,6 +233,6 @@ Behavioural loop
 
 benches/loop_behavioural.sp closes the loop on ideal blocks with the plan's values: an XSPICE tristate PFD with a 150 ps reset, an ideal pump, the filter, a 30 MHz regulator pole and a ring whose phase is integrated from its control voltage. It starts with FB 1 ns behind REF and VCTRL at the lock point. It is a design aid and is never part of sign-off. From 995 ps it settled within 5 ps of its final value after 2.02 us, at -3.5 ps, and held for 98 reference cycles. The phase error falls through zero within 300 ns and undershoots to about -100 ps. The rest is the slow tail of the filter zero at 221 kHz, whose 720 ns time constant sets the settling time to 5 ps.
 
-The lock transient below was drawn before the vco was laid out, from `make loop` and `make loop-full` at tt_025C_1v80 on schematic netlists, and has not been redrawn from the runs with the extracted vco.
+The lock transient below is drawn from the loop bench of the CI run of commit 4512153 at tt_025C_1v80 (extracted vco, other blocks schematic): the settling run with the tail that the lock test fits, and the ten cycles on transistors. Its all-transistor panel is empty, because make loop-full was not run on this netlist.
 
 .. image:: lock_transient.png
