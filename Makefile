@@ -52,7 +52,7 @@ CORE = $(PYTHON) benches/cores.py
 
 flow-build:
 	@mkdir -p $(dir $(FLOW_LOCK))
-	@flock $(FLOW_LOCK) flow/build.sh $(FLOW_HOME) $(FLOW_WORK)
+	@flock $(FLOW_LOCK) tclsh flow/build.tcl $(FLOW_HOME) $(FLOW_WORK)
 
 # the flow bench: the routed block's violations, then its timing at the library's slow and
 # fast corners one at a time; prints the flow bench's figures and nothing else

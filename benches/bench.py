@@ -20,14 +20,16 @@ from pathlib import Path
 
 from cores import core
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from kirlock import figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "vco", "clkbuf",
          "divider", "monitor"]
 # the vco is drawn as two cells, so its own level sits above the netlist
 HALVES = {"vco": ["vco_reg", "vco_core"]}
-PREFIXES = set(CELLS) | {"supply", "loop", "pump", "standby"}
+PREFIXES = set(CELLS) | {"supply", "loop", "pump", "standby", "wake"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # a failed source stepping falls back to a pseudo-transient operating point, which
 # leaves slow nodes such as the regulator's filtered references unsettled
 FAILED = re.compile(r"(?i)(^error|\berror:|meas.*failed|failed\b.*meas|source stepping failed|"
@@ -190,14 +192,10 @@ def corner_values(corner):
 def parse_figures(text):
     """Figures a deck printed; ngspice's own measure printout is not one,
     so only names that start with a cell or bench name are taken."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1).split("_")[0] in PREFIXES:
-            if match.group(1) in figures:
-                raise BenchError(f"figure {match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    try:
+        return figures.parse(text, PREFIXES)
+    except figures.FigureError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def merge(figures, more, source):

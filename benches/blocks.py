@@ -20,13 +20,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bench import FIGURE, ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
+from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
 from kirlock import agreement, correction, lock, measure, plant_params  # noqa: E402
+from kirlock.figures import FigureError, one  # noqa: E402
+from kirlock.ring import (FREF, RATIO, band_curves, fitted_preset, fitted_vreg, lock_band,  # noqa: E402
+                          mapping_slope, pump_code, ring_fit, taps)
 from kirlock import loop as loop_model  # noqa: E402
 from kirlock import noise  # noqa: E402
 from kirlock.plant import Plant  # noqa: E402
@@ -39,8 +41,10 @@ MISMATCH_DECKS = ["chargepump", "monitor"]
 NOISE_DECKS = ["vco_isf", "vco_noise", "regulator_noise", "pump_noise", "edge_noise"]
 JITTER_CORNER = "tt_025C_1v80"
 LOOP_DECKS = ["refrx", "loopfilter", "monitor_bias", "vco", "vco_ring"]
-FREF = 100e6
-RATIO = 10
+# decks whose placeholders come from other decks' figures
+NEEDS = {"vco": ["monitor_bias"], "vco_ring": ["vco"], "regulator": ["vco"],
+         "pump_transfer": ["vco"], "vco_isf": ["vco_ring"], "vco_noise": ["vco_ring"],
+         "regulator_noise": ["vco_ring"], "pump_noise": ["vco_ring"]}
 NSEL = {"n0": 0, "n1": 1}
 NSEL_CODE = {6: 0, 8: 1, 10: 2}
 LAG = 200e-12
@@ -61,45 +65,6 @@ PROBE_LIMIT = 5
 PROBE_TOLERANCE = 1e-4
 RESET_RELEASE = 40e-9
 STEP_CYCLES = 10
-PLAN_ICP_UA = 11.0
-PLAN_KVCO_MHZ_PER_V = 1150.0
-
-
-def taps(figures):
-    """VWL, mid-window and VWH as the monitor's string gives them at this corner."""
-    try:
-        return tuple(figures[f"monitor_bias_{name}_mv"] / 1e3 for name in ("vwl", "vmid", "vwh"))
-    except KeyError as exc:
-        raise BenchError(f"monitor bias bench printed no {exc.args[0]}") from exc
-
-
-def band_curves(figures):
-    curves = {}
-    for band in range(8):
-        try:
-            curves[band] = tuple(figures[f"vco_f_b{band}_{point}_mhz"]
-                                 for point in ("vwl", "mid", "vwh"))
-        except KeyError as exc:
-            raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
-    return curves
-
-
-def lock_band(figures):
-    try:
-        band = int(figures["vco_lock_band_1ghz"])
-        vctrl = figures["vco_vctrl_1ghz_mv"] / 1e3
-    except KeyError as exc:
-        raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
-    return band, vctrl
-
-
-def pump_code(figures):
-    """Pump code at N = 10 from the ring's gain at 1 GHz, as calibration sets it:
-    11 uA at 1.15 GHz/V, scaled by Kvco / N."""
-    kvco = figures.get("vco_kvco_1ghz_mhz_per_v")
-    if not kvco or kvco <= 0:
-        raise BenchError("vco bench printed no gain at 1 GHz")
-    return int(min(31, max(1, round(PLAN_ICP_UA * PLAN_KVCO_MHZ_PER_V / kvco))))
 
 
 def bits(prefix, value, width):
@@ -125,6 +90,8 @@ def deck_params(name, figures, whole, lock_band_only=False):
             raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
     if name == "pump_transfer":
         return bits("i", pump_code(figures), 5)
+    if name == "edge_noise":
+        return None
     if name in NOISE_DECKS:
         try:
             params = noise.deck_params(name, figures, pump_code(figures))
@@ -135,15 +102,44 @@ def deck_params(name, figures, whole, lock_band_only=False):
 
 
 def run_blocks(out, corner, decks, whole=False, lock_band_only=False, priority=False):
-    figures = {}
+    """Each deck as soon as the decks whose figures it takes have ended, so that a
+    corner's independent decks run side by side on core tokens. Figures are merged
+    in the order of decks."""
     for name in decks:
-        deck = ROOT / "benches" / f"{name}.sp"
-        if not deck.exists():
-            raise BenchError(f"bench deck {deck.name} is missing")
-        result, _ = run_deck(deck, out, corner, deck_params(name, figures, whole, lock_band_only),
+        if not (ROOT / "benches" / f"{name}.sp").exists():
+            raise BenchError(f"bench deck {name}.sp is missing")
+        missing = [need for need in NEEDS.get(name, ()) if need not in decks[:decks.index(name)]]
+        if missing:
+            raise BenchError(f"{name} needs the figures of {', '.join(missing)} ahead of it")
+
+    futures = {}
+
+    def run(name):
+        figures = {}
+        for need in needed(name):
+            merge(figures, futures[need].result(), need)
+        params = deck_params(name, figures, whole, lock_band_only)
+        result, _ = run_deck(ROOT / "benches" / f"{name}.sp", out, corner, params,
                              priority=priority)
-        merge(figures, result, deck.name)
+        return result
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for name in decks:
+            futures[name] = pool.submit(run, name)
+        figures = {}
+        for name in decks:
+            merge(figures, futures[name].result(), f"{name}.sp")
     return figures
+
+
+def needed(name):
+    """Every deck whose figures a deck takes, directly or through another."""
+    found = []
+    for need in NEEDS.get(name, ()):
+        for item in needed(need) + [need]:
+            if item not in found:
+                found.append(item)
+    return found
 
 
 def side_by_side(*calls):
@@ -157,62 +153,6 @@ def side_by_side(*calls):
 
 def edges(wave, node, vdd, edge="rise"):
     return measure.crossings(wave["time"], wave[node], vdd / 2, edge)
-
-
-def ring_fit(figures):
-    """Ring frequency (cubic) and current from VREG (quadratic) of the lock
-    band, fitted to the ring bench's forced-supply points around 1.25 V."""
-    points = []
-    for k in range(9):
-        try:
-            points.append([figures[f"vco_ring_{name}_k{k}_{unit}"]
-                           for name, unit in (("vreg", "mv"), ("f", "mhz"), ("i", "ua"))])
-        except KeyError as exc:
-            raise BenchError(f"ring bench printed no {exc.args[0]}") from exc
-    vreg, freq, current = np.array(points).T
-    vreg = vreg / 1e3 - 1.25
-    fc = np.polyfit(vreg, freq * 1e6, 3)
-    ic = np.polyfit(vreg, current * 1e-6, 2)
-    worst = np.max(np.abs(np.polyval(fc, vreg) / (freq * 1e6) - 1))
-    if worst > 2e-3:
-        raise BenchError(f"ring frequency fit misses a point by {worst * 100:.2f} %")
-    return {"vfit": "1.25", "fa": f"{fc[3]:.6e}", "fb": f"{fc[2]:.6e}", "fc": f"{fc[1]:.6e}",
-            "fd": f"{fc[0]:.6e}", "ia": f"{ic[2]:.6e}", "ib": f"{ic[1]:.6e}",
-            "ic": f"{ic[0]:.6e}"}
-
-
-def fitted_vreg(fit):
-    """VREG at which the fitted ring runs at N times the reference, within 0.15 V
-    of the fit's centre."""
-    coeff = [float(fit[key]) for key in ("fd", "fc", "fb", "fa")]
-    try:
-        offset = brentq(lambda x: np.polyval(coeff, x) - RATIO * FREF, -0.15, 0.15, xtol=1e-12)
-    except ValueError as exc:
-        raise BenchError("the fitted ring does not reach the target inside its points") from exc
-    return float(fit["vfit"]) + offset
-
-
-def mapping(figures):
-    """VREG at VWL, mid-window and VWH in the vco bench, with the taps."""
-    try:
-        vreg = [figures[f"vco_vreg_{name}_mv"] / 1e3 for name in ("vwl", "mid", "vwh")]
-    except KeyError as exc:
-        raise BenchError(f"vco bench printed no {exc.args[0]}") from exc
-    return np.array(vreg), np.array(taps(figures))
-
-
-def fitted_preset(figures, fit):
-    """VCTRL at which the fitted ring runs at N times the reference, through the
-    regulator's measured mapping."""
-    vreg, window = mapping(figures)
-    return float(np.interp(fitted_vreg(fit), vreg, window))
-
-
-def mapping_slope(figures, vctrl):
-    """Local slope of VREG against VCTRL in the vco bench's mapping."""
-    vreg, window = mapping(figures)
-    upper = int(np.clip(np.searchsorted(window, vctrl), 1, len(window) - 1))
-    return (vreg[upper] - vreg[upper - 1]) / (window[upper] - window[upper - 1])
 
 
 def timed_run(deck, folder, corner, params, output, timeout=3600, priority=False):
@@ -257,9 +197,7 @@ def settle(out, corner, figures, code):
     # the integrator's own cycles stand for the ring's edges
     phase = RATIO * FREF * wave["time"] + wave["v(phase)"]
     before = wave["time"] < first_ref
-    if np.count_nonzero(before) < 3:
-        raise BenchError("settling run: no samples before the first reference edge")
-    start_hz = float(np.polyfit(wave["time"][before], phase[before], 1)[0])
+    start_hz = measure.rate(wave["time"][before], phase[before])
     whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
     ring = np.interp(whole, phase, wave["time"])
     result = lock.judge(ref, fb, RATIO, ring)
@@ -517,16 +455,10 @@ def logic_power(corner):
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise BenchError(f"make logic-power failed: {result.stderr.strip()[-1000:]}")
-    return parse_logic_power(result.stdout)
-
-
-def parse_logic_power(text):
-    """logic_power_mw from make logic-power's output, which must print it once."""
-    values = [float(match.group(2)) for match in map(FIGURE.match, text.splitlines())
-              if match and match.group(1) == "logic_power_mw"]
-    if len(values) != 1:
-        raise BenchError(f"make logic-power printed logic_power_mw {len(values)} times, not once")
-    return values[0]
+    try:
+        return one(result.stdout, "logic_power_mw")
+    except FigureError as exc:
+        raise BenchError(f"make logic-power: {exc}") from exc
 
 
 def run_full(out, corner, figures):
@@ -646,13 +578,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     if os.environ.get("SIGNOFF_SEED"):
-        # mismatch samples feed only the pump and monitor figures, two decks that
-        # share no figure, so they run side by side
-        figures = {}
-        results = side_by_side(*(lambda name=name: run_blocks(out, corner, [name])
-                                 for name in MISMATCH_DECKS))
-        for name, result in zip(MISMATCH_DECKS, results):
-            merge(figures, result, name)
+        # mismatch samples feed only the pump and monitor figures
+        figures = run_blocks(out, corner, MISMATCH_DECKS)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.mode == "blocks":
@@ -688,6 +615,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError) as exc:
+    except (BenchError, FigureError, measure.MeasureError) as exc:
         print(f"bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -18,8 +18,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import bench  # noqa: E402
 from bench import ROOT, BenchError, run_deck  # noqa: E402
-from blocks import band_curves, deck_params  # noqa: E402
+from blocks import deck_params  # noqa: E402
 from kirlock import measure  # noqa: E402
+from kirlock.ring import band_curves  # noqa: E402
 
 CROSSINGS = [
     {"name": "ss_n40C_1v71", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high",

@@ -21,9 +21,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import CELLS, ROOT, BenchError, corner_values, run_deck  # noqa: E402
-from blocks import (FREF, LAG, NSEL, RATIO, band_curves, bits, edges, lock_band,  # noqa: E402
-                    pump_code, run_blocks, taps)
+from blocks import LAG, NSEL, bits, edges, run_blocks  # noqa: E402
 from kirlock import lock, measure  # noqa: E402
+from kirlock.ring import FREF, RATIO, band_curves, lock_band, pump_code, taps  # noqa: E402
 
 CORNER = "tt_025C_1v80"
 DECK = ROOT / "benches" / "loop_swap.sp"

@@ -259,7 +259,7 @@ CI took 50.4 minutes on eight cores with the settling run of 3.0 us, against the
      - The loop bench's power step read a VCD and a routed netlist that no rule ordered ahead of it, so it could find them missing, half written or left from an earlier landing.
      - serious
      - The loop bench makes its own VCD and asks for the route through the same lock as the flow bench. The route is marked done only once every file is written.
-     - make logic-power, flow/build.sh (the stamp is written last).
+     - make logic-power, flow/build.tcl (the stamp is written last).
    * - R33
      - An RTL VCD read onto the routed netlist by name annotates nothing when the scope or the flops' names differ, and the figure still prints.
      - minor
@@ -269,7 +269,7 @@ CI took 50.4 minutes on eight cores with the settling run of 3.0 us, against the
      - A route judged current by file times alone survives a change of the flow's configuration, a tool or the platform, and a fault's copy could route again.
      - minor
      - The route's stamp hashes the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files. No fault reruns a bench that needs the route.
-     - flow/build.sh. The planted faults rerun the logic bench, the divider recovery bench and the blocks bench's mismatch samples.
+     - flow/build.tcl. The planted faults rerun the logic bench, the divider recovery bench and the blocks bench's mismatch samples.
    * - R35
      - The plan's CPU budget (15 minutes a loop bench, CI near 30 minutes) contradicted its measured 31 to 37 minutes a loop bench.
      - minor
@@ -284,7 +284,7 @@ CI took 50.4 minutes on eight cores with the settling run of 3.0 us, against the
      - A requester that holds a token while it waits on the build lock can deadlock the flow, and a failed flow would run again for every requester.
      - serious
      - The lock is taken first and the stamp checked under it, and a token is taken only for the flow's own run. A failure is recorded under its stamp, so that later requesters fail at once with its log.
-     - flow/build.sh.
+     - flow/build.tcl.
    * - R38
      - Without an order among waiters, the settling runs could start after most of the short decks and end near minute 47.
      - serious

@@ -26,20 +26,22 @@ sys.path.insert(0, str(ROOT / "model"))
 CORNER = "tt_025C_1v80"
 TOLERANCE_PS = 5.0
 HOLD = 20
-SWEEP = re.compile(r"^vco_sweep_(?:b(\d)_)?k(\d)_(mhz|vctrl_mv)\s*=\s*(\S+)")
+SWEEP = re.compile(r"^vco_sweep_(?:b(\d)_)?k(\d)_(mhz|vctrl_mv)$")
+
+from kirlock import figures  # noqa: E402
 
 
 def tuning_curves(sweep, target):
     curves, vctrl = {}, {}
-    for line in sweep.read_text().splitlines():
-        match = SWEEP.match(line)
+    for name, value in figures.parse(sweep.read_text()).items():
+        match = SWEEP.match(name)
         if not match:
             continue
-        band, point, unit, value = match.groups()
+        band, point, unit = match.groups()
         if unit == "vctrl_mv":
-            vctrl[int(point)] = float(value) / 1e3
+            vctrl[int(point)] = value / 1e3
         else:
-            curves.setdefault(int(band), {})[int(point)] = float(value)
+            curves.setdefault(int(band), {})[int(point)] = value
     if sorted(curves) != list(range(8)) or len(vctrl) < 9:
         raise SystemExit(f"{sweep}: the sweep is incomplete")
     points = sorted(vctrl)

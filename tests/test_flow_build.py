@@ -3,7 +3,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "flow" / "build.sh"
+BUILD = ROOT / "flow" / "build.tcl"
 RESULTS = "results/sky130hd/kirlock_ctrl/base"
 
 
@@ -13,7 +13,7 @@ def fake_flow(home, recipe):
 
 
 def build(home, work, mark):
-    return subprocess.run(["sh", str(BUILD), str(home), str(work)], capture_output=True, text=True,
+    return subprocess.run(["tclsh", str(BUILD), str(home), str(work)], capture_output=True, text=True,
                           env=dict(os.environ, MARK=str(mark)))
 
 

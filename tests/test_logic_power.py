@@ -15,26 +15,33 @@ from bench import BenchError  # noqa: E402
 REPORT = (ROOT / "tests" / "cases" / "logic_power_tt_025C_1v80.txt").read_text()
 
 
-def test_the_known_report_gives_its_power():
-    assert blocks.parse_logic_power(REPORT) == pytest.approx(3.89)
+def power_from(monkeypatch, report):
+    def made(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout=report, stderr="")
+    monkeypatch.setattr(blocks.subprocess, "run", made)
+    return blocks.logic_power("tt_025C_1v80")
 
 
-def test_a_power_twice_as_high_reads_twice_as_high():
+def test_the_known_report_gives_its_power(monkeypatch):
+    assert power_from(monkeypatch, REPORT) == pytest.approx(3.89)
+
+
+def test_a_power_twice_as_high_reads_twice_as_high(monkeypatch):
     doubled = REPORT.replace("logic_power_mw = 3.89", "logic_power_mw = 7.78")
-    assert blocks.parse_logic_power(doubled) == pytest.approx(2 * blocks.parse_logic_power(REPORT))
+    assert power_from(monkeypatch, doubled) == pytest.approx(2 * 3.89)
 
 
 @pytest.mark.parametrize("line", ["", "logic_power_mw = ", "logic_power_mw = 3.8.9",
                                   "logic_power_mw = nan", "logic_power_mw 3.89",
                                   "logic_power = 3.89"])
-def test_a_missing_or_garbled_power_fails(line):
+def test_a_missing_or_garbled_power_fails(monkeypatch, line):
     with pytest.raises(BenchError):
-        blocks.parse_logic_power(REPORT.replace("logic_power_mw = 3.89", line))
+        power_from(monkeypatch, REPORT.replace("logic_power_mw = 3.89", line))
 
 
-def test_a_power_printed_twice_fails():
+def test_a_power_printed_twice_fails(monkeypatch):
     with pytest.raises(BenchError):
-        blocks.parse_logic_power(REPORT + "logic_power_mw = 3.89\n")
+        power_from(monkeypatch, REPORT + "logic_power_mw = 3.89\n")
 
 
 def test_a_failed_make_fails(monkeypatch):

@@ -457,3 +457,18 @@ def test_added_tie_removes_only_the_line_under_two_harmonics():
     rippled = clean + ripple + 0.02e-12 * k + 4e-12
     tie = measure.added_tie(clean, rippled, 99.5e-9, 399.5e-9, 100e-9)
     assert ps(tie) == pytest.approx(ps(np.ptp(ripple[:300])), rel=0, abs=0.01)
+
+
+def test_rate_is_the_slope_of_a_ramp():
+    t = np.linspace(0, 20e-9, 11)
+    assert measure.rate(t, 1e9 * t + 3) == pytest.approx(1e9)
+    assert measure.rate(t, -2e9 * t) == pytest.approx(-2e9)
+
+
+def test_rate_needs_three_ordered_finite_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.rate([0, 1e-9], [0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.rate([0, 2e-9, 1e-9], [0, 1, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.rate([0, 1e-9, 2e-9], [0, np.nan, 2])

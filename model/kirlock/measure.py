@@ -319,6 +319,18 @@ def lock_point(curves, target, window=(0.85, 1.05, 1.25)):
     return band, float(min(roots, key=lambda r: abs(r - window[1])))
 
 
+def rate(t, v):
+    """Least-squares slope of a sampled waveform, from three samples or more."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 3:
+        raise MeasureError("a rate needs three or more samples")
+    _ordered(t, "sample times")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds a non-finite value")
+    return float(np.polyfit(t, v, 1)[0])
+
+
 def average(t, v):
     """Time average of a sampled waveform (trapezoidal)."""
     t = np.asarray(t, dtype=float)

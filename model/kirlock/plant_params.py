@@ -5,13 +5,17 @@
 """
 
 import argparse
-import json
 import math
 import sys
 import tomllib
 from pathlib import Path
 
 from scipy.optimize import brentq
+
+# run as a script, the package's folder is not on the path
+if not __package__:
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kirlock.figures import read as read_figures  # noqa: E402
 
 CORNERS = {
     "tt_025C_1v80": {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.80, "temp": 25.0},
@@ -261,26 +265,6 @@ def _positive(name, value):
     if not value > 0:
         raise ValueError(f"{name} must be positive, not {value}")
     return value
-
-
-def read_figures(folder):
-    folder = Path(folder)
-    path = folder / "figures.json"
-    if path.exists():
-        return json.loads(path.read_text())
-    path = folder / "command.log"
-    if not path.exists():
-        raise ValueError(f"{folder} holds neither figures.json nor command.log")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition("=")
-        if not equals:
-            continue
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            continue
-    return figures
 
 
 def write(params, path, run):
