@@ -54,8 +54,7 @@ SETTLE_RUN = 3.0e-6
 PRESET_RUN = 60e-9
 PRESET_READ = 30e-9
 SAMPLE_BASE = ROOT / "tests" / "cases" / "blocks_tt_025C_1v80.toml"
-# 200 us, fifty times faster than the specification's 10 ms, which can only raise
-# the tracking error; make ramp runs the whole 10 ms
+# 200 us in CI, fifty times faster than the specification's 10 ms, which make ramp runs
 RAMP_CYCLES = 20000
 SETTLE_REFERENCE = 20e-9
 FULL_RUN = 3.2e-6
