@@ -111,10 +111,14 @@ tuning:
 logic:
 	$(PYTHON) benches/logic.py logic
 
-# the whole 10 ms ramp, 1,000,000 reference cycles, about 20 minutes of CPU
-ramp:
-	mkdir -p build/ramp/$(CORNER)
-	SIGNOFF_DIR=$(CURDIR)/build/ramp/$(CORNER) $(PYTHON) benches/logic.py model tests/cases/plant_$(CORNER).toml --ramp 1000000 > build/ramp/$(CORNER).txt
+# the specification's 10 ms ramp, 1,000,000 reference cycles, on the committed plant
+# parameter set of each corner; about 12 minutes of CPU a corner, so make -j3 ramp
+RAMP_CORNERS = tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89
+ramp: $(addprefix ramp-,$(RAMP_CORNERS))
+
+ramp-%:
+	mkdir -p build/ramp/$*
+	SIGNOFF_DIR=$(CURDIR)/build/ramp/$* $(PYTHON) benches/logic.py model tests/cases/plant_$*.toml --ramp 1000000 > build/ramp/$*.txt
 
 loop-behavioural:
 	$(PYTHON) benches/loop_behavioural.py
