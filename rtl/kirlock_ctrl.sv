@@ -42,6 +42,8 @@ module kirlock_ctrl (
     localparam int POINT_LENGTH = 256;
     localparam int SAR_CYCLES = 6;
     localparam int RELOCK_HOLD = 4;
+    localparam int BOOST_CYCLES = 32;
+    localparam int LOOPBACK_LIMIT = 8;
 
     // dac codes of VWL, mid-window and VWH
     localparam logic [5:0] CODE_LOW = 6'd0;
@@ -63,7 +65,8 @@ module kirlock_ctrl (
         SLEEP     = 4'd11,
         WAKE      = 4'd12,
         RELOCK    = 4'd13,
-        CHECK     = 4'd14
+        CHECK     = 4'd14,
+        LOOPBACK  = 4'd15
     } state_t;
 
     state_t state;
@@ -78,8 +81,9 @@ module kirlock_ctrl (
 
     // loop codes and enables
     logic [2:0] band_q, band_kept;
-    logic [4:0] icp_q;
-    logic [5:0] dac_q, code_q, sar_kept;
+    logic [4:0] icp_q, icp_drive, icp_boosted;
+    logic [5:0] boost_left;
+    logic [5:0] dac_q, code_q, sar_kept, converted;
     logic rx_en_q, vco_en_q, cp_en_q, mon_en_q, dac_drive_q, sar_sel_q, div_run_q;
     logic cal_fail_q, ref_lost_seen;
     logic codes_valid, calibrating, recal_pending;
@@ -163,8 +167,8 @@ module kirlock_ctrl (
     // completed wake, or a wake seen outside standby, clears it.
     logic wake_clear;
 
-    assign wake_clear = wake_sync && (state == CLOSE ||
-        !(state == CONVERT || state == OFF || state == SLEEP || state == WAKE || state == PRECHARGE));
+    assign wake_clear = wake_sync && (state == CLOSE || !(state == CONVERT || state == LOOPBACK
+        || state == OFF || state == SLEEP || state == WAKE || state == PRECHARGE));
 
     kirlock_set_reset_flop wake_flop (
         .clk, .set(wake), .rst_n, .d(wake_latch && !wake_clear), .q(wake_latch)
@@ -173,7 +177,7 @@ module kirlock_ctrl (
     // outputs
     assign band = band_q;
     assign nsel = nsel_reg;
-    assign icp = icp_override ? icp_forced : icp_q;
+    assign icp = icp_override ? icp_forced : icp_drive;
     assign dac_code = dac_q;
     assign rx_en = rx_en_q || wake_latch;
     assign vco_en = vco_en_q || wake_latch;
@@ -258,10 +262,29 @@ module kirlock_ctrl (
     // calibration starts here, and a request that arrives in standby waits
     logic begin_calibration, can_calibrate;
 
-    assign can_calibrate = !(state == CONVERT || state == OFF || state == SLEEP || state == WAKE)
-        || (state == WAKE && timer == 0);
+    assign can_calibrate = !(state == CONVERT || state == LOOPBACK || state == OFF || state == SLEEP
+        || state == WAKE) || (state == WAKE && timer == 0);
     assign begin_calibration = can_calibrate && (recalibrate || recal_pending
         || (state == START && timer == 0) || (state == WAKE && timer == 0 && !codes_valid));
+
+    // closure trim
+    // The divider's first FB edge comes about 3.3 ring periods after its release, so
+    // the pump's first cycles after closure raise VINT by up to 3.3 / (Kvco R C1), which
+    // with R C1 = 0.72 us is 375 / (spread N) DAC steps. The wake's precharge starts that
+    // many steps low, rounded, and the thresholds below are that rounding at each N.
+    logic [1:0] closure_trim;
+    logic [5:0] trimmed_code;
+    logic [COUNT_WIDTH-1:0] trim_one, trim_two;
+
+    always_comb
+        case (nsel_reg)
+            2'd0: {trim_one, trim_two} = {COUNT_WIDTH'(125), COUNT_WIDTH'(42)};
+            2'd1: {trim_one, trim_two} = {COUNT_WIDTH'(94), COUNT_WIDTH'(31)};
+            default: {trim_one, trim_two} = {COUNT_WIDTH'(75), COUNT_WIDTH'(25)};
+        endcase
+
+    assign closure_trim = (segment_spread < trim_two) ? 2'd2 : (segment_spread < trim_one) ? 2'd1 : 2'd0;
+    assign trimmed_code = (code_q > 6'(closure_trim)) ? code_q - 6'(closure_trim) : 6'd0;
 
     // search and conversion decisions
     logic [2:0] search_kept;
@@ -270,6 +293,23 @@ module kirlock_ctrl (
     assign search_kept = (measure_result >= COUNT_WIDTH'(SEARCH_LENGTH)) ? band_q : band_kept;
     assign sar_next = lo_sync ? sar_kept : dac_q;
 
+    // stored code less the loop-back's shift
+    // The second conversion reads the first code back through the DAC buffer, its
+    // release and the SAR comparator, the path that the wake's precharge takes, so
+    // subtracting the shift cancels their offsets. The shift is clamped to
+    // LOOPBACK_LIMIT steps so that a failed loop-back cannot move the precharge far.
+    logic [6:0] loopback_shift, loopback_sum;
+    logic [5:0] loopback_code;
+    logic loopback_high, loopback_low;
+
+    assign loopback_shift = {1'b0, sar_next} - {1'b0, converted};
+    assign loopback_high = !loopback_shift[6] && loopback_shift > 7'(LOOPBACK_LIMIT);
+    assign loopback_low = loopback_shift[6] && loopback_shift < -7'(LOOPBACK_LIMIT);
+    assign loopback_sum = loopback_high ? {1'b0, converted} - 7'(LOOPBACK_LIMIT)
+                        : loopback_low ? {1'b0, converted} + 7'(LOOPBACK_LIMIT)
+                        : {1'b0, converted} - loopback_shift;
+    assign loopback_code = loopback_sum[6] ? (converted[5] ? 6'd63 : 6'd0) : loopback_sum[5:0];
+
     // sequencer
     // In RUN with no request pending the sequencer holds every register, so its
     // clock stops there. Each term below is an event that RUN acts on, or a pulse
@@ -277,9 +317,32 @@ module kirlock_ctrl (
     logic sequencer_clk, sequencer_enable;
 
     assign sequencer_enable = state != RUN || recalibrate || recal_pending || ref_lost_sync
-        || standby_armed || measure_go || divide_go || window_go;
+        || standby_armed || measure_go || divide_go || window_go || boost_left != 0;
 
     kirlock_clock_gate sequencer_gate (.clk, .enable(sequencer_enable), .gated_clk(sequencer_clk));
+
+    // pump code raised by half after closure
+    // The driven code is a flop, so the pump sees no mux glitch while the PFD is
+    // active. BOOST_CYCLES ends before the earliest lock (warm-up and two windows),
+    // so lock never rises on the raised code.
+    logic [5:0] icp_sum;
+
+    assign icp_sum = {1'b0, icp_q} + {2'b0, icp_q[4:1]};
+    assign icp_boosted = icp_sum[5] ? 5'd31 : icp_sum[4:0];
+
+    always_ff @(posedge sequencer_clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            boost_left <= '0;
+            icp_drive <= 5'd12;
+        end else if (state == CLOSE && !begin_calibration) begin
+            boost_left <= 6'(BOOST_CYCLES);
+            icp_drive <= icp_boosted;
+        end else if (state == RUN && boost_left > 6'd1 && !begin_calibration) begin
+            boost_left <= boost_left - 1'b1;
+        end else begin
+            boost_left <= '0;
+            icp_drive <= icp_q;
+        end
 
     always_ff @(posedge sequencer_clk or negedge rst_n_sync)
         if (!rst_n_sync) begin
@@ -297,6 +360,7 @@ module kirlock_ctrl (
             dac_q <= CODE_MID;
             code_q <= CODE_MID;
             sar_kept <= '0;
+            converted <= '0;
             rx_en_q <= 1'b1;
             vco_en_q <= 1'b0;
             cp_en_q <= 1'b0;
@@ -475,7 +539,6 @@ module kirlock_ctrl (
 
                     // VINT to the stored code with the divider held
                     PRECHARGE: begin
-                        dac_q <= code_q;
                         if (timer != 0) timer <= timer - 1'b1;
                         else state <= CLOSE;
                     end
@@ -511,27 +574,43 @@ module kirlock_ctrl (
                         if (timer != 0) timer <= timer - 1'b1;
                         else state <= CLOSE;
 
-                    // VCTRL by successive approximation against the low comparator
-                    CONVERT:
+                    // VCTRL by successive approximation against the low comparator, then
+                    // the same conversion of the first code driven back onto VINT
+                    CONVERT, LOOPBACK:
                         if (timer != 0) timer <= timer - 1'b1;
-                        else begin
+                        else if (state == LOOPBACK && dac_drive_q) begin
+                            dac_drive_q <= 1'b0;
+                        end else if (state == LOOPBACK && !sar_sel_q) begin
+                            sar_sel_q <= 1'b1;
+                            sar_bit <= 3'd5;
+                            sar_kept <= '0;
+                            dac_q <= 6'b100000;
+                            timer <= 6'(SAR_CYCLES - 1);
+                        end else begin
                             sar_kept <= sar_next;
                             timer <= 6'(SAR_CYCLES - 1);
                             if (sar_bit != 0) begin
                                 sar_bit <= sar_bit - 1'b1;
                                 dac_q <= sar_next | (6'b000001 << (sar_bit - 1'b1));
-                            end else begin
-                                code_q <= sar_next;
+                            end else if (state == CONVERT) begin
+                                // loop opened, VINT driven to the code as the precharge will
+                                state <= LOOPBACK;
+                                converted <= sar_next;
+                                cp_en_q <= 1'b0;
+                                sar_sel_q <= 1'b0;
                                 dac_q <= sar_next;
+                                dac_drive_q <= 1'b1;
+                                timer <= 6'(PRECHARGE_CYCLES - 1);
+                            end else begin
+                                code_q <= loopback_code;
+                                dac_q <= loopback_code;
                                 sar_sel_q <= 1'b0;
                                 if (wake_sync) begin
                                     state <= WAKE;
                                     timer <= 6'(CLEAN_CYCLES - 1);
                                     window_go <= 1'b1;
-                                    cp_en_q <= 1'b0;
                                 end else begin
                                     state <= OFF;
-                                    cp_en_q <= 1'b0;
                                     div_run_q <= 1'b0;
                                     vco_en_q <= 1'b0;
                                     mon_en_q <= 1'b0;
@@ -569,7 +648,7 @@ module kirlock_ctrl (
                         else begin
                             state <= PRECHARGE;
                             timer <= 6'(PRECHARGE_CYCLES - 1);
-                            dac_q <= code_q;
+                            dac_q <= trimmed_code;
                             dac_drive_q <= 1'b1;
                         end
                     end

@@ -22,7 +22,7 @@ module kirlock_lock #(
     logic [3:0] cycle;
     logic [WIDTH-1:0] start;
     logic [WIDTH-1:0] counted;
-    logic phase_held, window_held, outside_last, good;
+    logic window_held, outside_last, good;
     logic outside;
 
     assign outside = cmp_hi || cmp_lo;
@@ -35,7 +35,6 @@ module kirlock_lock #(
             warmup <= '0;
             cycle <= '0;
             start <= '0;
-            phase_held <= 1'b1;
             window_held <= 1'b1;
             outside_last <= 1'b0;
             good <= 1'b0;
@@ -45,7 +44,6 @@ module kirlock_lock #(
             warmup <= '0;
             cycle <= '0;
             start <= fb_count;
-            phase_held <= 1'b1;
             window_held <= 1'b1;
             outside_last <= 1'b0;
             good <= 1'b0;
@@ -58,17 +56,25 @@ module kirlock_lock #(
             if (warmup != WARMUP[2:0]) begin
                 warmup <= warmup + 1'b1;
                 start <= fb_count;
+
+            // A phase miss restarts the window on this edge, so the next window
+            // starts at the first edge back inside the phase window rather than
+            // waiting for a fixed boundary.
+            end else if (!phase_ok) begin
+                cycle <= '0;
+                start <= fb_count;
+                window_held <= 1'b1;
+                good <= 1'b0;
+                lock <= 1'b0;
             end else begin
                 cycle <= cycle + 1'b1;
-                phase_held <= phase_held && phase_ok;
                 window_held <= window_held && !outside;
 
                 // window end
                 if (cycle == 4'(WINDOW - 1)) begin
                     start <= fb_count;
-                    phase_held <= 1'b1;
                     window_held <= 1'b1;
-                    if (phase_held && phase_ok && window_held && !outside
+                    if (window_held && !outside
                         && counted >= WIDTH'(WINDOW - 1) && counted <= WIDTH'(WINDOW + 1)) begin
                         good <= 1'b1;
                         if (good) lock <= 1'b1;
@@ -77,12 +83,12 @@ module kirlock_lock #(
                         lock <= 1'b0;
                     end
                 end
+            end
 
-                // loss of lock inside a window
-                if (!phase_ok || (outside && outside_last)) begin
-                    good <= 1'b0;
-                    lock <= 1'b0;
-                end
+            // two out-of-window samples in a row
+            if (warmup == WARMUP[2:0] && outside && outside_last) begin
+                good <= 1'b0;
+                lock <= 1'b0;
             end
         end
 endmodule

@@ -23,7 +23,7 @@ CONTROLS = ("band", "nsel", "icp", "dac_code", "rx_en", "vco_en", "cp_en", "mon_
 LSB_STEPS = 1.0
 
 # state codes of the sequencer, as the status register reads them
-SEARCH, SOLVE, CLOSE, RUN, FAIL, CONVERT, SLEEP, WAKE = 2, 4, 6, 7, 8, 9, 11, 12
+SEARCH, SOLVE, CLOSE, RUN, FAIL, CONVERT, SLEEP, WAKE, LOOPBACK = 2, 4, 6, 7, 8, 9, 11, 12, 15
 
 # cycle limits
 CALIBRATION_LIMIT = 4000
@@ -589,7 +589,7 @@ async def standby_wake(dut):
     passed = (bool(converted) and enables and bool(relocked) and kept
               and abs(ring / 1000 - 1) < 1e-3)
     summary = (f"rx_en, vco_en and mon_en set by WAKE with REFCLK stopped {int(enables)}, "
-               f"stored code {code}, wake to lock {relock_us:.2f} us (plan 1.56 to 1.76, limit 2), "
+               f"stored code {code}, wake to lock {relock_us:.2f} us (margin {RELOCK_MARGIN_US}, limit 2), "
                f"codes kept {int(kept)}, ring {ring:.2f} MHz")
     record("standby_wake", passed, summary, wake_to_lock_us=relock_us if relocked else None)
     assert passed, summary
@@ -829,6 +829,142 @@ async def standby_after_fail(dut):
     assert passed, summary
 
 
+# relock margin: two lock windows inside the 2 us limit
+RELOCK_MARGIN_US = 1.68
+CLOSURE_ERROR = 0.006
+FALSE_LOCK_ERROR = 0.048
+SETTLED_CYCLES = 500
+LOCK_WINDOWS_CYCLES = 32
+
+
+class PhaseWatch:
+    """Reference edges since the last phase miss that the lock detector saw, when lock rose."""
+
+    def __init__(self, loop):
+        self.since_miss = None
+        self.at_rise = []
+        self.icp_at_rise = []
+        self.last_lock = loop.value("lock")
+        loop.cycle_hooks.append(self.sample)
+
+    def sample(self, loop):
+        if loop.state() != RUN:
+            self.since_miss = None
+        elif not int(loop.dut.phase_ok.value):
+            self.since_miss = 0
+        elif self.since_miss is not None:
+            self.since_miss += 1
+        lock = loop.value("lock")
+        if lock and not self.last_lock:
+            self.at_rise.append(self.since_miss)
+            self.icp_at_rise.append(loop.value("icp"))
+        self.last_lock = lock
+
+
+async def wake_and_hold(loop, woke):
+    """Wake to lock (us, or None), then SETTLED_CYCLES: lock drops and the ring's error."""
+    watch = Watch(loop, ["lock"])
+    relocked = await loop.cycles(WAKE_LIMIT, until=lambda lp: lp.value("lock"))
+    wake_us = (loop.now - woke) / 1e6 if relocked else None
+    watch.fell["lock"].clear()
+    await loop.cycles(SETTLED_CYCLES)
+    loop.slice_hooks.remove(watch.sample)
+    return wake_us, len(watch.fell["lock"]), loop.plant.ring_hz / 1e9 - 1
+
+
+@cocotb.test()
+async def relock_closure_error(dut):
+    """The ring 0.6 % fast while asleep, then back: wake to lock inside 1.68 us, lock
+    rising 32 edges after the last phase miss, never while the pump is raised, and held."""
+    loop = await locked(dut, 10)
+    icp = loop.value("icp")
+    frequency = loop.plant._frequency
+    phases = PhaseWatch(loop)
+    boosted = set()
+    loop.slice_hooks.append(lambda lp: boosted.add(lp.value("icp")) if lp.value("cp_en") else None)
+    results = []
+    # the second wake finds the ring back at its own speed, 0.6 % slower than at entry
+    for scale in (1 + CLOSURE_ERROR, 1.0):
+        await asleep(loop)
+        loop.plant._frequency = (lambda vreg, curve=None, scale=scale:
+                                 scale * frequency(vreg, curve))
+        woke, _ = await loop.pulse_wake()
+        results.append(await wake_and_hold(loop, woke))
+    raised = max(boosted)
+    passed = (all(wake_us is not None and wake_us <= RELOCK_MARGIN_US and drops == 0
+                  and abs(error) < 1e-3 for wake_us, drops, error in results)
+              and len(phases.at_rise) == 2
+              and all(edges is not None and edges <= LOCK_WINDOWS_CYCLES + 1 for edges in phases.at_rise)
+              and phases.icp_at_rise == [icp, icp] and raised == min(31, icp + icp // 2))
+    summary = ", ".join(f"ring {sign * 100 * CLOSURE_ERROR:+.1f} %: wake to lock "
+                        f"{'none' if wake_us is None else f'{wake_us:.2f} us'}, {drops} drops in "
+                        f"{SETTLED_CYCLES} cycles, ring {100 * error:+.3f} %"
+                        for sign, (wake_us, drops, error) in zip((+1, -1), results))
+    summary += (f"; lock {phases.at_rise} edges after the last phase miss, pump {icp} raised to "
+                f"{raised} and {phases.icp_at_rise} at lock")
+    record("relock_closure_error", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def boost_false_lock(dut):
+    """A closure error too large for two windows inside the raised gain: lock waits, and once
+    it rises it holds through the pump's step back."""
+    loop = await locked(dut, 10, corner="ff_n40C_1v89")
+    frequency = loop.plant._frequency
+    phases = PhaseWatch(loop)
+    await asleep(loop)
+    loop.plant._frequency = lambda vreg, curve=None: (1 + FALSE_LOCK_ERROR) * frequency(vreg, curve)
+    woke, _ = await loop.pulse_wake()
+    wake_us, drops, error = await wake_and_hold(loop, woke)
+    passed = (wake_us is not None and drops == 0 and abs(error) < 1e-3
+              and len(phases.at_rise) == 1 and phases.icp_at_rise[0] == loop.value("icp"))
+    summary = (f"ring {100 * FALSE_LOCK_ERROR:+.1f} % at ff: wake to lock "
+               f"{'none' if wake_us is None else f'{wake_us:.2f} us'}, lock rose {len(phases.at_rise)} "
+               f"times, {drops} drops in {SETTLED_CYCLES} cycles, ring {100 * error:+.3f} %")
+    record("boost_false_lock", passed, summary)
+    assert passed, summary
+
+
+@cocotb.test()
+async def standby_loopback(dut):
+    """Comparator and buffer offsets of about three DAC steps: the loop-back's code puts the
+    precharge within a step of VCTRL where the first conversion alone is off by more than two,
+    lock falls when the loop opens, and the wake relocks inside 1.68 us."""
+
+    def offsets(plant):
+        plant._sar_offset = -13.4e-3
+        plant._buffer_error = 4e-3
+
+    loop = await locked(dut, 10, adjust=offsets)
+    plant = loop.plant
+    vctrl = plant.vctrl
+    watch = Watch(loop, ["lock", "cp_en"])
+    states = track(loop)
+    await asleep(loop)
+    first, code = int(dut.converted.value), loop.value("dac_code")
+    opened = [lock for state, lock in states if state == LOOPBACK]
+    lsb = plant.dac_volts(1) - plant.dac_volts(0)
+    release = plant._release * plant._c / plant._c1
+
+    def precharge_error(value):
+        return (plant.dac_volts(value) + plant._buffer_error + release - vctrl) / lsb
+
+    woke, _ = await loop.pulse_wake()
+    wake_us, drops, error = await wake_and_hold(loop, woke)
+    # lock follows the state by one reference edge
+    dropped = len(opened) > 1 and not any(opened[1:])
+    passed = (abs(precharge_error(code)) < 1.0 and abs(precharge_error(first)) > 2.0
+              and dropped and watch.fell["cp_en"]
+              and wake_us is not None and wake_us <= RELOCK_MARGIN_US and drops == 0)
+    summary = (f"first code {first} puts VINT {precharge_error(first):+.2f} steps from VCTRL, "
+               f"stored code {code} {precharge_error(code):+.2f} steps, lock low in the loop-back "
+               f"{int(dropped)}, wake to lock "
+               f"{'none' if wake_us is None else f'{wake_us:.2f} us'}, {drops} drops")
+    record("standby_loopback", passed, summary)
+    assert passed, summary
+
+
 # phase window at each library corner
 TRANSIENT_PS = 300
 FREE_RING_ERROR = 0.003
@@ -939,4 +1075,4 @@ CASE_NAMES = ["cold_start_tt", "cold_start_ss", "cold_start_ff", "bands_miss", "
               "free_running", "feedback_at_reference", "lost_reference", "standby_entry",
               "standby_wake", "reset_in_standby", "wake_during_entry", "ratio_in_entry",
               "ratio_in_standby", "ratio_in_wake", "wake_without_codes", "standby_in_calibration",
-              "standby_after_fail"]
+              "standby_after_fail", "relock_closure_error", "boost_false_lock", "standby_loopback"]
