@@ -1,7 +1,7 @@
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
 
-.PHONY: all check test flow flow-build logic-power loop loop-full blocks supply tuning loop-behavioural loop-swaps plots crossings signoff signoff-kirlock signoff-vco layout layout-plot clean ramp logic
+.PHONY: all check test flow flow-build logic-power loop loop-full wake blocks supply tuning loop-behavioural loop-swaps plots crossings signoff signoff-kirlock signoff-vco layout layout-plot clean ramp logic
 
 all: loop
 
@@ -97,6 +97,17 @@ loop-full:
 	cp build/signoff/kirlock/spec/loop/$(CORNER)/header.spice build/signoff/kirlock/spec/loop/$(CORNER)/cells.spice $(FULL)/
 	SIGNOFF_HEADER=$(CURDIR)/$(FULL)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(FULL)/cells.spice \
 		SIGNOFF_DIR=$(CURDIR)/$(FULL) $(PYTHON) benches/blocks.py full --corner $(CORNER) > $(FULL).txt
+
+# the loop on transistors from standby through WAKE to lock at every corner, from VINT at
+# 0 V and at VWH, on the netlists of the last signoff run; about 35 minutes of CPU a start
+WAKE_CORNERS = tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89
+wake: $(addprefix wake-,$(WAKE_CORNERS))
+
+wake-%:
+	mkdir -p build/wake/$*
+	cp build/signoff/kirlock/spec/loop/$*/header.spice build/signoff/kirlock/spec/loop/$*/cells.spice build/wake/$*/
+	SIGNOFF_HEADER=$(CURDIR)/build/wake/$*/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/wake/$*/cells.spice \
+		SIGNOFF_DIR=$(CURDIR)/build/wake/$* $(PYTHON) benches/blocks.py wake --corner $* > build/wake/$*.txt
 
 blocks:
 	$(PYTHON) benches/blocks.py blocks --corner $(CORNER)

@@ -7,24 +7,31 @@ VEN enable 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
 REN enable en 50
 XB en ibcp ibreg ibmon vdd 0 bias
 
-* consumer diodes, sized as in the pump, vco and monitor
-VMCP cpd ibcp 0
-VMREG regd ibreg 0
-VMMON mond ibmon 0
-XLCP cpd cpd vload vload sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLREG regd regd vload vload sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLMON mond mond vload vload sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* consumers on their own supply, each behind an ammeter
+* pump at code 12 with its switches off, regulator on the ring's load, monitor at code 40
+VMCP cpin ibcp 0
+VMREG regin ibreg 0
+VMMON monin ibmon 0
 CCP ibcp 0 50f $ wire
 CREG ibreg 0 50f $ wire
 CMON ibmon 0 50f $ wire
+VCTRL vctrl 0 1.05
+VINT vint 0 1.05
+XCP 0 vload 0 vload 0 0 vload vload 0 0 cpin vctrl vload 0 chargepump
+XENB en 0 0 vload vload enb sky130_fd_sc_hd__inv_1
+XREG vctrl en enb vload regin vreg vreg vload 0 0 vco_reg
+RRING vreg 0 2850
+XMON vctrl vint 0 0 0 0 vload 0 vload 0 0 en monin hi lo vload 0 monitor
 
 * second copy on a slow supply ramp, enable tied to the rail
 VRAMP ramp 0 dc {vdd} pwl(0 0 10u {vdd})
 XR ramp ribcp ribreg ribmon ramp 0 bias
-VMRAMP rcpd ribcp 0
-XLR rcpd rcpd ramp ramp sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLR2 ribreg ribreg ramp ramp sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLR3 ribmon ribmon ramp ramp sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+VMRAMP rcpin ribcp 0
+XRCP 0 ramp 0 ramp 0 0 ramp ramp 0 0 rcpin vctrl ramp 0 chargepump
+XRENB ramp 0 0 ramp ramp renb sky130_fd_sc_hd__inv_1
+XRREG vctrl ramp renb ramp ribreg rvreg rvreg ramp 0 0 vco_reg
+RRRING rvreg 0 2850
+XRMON vctrl vint 0 0 0 0 ramp 0 ramp 0 0 ramp ribmon rhi rlo ramp 0 monitor
 
 .control
 set noaskquit
@@ -71,14 +78,14 @@ alter ven dc = $&supply
 
 * enable edge and slow ramp
 tran 0.5n 12u 0 2n
-meas tran ioff find i(vdd) at=15n > /dev/null
+meas tran istandby find i(vdd) at=15n > /dev/null
 meas tran ifinal find i(vmcp) at=1u > /dev/null
 meas tran tstart when i(vmcp)=ifinal*0.9 rise=1 > /dev/null
 meas tran iramp find i(vmramp) at=12u > /dev/null
-let offcurrent = -ioff * 1e6
+let standbycurrent = -istandby * 1e6
 let start = (tstart - 20.1e-9) * 1e9
 let rampcurrent = iramp * 1e6
-echo "bias_off_ua = $&offcurrent"
+echo "bias_standby_ua = $&standbycurrent"
 echo "bias_start_ns = $&start"
 echo "bias_ramp_ua = $&rampcurrent"
 

@@ -26,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import ROOT, BenchError, corner_values, current_corner, merge, run_deck  # noqa: E402
 from kirlock import agreement, correction, lock, measure, plant_params  # noqa: E402
-from kirlock.figures import FigureError, one  # noqa: E402
+from kirlock.figures import FigureError, need, one  # noqa: E402
 from kirlock.ring import (FREF, RATIO, band_curves, fitted_preset, fitted_vreg, lock_band,  # noqa: E402
                           mapping_slope, pump_code, ring_fit, taps)
 from kirlock import loop as loop_model  # noqa: E402
@@ -36,7 +36,7 @@ from kirlock.plant import Plant  # noqa: E402
 BLOCK_DECKS = ["bias", "refrx", "pfd", "chargepump", "loopfilter", "clkbuf", "divider",
                "divider_fmax", "divider_reset", "monitor",
                "monitor_precharge", "monitor_bias", "vco", "regulator", "vco_ring", "vco_reference",
-               "pump_transfer", "standby", "regulator_noise", "regulator_wake"]
+               "pump_transfer", "standby", "regulator_noise", "regulator_wake", "wake"]
 MISMATCH_DECKS = ["chargepump", "monitor"]
 NOISE_DECKS = ["vco_isf", "vco_noise", "regulator_noise", "pump_noise", "edge_noise"]
 JITTER_CORNER = "tt_025C_1v80"
@@ -62,8 +62,25 @@ PROBE_RUN = 100e-9
 PROBE_TIMED = (50e-9, 100e-9)
 PROBE_LIMIT = 5
 PROBE_TOLERANCE = 1e-4
+WAKE_AT = 50e-9
+WAKE_FIRST_RUN = 150e-9
+WAKE_RUN = 2.1e-6
+# REFCLK edges, counted from the first clean one, at which kirlock_ctrl raises DRIVE,
+# closes the loop and steps the raised pump code back; its outputs follow by a flop
+WAKE_EDGES = {"drive": 19, "close": 50, "back": 82}
+WAKE_LOGIC_DELAY = 0.5e-9
+WAKE_COUNT_CYCLES = 256
+# the logic's closure trim at N = 10: one step below a spread of 50 counts, two below 17
+WAKE_TRIM = (50, 17)
+# the narrowest phase window that the logic's calibrated taps may give
+WAKE_WINDOW = 0.35e-9
 RESET_RELEASE = 40e-9
 STEP_CYCLES = 10
+STEP_NAMES = {1: "late", -1: "early"}
+STEP_MARGIN = 200e-12
+STEP_LEAD = 1e-9
+VINT_LIMIT = 0.1e-3
+PUMP_DECKS = ["bias", "chargepump"]
 
 
 def bits(prefix, value, width):
@@ -268,54 +285,82 @@ def loop_deck_params(band, code):
     return params
 
 
-def step_run(out, corner, figures, params, found):
-    """Ten reference cycles on transistors from the probed lock voltage, with
-    FB about 300 ps behind the reference."""
+def step_run(out, corner, figures, params, found, sign):
+    """Ten reference cycles on transistors from the probed lock voltage, with VINT
+    at that voltage and FB about 300 ps behind the reference (sign 1) or ahead
+    of it (sign -1)."""
     vdd, _ = corner_values(corner)
     vctrl, frequency, fb, trials = found
+    name = STEP_NAMES[sign]
     delay = figures["refrx_delay_ps"] * 1e-12
-    first_ref = fb[0] - OFFSET
+    first_ref = fb[0] - sign * OFFSET
     tref = first_ref - delay - LVDS_EDGE / 2
-    stop = first_ref + STEP_CYCLES / FREF + LAG
+    stop = first_ref + STEP_CYCLES / FREF + STEP_MARGIN
     main = dict(params, cp_en=1, vctrl=f"{vctrl:.6f}", vint=f"{vctrl:.6f}",
                 tref=f"{tref * 1e9:.4f}n", tstop=f"{stop * 1e9:.1f}n", tstep="20p")
-    wave, minutes = timed_run("loop.sp", out / "step", corner, main, "loop_out.txt")
+    wave, minutes = timed_run("loop.sp", out / f"step_{name}", corner, main, "loop_out.txt")
     ref = edges(wave, "v(refclk)", vdd)
-    fb = edges(wave, "v(fb)", vdd)
-    out_edges = edges(wave, "v(clk_out)", vdd)
-    c1 = figures["loopfilter_c1_pf"] * 1e-12
-    c2 = figures["loopfilter_c2_pf"] * 1e-12
-    try:
-        result = correction.judge(ref, fb, out_edges, RATIO, STEP_CYCLES, wave["time"],
-                                  wave["v(vctrl)"], wave["v(vint)"], c1, c2)
-        failure = ""
-    except measure.MeasureError as exc:
-        result, failure = None, str(exc)
     time = wave["time"]
+    if ref.size < 2:
+        raise BenchError(f"ten-cycle run FB {name}: the receiver gives no reference edges")
     inside = (time >= ref[0]) & (time <= ref[min(STEP_CYCLES, ref.size - 1)])
     supply = -measure.average(time[inside], wave["i(vsupply)"][inside])
+    fb = edges(wave, "v(fb)", vdd)
     later = fb[fb > ref[0] - 0.5 / FREF]
+    # VINT against VCTRL before the pump first acts
+    mark = ref[0] - STEP_LEAD
+    apart = float(np.interp(mark, time, wave["v(vint)"]) - np.interp(mark, time, wave["v(vctrl)"]))
     return {
-        "result": result, "failure": failure, "probe_mhz": frequency / 1e6,
-        "probes": len(trials), "vctrl": vctrl, "vint": vctrl,
+        "name": name, "sign": sign, "probe_mhz": frequency / 1e6, "probes": len(trials),
+        "vctrl": vctrl, "vint": vctrl, "vint_offset": apart,
         "power_mw": supply * vdd * 1e3, "cpu_minutes": minutes, "ref_edges": ref,
+        "fb_edges": fb, "out_edges": edges(wave, "v(clk_out)", vdd), "time": time,
+        "vctrl_wave": wave["v(vctrl)"], "vint_wave": wave["v(vint)"],
         "first_fb": float(later[0]) if later.size else float("nan"),
+        "result": None, "failure": "not judged",
     }
 
 
-def model_agreement(corner, figures, first, second, band, code):
-    """The plant against the settling run and against the ten cycles on
-    transistors, each from that run's own start, with the plant's mapping offset
-    so that it runs at the transistors' frequency there. The loop bench runs no
-    pump or regulator-step bench, so the plant takes those from the committed
-    parameter set of its corner, and its ring, window, mapping and filter from
-    this run. Returns the two comparisons and, for those that could not run,
-    the reason."""
+def judge_step(step, figures, currents, static_offset):
+    """Count, sign and size of the pump's correction in every one of the ten cycles."""
+    c1 = figures["loopfilter_c1_pf"] * 1e-12
+    r = figures["loopfilter_r_kohm"] * 1e3
+    step["vctrl_cap"] = float("nan")
+    try:
+        # the charge lands on every gate and wire at VCTRL as well as on C2, so VCTRL's
+        # share is the capacitance that its relaxation toward VINT shows
+        step["vctrl_cap"] = correction.vctrl_capacitance(
+            step["time"], step["vctrl_wave"], step["vint_wave"],
+            step["ref_edges"][:STEP_CYCLES + 1], r, c1)
+        step["result"] = correction.judge(
+            step["ref_edges"], step["fb_edges"], step["out_edges"], RATIO, STEP_CYCLES,
+            step["time"], step["vctrl_wave"], step["vint_wave"], c1, step["vctrl_cap"],
+            currents, static_offset, lead=STEP_LEAD)
+        step["failure"] = ""
+    except measure.MeasureError as exc:
+        step["result"], step["failure"] = None, str(exc)
+    return step
+
+
+def model_agreement(corner, figures, first, steps, band, code):
+    """The plant against the settling run on all three measures and against each
+    ten-cycle run on the decay rate, each from that run's own start, with the
+    plant's mapping offset so that it runs at the transistors' frequency there.
+    The loop bench runs no pump or regulator-step bench of the plant's kind, so
+    the plant takes those from the committed parameter set of its corner, and
+    its ring, window, mapping and filter from this run. Returns the comparisons
+    and, for those that could not run at all, the reason."""
     params = plant_params.read(ROOT / "tests" / "cases" / f"plant_{corner}.toml")
     try:
         params.update(plant_params.measured_loop(figures, base=params))
     except ValueError as exc:
         raise BenchError(f"the model comparison: {exc}") from exc
+
+    # VCTRL carries the regulator's inputs, the pump's output and wire besides C2, so
+    # the plant takes the capacitance that the ten-cycle runs' relaxation shows there
+    measured = [step["vctrl_cap"] for step in steps if np.isfinite(step["vctrl_cap"])]
+    if measured:
+        params["filter_c2_pf"] = float(np.mean(measured)) * 1e12
 
     comparisons, failures = {}, {}
     settled = first["result"]
@@ -328,19 +373,21 @@ def model_agreement(corner, figures, first, second, band, code):
     except measure.MeasureError as exc:
         failures["settle"] = str(exc)
 
-    step = second["result"]
-    if step is None:
-        failures["step"] = f"the ten-cycle run was not judged ({second['failure']})"
-        return comparisons, failures
-    start = agreement.Start(band=band, code=code, ratio=RATIO, vctrl=second["vctrl"],
-                            vint=second["vint"], frequency=second["probe_mhz"] * 1e6,
-                            first_fb=second["first_fb"])
-    reference_edges = second["ref_edges"][:STEP_CYCLES]
-    try:
-        comparisons["step"] = agreement.compare(params, start, reference_edges, step.errors,
-                                                reference_edges)
-    except measure.MeasureError as exc:
-        failures["step"] = str(exc)
+    for step in steps:
+        name = f"step_{step['name']}"
+        if step["result"] is None:
+            failures[name] = f"the ten-cycle run was not judged ({step['failure']})"
+            continue
+        start = agreement.Start(band=band, code=code, ratio=RATIO, vctrl=step["vctrl"],
+                                vint=step["vint"], frequency=step["probe_mhz"] * 1e6,
+                                first_fb=step["first_fb"])
+        reference_edges = step["ref_edges"][:STEP_CYCLES + 1]
+        try:
+            comparisons[name] = agreement.compare(
+                params, start, reference_edges, step["result"].errors,
+                reference_edges[:STEP_CYCLES], measures=("decay",), cycles=STEP_CYCLES)
+        except measure.MeasureError as exc:
+            failures[name] = str(exc)
     return comparisons, failures
 
 
@@ -350,21 +397,32 @@ def run_loop(out, corner, figures):
     params = loop_deck_params(band, code)
     kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
 
-    # the settling run is the bench's longest chain, so the probes and the ten cycles run
-    # beside it; these start with VINT at VCTRL, where the settling runs end within 0.05 mV
+    # the settling run is the bench's longest chain, so the probes, both ten-cycle
+    # runs and the pump's own benches run beside it
     def ten_cycles():
         found = find_lock_voltage(out, corner, params, vctrl, kvco)
-        return step_run(out, corner, figures, params, found)
+        return side_by_side(*(lambda sign=sign: step_run(out, corner, figures, params, found, sign)
+                              for sign in STEP_NAMES))
 
-    first, second = side_by_side(lambda: settle(out, corner, figures, code), ten_cycles)
-    # the integrator's fit against the loaded transistor ring, through the ring's gain
-    gap_pct = 100 * (first["vctrl_end"] - second["vctrl"]) * kvco / (RATIO * FREF)
-    comparisons, failures = model_agreement(corner, figures, first, second, band, code)
+    first, steps, pump = side_by_side(lambda: settle(out, corner, figures, code), ten_cycles,
+                                      lambda: run_blocks(out, corner, PUMP_DECKS))
     settled = first["result"]
-    step = second["result"]
-    locked = settled.locked and step is not None and step.passed
+    try:
+        currents = correction.pump_currents(pump, code)
+    except FigureError as exc:
+        raise BenchError(f"pump current: {exc}") from exc
+    for step in steps:
+        judge_step(step, figures, currents, settled.static_offset_ps * 1e-12)
+    late = steps[0]
+    # the integrator's fit against the loaded transistor ring, through the ring's gain
+    gap_pct = 100 * (first["vctrl_end"] - late["vctrl"]) * kvco / (RATIO * FREF)
+    comparisons, failures = model_agreement(corner, figures, first, steps, band, code)
+    balanced = all(abs(step["vint_offset"]) <= VINT_LIMIT for step in steps)
+    held = all(step["result"] is not None and step["result"].passed for step in steps)
+    locked = settled.locked and held and balanced
     summary = {
         "band": band, "pump_code": code, "locked": int(locked),
+        "pump_up_ua": currents[0] * 1e6, "pump_down_ua": currents[1] * 1e6,
         "settle": {"locked": int(settled.locked), "initial_error_ps": settled.initial_error_ps,
                    "final_error_ps": settled.final_error_ps, "settle_ns": settled.settle_ns,
                    "hold_cycles": settled.hold_cycles,
@@ -374,24 +432,35 @@ def run_loop(out, corner, figures):
                    "cpu_minutes": first["cpu_minutes"], "stop_ns": first["stop_ns"],
                    "errors_ps": list(settled.errors * 1e12),
                    "times_ns": list(settled.times * 1e9)},
-        "step": {"probe_mhz": second["probe_mhz"], "probes": second["probes"],
-                 "vctrl": second["vctrl"], "power_mw": second["power_mw"],
-                 "cpu_minutes": second["cpu_minutes"], "failure": second["failure"]},
         "vctrl_gap_pct": gap_pct,
     }
-    if step is not None:
-        summary["step"].update({"errors_ps": list(step.errors * 1e12),
-                                "charges_fc": list(step.charges * 1e15),
-                                "counts": [int(c) for c in step.counts],
-                                "count_ok": step.count_ok, "sign_ok": step.sign_ok})
+    for step in steps:
+        record = {"probe_mhz": step["probe_mhz"], "probes": step["probes"],
+                  "vctrl": step["vctrl"], "vint_offset_mv": step["vint_offset"] * 1e3,
+                  "vctrl_cap_pf": step["vctrl_cap"] * 1e12,
+                  "power_mw": step["power_mw"], "cpu_minutes": step["cpu_minutes"],
+                  "failure": step["failure"]}
+        result = step["result"]
+        if result is not None:
+            record.update({"errors_ps": list(result.errors * 1e12),
+                           "charges_fc": list(result.charges * 1e15),
+                           "expected_fc": list(result.expected * 1e15),
+                           "counts": [int(c) for c in result.counts],
+                           "count_ok": result.count_ok, "sign_ok": result.sign_ok,
+                           "size_ok": result.size_ok})
+        summary[f"step_{step['name']}"] = record
+    # the plots take the run from FB late as the ten cycles
+    summary["step"] = summary["step_late"]
     summary["model"] = {name: {"mapping_offset_pct": item.mapping_offset_pct,
-                               "decay": item.decay, "plant_decay": item.plant_decay,
+                               "start_error_ps": item.start_error * 1e12,
                                "error_pct": item.error_pct,
+                               "measures": {key: vars(value) for key, value in item.measures.items()},
+                               "failures": item.failures,
                                "plant_errors_ps": list(item.plant_errors * 1e12),
                                "plant_times_ns": list(item.plant_times * 1e9)}
                         for name, item in comparisons.items()}
     summary["model"]["failures"] = failures
-    (out / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+    (out / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
     print(f"loop_band = {band}")
     print(f"loop_pump_code = {code}")
@@ -409,41 +478,73 @@ def run_loop(out, corner, figures):
     if not settled.locked:
         print(f"loop settling run not locked: {settled.reason}", file=sys.stderr)
     print(f"loop_settle_cpu_min = {first['cpu_minutes']:.2f}")
-    print(f"loop_step_probe_mhz = {second['probe_mhz']:.4f}")
-    print(f"loop_step_vctrl_v = {second['vctrl']:.5f}")
     print(f"loop_settle_vint_offset_mv = {first['vint_offset'] * 1e3:.4f}")
+    # the pump bench's currents at the pump code, scaled to the bias cell's IBCP
+    print(f"loop_pump_up_ua = {currents[0] * 1e6:.3f}")
+    print(f"loop_pump_down_ua = {currents[1] * 1e6:.3f}")
+    print(f"loop_step_probe_mhz = {late['probe_mhz']:.4f}")
+    print(f"loop_step_vctrl_v = {late['vctrl']:.5f}")
     # printed only, like the plant's mapping offset
     print(f"loop_vctrl_gap_pct = {gap_pct:.3f}")
-    if step is None:
-        print(f"loop step run not judged: {second['failure']}", file=sys.stderr)
-    else:
-        print(f"loop_step_initial_error_ps = {step.errors[0] * 1e12:.1f}")
-        print(f"loop_step_final_error_ps = {step.errors[-1] * 1e12:.1f}")
-        print(f"loop_step_count_ok = {int(step.count_ok)}")
-        print(f"loop_step_sign_ok = {int(step.sign_ok)}")
-    print(f"loop_step_cpu_min = {second['cpu_minutes']:.2f}")
-    print(f"locked = {int(locked)}")
-    # the mapping offset is only printed, its 0.2 % is not a row
-    for name, prefix in (("settle", "loop_model"), ("step", "loop_model_step")):
-        if name in comparisons:
-            item = comparisons[name]
-            print(f"{prefix}_mapping_offset_pct = {item.mapping_offset_pct:.3f}")
-            print(f"loop_model_{name}_decay = {item.decay:.4f}")
-            print(f"loop_model_{name}_plant_decay = {item.plant_decay:.4f}")
-            print(f"loop_model_{name}_error_pct = {item.error_pct:.2f}")
-        else:
-            print(f"model comparison with the {name} run failed: {failures[name]}",
+    for step in steps:
+        prefix = f"loop_step_{step['name']}"
+        print(f"{prefix}_vint_offset_mv = {step['vint_offset'] * 1e3:.4f}")
+        print(f"{prefix}_vctrl_cap_pf = {step['vctrl_cap'] * 1e12:.3f}")
+        result = step["result"]
+        if result is None:
+            print(f"ten-cycle run FB {step['name']} not judged: {step['failure']}",
                   file=sys.stderr)
-    if not failures:
+        else:
+            for cycle in range(result.cycles):
+                print(f"ten-cycle run FB {step['name']}, cycle {cycle}: "
+                      f"{result.counts[cycle]} output cycles, error "
+                      f"{result.errors[cycle] * 1e12:.1f} ps, charge "
+                      f"{result.charges[cycle] * 1e15:.3f} fC against "
+                      f"{result.expected[cycle] * 1e15:.3f} fC")
+            sizes = result.size_errors
+            worst = np.nanmax(np.abs(sizes)) if np.any(np.isfinite(sizes)) else float("nan")
+            print(f"{prefix}_initial_error_ps = {result.errors[0] * 1e12:.1f}")
+            print(f"{prefix}_final_error_ps = {result.errors[-1] * 1e12:.1f}")
+            print(f"{prefix}_count_ok = {int(result.count_ok)}")
+            print(f"{prefix}_sign_ok = {int(result.sign_ok)}")
+            print(f"{prefix}_size_ok = {int(result.size_ok)}")
+            print(f"{prefix}_size_error_pct = {100 * worst:.1f}")
+        print(f"{prefix}_cpu_min = {step['cpu_minutes']:.2f}")
+    print(f"loop_step_held = {int(held and balanced)}")
+    print(f"locked = {int(locked)}")
+
+    # the mapping offset is only printed, its 0.2 % is not a row
+    for name, item in comparisons.items():
+        prefix = f"loop_model_{name}"
+        print(f"{prefix}_mapping_offset_pct = {item.mapping_offset_pct:.3f}")
+        for key, value in item.measures.items():
+            print(f"{prefix}_{key}_pct = {value.pct:.2f}")
+            if key == "decay":
+                print(f"{prefix}_decay_ratio = {value.run:.4f}")
+            if key == "tail":
+                print(f"{prefix}_tail_run_ns = {value.run * 1e9:.1f}")
+                print(f"{prefix}_tail_plant_ns = {value.plant * 1e9:.1f}")
+                # the start error at which this tail fit's standard error would reach its limit
+                least = abs(item.start_error) * value.spread / agreement.FIT_LIMIT
+                print(f"loop_model_tail_least_start_ps = {least * 1e12:.0f}")
+            if key != "gap":
+                print(f"{prefix}_{key}_spread_pct = {100 * value.spread:.2f}")
+        for key, reason in item.failures.items():
+            print(f"model comparison with the {name} run, {key}: {reason}", file=sys.stderr)
+    for name, reason in failures.items():
+        print(f"model comparison with the {name} run failed: {reason}", file=sys.stderr)
+    judged = len(comparisons) == 1 + len(steps) and not failures
+    if judged and all(not item.failures for item in comparisons.values()):
         print(f"model_error_pct = {max(item.error_pct for item in comparisons.values()):.2f}")
+
     # the spur row is judged on the settling run's held cycles only
     if settled.locked:
         print(f"spur_dbc = {first['spur_dbc']:.1f}")
     # the logic's share from its routed netlist over the logic bench's locked case
     logic_mw = logic_power(corner)
-    print(f"loop_power_blocks_mw = {second['power_mw']:.3f}")
+    print(f"loop_power_blocks_mw = {late['power_mw']:.3f}")
     print(f"loop_logic_power_mw = {logic_mw:.3g}")
-    print(f"power_mw = {second['power_mw'] + logic_mw:.3f}")
+    print(f"power_mw = {late['power_mw'] + logic_mw:.3f}")
     return summary
 
 
@@ -492,6 +593,93 @@ def run_full(out, corner, figures):
     if not result.locked:
         print(f"full settling run not locked: {result.reason}", file=sys.stderr)
     return summary
+
+
+def wake_code(figures, vctrl):
+    """The code that standby keeps for VCTRL, less the logic's closure trim:
+    the nearest of the DAC's 64 steps across the window, as the loop-back leaves
+    it, and one or two steps off where the calibrated segment's FB count spread
+    over 256 cycles is small."""
+    vwl, vmid, vwh = taps(figures)
+    code = int(np.clip(round((vctrl - vwl) / ((vwh - vwl) / 64)), 0, 63))
+    band, _ = lock_band(figures)
+    low, mid, high = (need(figures, f"vco_f_b{band}_{point}_mhz") for point in ("vwl", "mid", "vwh"))
+    lower, upper = (low, mid) if vctrl < vmid else (mid, high)
+    spread = (upper - lower) * 1e6 / RATIO * WAKE_COUNT_CYCLES / FREF
+    trim = 2 if spread < WAKE_TRIM[1] else 1 if spread < WAKE_TRIM[0] else 0
+    return max(0, code - trim), code, spread
+
+
+def run_wakes(out, corner, figures):
+    """Wake runs from VINT at 0 V and at VWH side by side, with the code that
+    standby keeps for the probed lock voltage."""
+    band, vctrl = lock_band(figures)
+    code = pump_code(figures)
+    kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
+    vctrl, _, _, _ = find_lock_voltage(out, corner, loop_deck_params(band, code), vctrl, kvco)
+    return side_by_side(*(lambda start=start: run_wake(out, corner, figures, start, vctrl)
+                          for start in (0.0, taps(figures)[2])))
+
+
+def run_wake(out, corner, figures, start, vctrl):
+    """The loop on transistors from standby through WAKE at the logic's own timing,
+    VINT and VCTRL left at `start` by the standby, to the lock detector's lock."""
+    vdd, _ = corner_values(corner)
+    band, _ = lock_band(figures)
+    code = pump_code(figures)
+    dac, stored, spread = wake_code(figures, vctrl)
+    boosted = min(31, code + code // 2)
+    params = dict(bits("b", band, 3), **bits("i", code, 5), **bits("j", boosted, 5),
+                  **bits("c", dac, 6), **NSEL)
+    edge = 200e-12
+    late = 1.0
+    times = {"twake": WAKE_AT, "tdrive": late, "tclose": late + 1e-9, "tback": late + 2e-9}
+    times["tref"] = WAKE_AT - LVDS_EDGE / 2 - 7e-9
+
+    def deck(name, stop):
+        timing = {key: f"{value * 1e9:.4f}n" for key, value in times.items()}
+        timing.update({f"{key}_end": f"{(value + edge) * 1e9:.4f}n" for key, value in times.items()
+                       if key != "tref"})
+        settings = dict(params, **timing, vstart=f"{start:.4f}", tstep="20p",
+                        tstop=f"{stop * 1e9:.0f}n")
+        return timed_run("wake_loop.sp", out / f"wake_{start:.2f}" / name, corner, settings,
+                         "wake_loop_out.txt", timeout=4 * 3600)
+
+    # first clean REFCLK edge, then the logic's edges counted from it
+    wave, first_minutes = deck("start", WAKE_AT + WAKE_FIRST_RUN)
+    ref = edges(wave, "v(refclk)", vdd)
+    ref = ref[ref > WAKE_AT]
+    if ref.size < 2:
+        raise BenchError(f"wake from {start:.2f} V: REFCLK does not start within "
+                         f"{WAKE_FIRST_RUN * 1e9:.0f} ns")
+    first = float(ref[0])
+    at = {name: first + (count - 1) / FREF + WAKE_LOGIC_DELAY
+          for name, count in WAKE_EDGES.items()}
+    times.update({"tdrive": at["drive"], "tclose": at["close"], "tback": at["back"]})
+    wave, minutes = deck("run", WAKE_AT + WAKE_RUN)
+    ref = edges(wave, "v(refclk)", vdd)
+    fb = edges(wave, "v(fb)", vdd)
+    locked_at = lock.detector_lock(ref, fb, WAKE_WINDOW, start=at["close"])
+    closure = np.searchsorted(wave["time"], at["close"])
+    vwl, _, vwh = taps(figures)
+    vint_error = float(wave["v(vint)"][closure]) - (vwl + dac * (vwh - vwl) / 64)
+    name = "wake_full_0v" if start == 0 else "wake_full_vwh"
+    print(f"{name}_refclk_first_ns = {(first - WAKE_AT) * 1e9:.1f}")
+    print(f"{name}_close_ns = {(at['close'] - WAKE_AT) * 1e9:.1f}")
+    print(f"{name}_code = {stored}")
+    print(f"{name}_precharge_code = {dac}")
+    print(f"{name}_spread = {spread:.1f}")
+    print(f"{name}_vint_close_error_mv = {vint_error * 1e3:.2f}")
+    print(f"{name}_pump_code = {code}")
+    print(f"{name}_cpu_min = {first_minutes + minutes:.2f}")
+    if locked_at is None:
+        print(f"{name}_locked = 0")
+        print(f"wake from {start:.2f} V: no lock within {WAKE_RUN * 1e6:.1f} us of WAKE",
+              file=sys.stderr)
+        return None
+    print(f"{name}_locked = 1")
+    print(f"{name}_lock_us = {(locked_at - WAKE_AT) * 1e6:.4f}")
+    return locked_at - WAKE_AT
 
 
 def run_model(out, corner, figures, sample=None):
@@ -569,7 +757,7 @@ def run_jitter(figures, point):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["blocks", "loop", "full"])
+    parser.add_argument("mode", choices=["blocks", "loop", "full", "wake"])
     parser.add_argument("--corner", default="tt_025C_1v80")
     args = parser.parse_args()
     corner = current_corner(args.corner)
@@ -608,6 +796,8 @@ def main():
         run_loop(out, corner, figures)
     elif args.mode == "full":
         run_full(out, corner, figures)
+    elif args.mode == "wake":
+        run_wakes(out, corner, figures)
     return 0
 
 

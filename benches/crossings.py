@@ -37,7 +37,7 @@ CROSSINGS = [
 BLOCKS = {
     "bias": ("bias", [], [
         ("bias_ibcp_ua", 7.5, 12.5), ("bias_ibreg_ua", 7.5, 12.5), ("bias_ibmon_ua", 7.5, 12.5),
-        ("bias_ramp_ua", 7.5, None), ("bias_off_ua", None, 0.1)]),
+        ("bias_ramp_ua", 7.5, None), ("bias_standby_ua", None, 60)]),
     "refrx": ("refrx", [], [
         ("refrx_duty_pct", 45, 55), ("refrx_duty_cm10_pct", 45, 55),
         ("refrx_duty_cm14_pct", 45, 55)]),

@@ -1,10 +1,16 @@
 monitor: string taps, dac steps, comparator trip points and power
 .include corner.spice
 
-* supplies and bias sink
+* supplies, the monitor's behind an ammeter
 VDD vdd 0 {vdd}
 VDRV drv 0 {vdd}
-IB ib 0 10u
+VMON vdd vddmon 0
+
+* bias cell on the monitor's enable, its other outputs loaded by their consumers' diodes
+XB en ibcp ibreg ib vdd 0 bias
+XLCP ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLREG ibreg ibreg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+Cib ib 0 20f $ wire
 
 * clock through two inverters
 VCLK clksrc 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
@@ -14,8 +20,8 @@ XI3 clk clkmid drv drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XI4 clk clkmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cclk clk 0 10f $ wire
 
-* controls
-VEN en 0 {vdd}
+* controls, the monitor woken from standby at 2 ns
+VEN en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd})
 VDRIVE drive 0 0
 VSAR sar 0 pwl(0 0 135.9n 0 136n {vdd})
 VC0 code0 0 0
@@ -30,7 +36,7 @@ VINT vint 0 pwl(0 1.05 1u 1.05)
 RF vint vctrl 12k
 XC2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
-X1 vctrl vint clk code0 code1 code2 code3 code4 code5 sar drive en ib hi lo vdd 0 monitor
+X1 vctrl vint clk code0 code1 code2 code3 code4 code5 sar drive en ib hi lo vddmon 0 monitor
 
 * synchroniser loads
 XF1 clk hi 0 0 drv drv qhi sky130_fd_sc_hd__dfxtp_1
@@ -115,14 +121,12 @@ echo "monitor_lsb_mv = $&lsb_mv"
 echo "monitor_dnl_lsb = $dnl"
 echo "monitor_decoder_err_mv = $&decoder_mv"
 
-* standby leakage, bias off as well
+* standby, with the bias line and the string left running
 alter ven dc = 0
-alter ib dc = 0
 op
-let off_ua = -1e6 * i(vdd)
-echo "monitor_off_current_ua = $&off_ua"
+let standby_ua = 1e6 * i(vmon)
+echo "monitor_standby_ua = $&standby_ua"
 alter ven dc = $supply
-alter ib dc = 10u
 
 * lo against vwl, then sar at code 63 and hi against vwh on one ramp
 let bits = 0
@@ -166,7 +170,7 @@ set lo_from = "$&t1"
 set lo_to = "$&sar_on"
 set hi_from = "$&t6"
 set hi_to = "$&t9"
-save v(clk) v(vctrl) v(vint) v(hi) v(lo) v(x1.vwl) v(x1.vwh) v(x1.dac) i(vdd)
+save v(clk) v(vctrl) v(vint) v(hi) v(lo) v(x1.vwl) v(x1.vwh) v(x1.dac) i(vmon)
 tran 200p $stop
 let half = $supply / 2
 let tenth = $supply / 10
@@ -181,7 +185,7 @@ let sar_start = -1
 let hi_start = -1
 meas tran clock_time when v(clk)=half rise=1
 meas tran clock_rise trig v(clk) val=tenth rise=1 targ v(clk) val=ninety rise=1
-meas tran current avg i(vdd) from=20n to=130n
+meas tran current avg i(vmon) from=20n to=130n
 meas tran lo_start find v(lo) at=$lo_from
 meas tran lo_time when v(lo)=half fall=1 td=$lo_from
 meas tran lo_trip find v(vctrl) at=lo_time
@@ -223,7 +227,7 @@ let sar_offset_mv = 1000 * (sar_trip - sar_ref)
 let hi_trip_mv = 1000 * hi_trip
 let lo_trip_mv = 1000 * lo_trip
 let kick_mv = 1000 * (kick_max - kick_min)
-let power_mw = -1000 * current * $supply
+let power_mw = 1000 * current * $supply
 echo "monitor_hi_offset_mv = $&hi_offset_mv"
 echo "monitor_lo_offset_mv = $&lo_offset_mv"
 echo "monitor_sar_offset_mv = $&sar_offset_mv"

@@ -7,7 +7,7 @@
 + VCTRL VINT VDD VSS
 
 * reference and bias
-* the bias follows the receiver enable: both stay on until the last block is off
+* the bias cell's core and IBMON run in standby, and IBCP and IBREG follow the receiver enable
 xbias RX_EN IBCP IBREG IBMON VDD VSS bias
 xrefrx REFP REFN RX_EN REFCLK VDD VSS refrx
 

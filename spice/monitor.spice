@@ -72,14 +72,15 @@ XM30 out latchb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 .subckt monitor VCTRL VINT CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SAR DRIVE EN IB HI LO VDD VSS
 * enables
+* ngspice names are case-blind, so the internal AND of DRIVE and EN must not be called drive
 XE1 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE2 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XE3 driveb DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE4 driveb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE5 driveb DRIVE stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE6 stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XE7 drive driveb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XE8 drive driveb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XE7 driveon driveb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE8 driveon driveb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XE9 sarb SAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE10 sarb SAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -106,12 +107,12 @@ XD11 code5b CODE5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 XD12 code5b CODE5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias input
-XB1 IB EN bias VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2 bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ long for a low vdd coefficient of the string current
-XB3 bias EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IB, the string and the buffer's bias run through standby, because the line and the
+* string settle in microseconds and the precharge starts about 0.22 us after wake
+XB2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ long for a low vdd coefficient of the string current
 
 * string current
-XS1 VWH bias VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XS1 VWH IB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * resistor string
 XS2 VWL tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 VSS monitor_string8
@@ -141,31 +142,33 @@ XT8 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 CODE0 code0b CODE1 code1b CO
 XT9 group0 group1 group2 group3 group4 group5 group6 group7 CODE3 code3b CODE4 code4b CODE5 code5b DAC VWH monitor_mux8
 
 * comparators
-XP1 preamp bias VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XP2 preamp preamp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* The tails mirror the buffer's nbias diode and stay on in standby with the clock stopped.
+* Turned on at wake, the input pairs' gate charge pulled VWH and VWL about 6 mV down,
+* and the string took over 200 ns to recover.
 XL1 VWL DAC SAR sarb LOREF VWH monitor_mux2
-XH1 VCTRL VWH clock enb preamp HI VDD VSS monitor_comparator
-XL2 LOREF VCTRL clock enb preamp LO VDD VSS monitor_comparator
+XH1 VCTRL VWH clock enb nbias HI VDD VSS monitor_comparator
+XL2 LOREF VCTRL clock enb nbias LO VDD VSS monitor_comparator
 
 * buffer bias
-XA1 cascoden bias VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ left running so that drive edges never disturb the string current
+XA1 cascoden IB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ left running so that drive edges never disturb the string current
 XR5 cascoden nbias VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 0.3 V of cascode headroom at 10 uA
 XA2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA3 cascodep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA3 cascodeon nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA3S cascodep EN cascodeon VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the cascode branch alone is off in standby, it starts in about 150 ns and is not on IB
 XR6 diodep cascodep VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XA4 diodep diodep VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * buffer input stage
 XA5 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-XA6 common drive tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA6 common driveon tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA7 left DAC common VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide for tail headroom at the lowest tap
 XA8 right VINT common VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XA9 left cascodep leftc VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XA10 leftc left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XA11 right cascodep rightc VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XA12 rightc right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XA13 left drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA14 right drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA13 left driveon VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA14 right driveon VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink mirror
 XA15 copyc right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58

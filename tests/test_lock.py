@@ -301,3 +301,44 @@ def test_tail_fit_rejects_garbled_errors():
         measure.exponential_tail(times[:50], np.full(60, 6e-12), 60)
     with pytest.raises(measure.MeasureError):
         measure.exponential_tail(times[::-1], np.full(60, 6e-12), 60)
+
+
+def detector_run(errors, period=10e-9, first=50e-9):
+    ref = first + period * np.arange(len(errors))
+    return ref, ref + np.asarray(errors)
+
+
+def test_the_detector_locks_on_the_thirty_second_edge_inside_the_window():
+    errors = [900e-12] * 10 + [300e-12] * 40
+    ref, fb = detector_run(errors)
+    found = lock.detector_lock(ref, fb, 350e-12, start=ref[0])
+    assert round(found * 1e12) == round(ref[10 + 31] * 1e12)
+
+
+def test_the_warm_up_edges_do_not_count():
+    ref, fb = detector_run([0.0] * 40)
+    found = lock.detector_lock(ref, fb, 350e-12, start=ref[0])
+    assert round(found * 1e12) == round(ref[4 + 31] * 1e12)
+
+
+def test_one_miss_restarts_the_run_and_late_and_early_count_alike():
+    errors = [100e-12] * 20 + [-400e-12] + [-100e-12] * 40
+    ref, fb = detector_run(errors)
+    found = lock.detector_lock(ref, fb, 350e-12, start=ref[0])
+    assert round(found * 1e12) == round(ref[21 + 31] * 1e12)
+    mirrored = lock.detector_lock(ref, ref - (fb - ref), 350e-12, start=ref[0])
+    assert round(mirrored * 1e12) == round(found * 1e12)
+
+
+def test_a_missing_feedback_edge_breaks_the_run():
+    ref, fb = detector_run([0.0] * 80)
+    fb = np.delete(fb, 30)
+    found = lock.detector_lock(ref, fb, 350e-12, start=ref[0])
+    assert round(found * 1e12) == round(ref[31 + 31] * 1e12)
+
+
+def test_no_lock_when_the_error_never_enters_or_the_run_is_short():
+    ref, fb = detector_run([500e-12] * 60)
+    assert lock.detector_lock(ref, fb, 350e-12, start=ref[0]) is None
+    ref, fb = detector_run([0.0] * 20)
+    assert lock.detector_lock(ref, fb, 350e-12, start=ref[0]) is None

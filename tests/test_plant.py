@@ -453,8 +453,7 @@ def plan_figures():
                         f"vco_f_b{band}_vwh_mhz": 1.2 * mid})
     figures.update(monitor_bias_vwl_mv=850.0, monitor_bias_vmid_mv=1050.0, monitor_bias_vwh_mv=1250.0,
                    vco_vreg_vwl_mv=1150.0, vco_vreg_mid_mv=1250.0, vco_vreg_vwh_mv=1350.0,
-                   vco_reg_bw_mhz=30.0, vco_reg_peaking_db=1.0, vco_drift_pct=2.0,
-                   vco_wake_vreg_error_mv=0.4)
+                   vco_reg_bw_mhz=30.0, vco_reg_peaking_db=1.0, vco_drift_pct=2.0)
     for code in plant_params.PUMP_CODES:
         figures[f"chargepump_iup_{code}_1050_ua"] = 1.01 * code + 0.1
         figures[f"chargepump_idn_{code}_1050_ua"] = 0.99 * code + 0.1
@@ -466,10 +465,12 @@ def plan_figures():
                    divider_delay_ps=300.0, divider_reset_clear_ps=700.0, monitor_tap0_mv=800.0,
                    monitor_lsb_mv=6.0, monitor_vwh_mv=1184.0, monitor_hi_offset_mv=1.0,
                    monitor_lo_offset_mv=2.0, monitor_sar_offset_mv=3.0, monitor_hi_delay_ns=0.4,
-                   monitor_lo_delay_ns=0.5, monitor_precharge_target_mv=1100.0,
-                   monitor_precharge_err_mv=-1.0, monitor_precharge_settle_ns=200.0,
-                   monitor_precharge_peak_ua=700.0, monitor_release_step_mv=3.0,
-                   bias_start_ns=100.0, refrx_start_ns=40.0, refrx_first_high_ns=5.0)
+                   monitor_lo_delay_ns=0.5, monitor_precharge_peak_ua=700.0,
+                   monitor_release_step_mv=3.0, refrx_first_high_ns=5.0,
+                   wake_refclk_first_ns=45.0, wake_pump_ready_ns=480.0,
+                   wake_precharge_target_mv=1100.0, wake_precharge_settle_ns=200.0,
+                   wake_vint_error_mv=-1.0, wake_vwh_vint_error_mv=1.5,
+                   wake_vreg_error_mv=1.4, wake_vctrl_error_mv=2.0)
     return figures
 
 
@@ -482,12 +483,47 @@ def test_parameters_of_plan_figures_have_known_values():
     assert params["pump_offset_ua"] == pytest.approx(0.1, rel=1e-9, abs=0)
     assert params["pump_up_down_ratio"] == pytest.approx(10.2 / 10.0, rel=1e-12, abs=0)
     assert params["pump_bias_scale"] == pytest.approx(0.9, rel=1e-12, abs=0)
-    assert params["buffer_bias_scale"] == pytest.approx(1.1, rel=1e-12, abs=0)
+    assert params["buffer_bias_scale"] == 1.0
     assert params["dac_tap0_mv"] == 850.0
     assert params["dac_lsb_mv"] == pytest.approx(6.25, rel=1e-12, abs=0)
-    assert params["refclk_delay_ns"] == pytest.approx(140.0, rel=1e-12, abs=0)
+    assert params["refclk_delay_ns"] == 45.0
     assert params["transfer_code"] == 10 and params["divider_start_edges"] == 3
     assert params["temperature_c"] == 25.0
+
+
+def test_wake_figures_set_the_precharge_closure_and_start():
+    params = plant_params.from_figures(plan_figures(), CORNER)
+    # regulator slope over the window is 200 mV over 400 mV
+    assert params["regulator_closure_error_mv"] == pytest.approx(1.4 - 0.5 * 2.0, rel=1e-12, abs=0)
+    assert params["pump_mirror_settle_ns"] == 480.0
+    assert params["buffer_error_mv"] == -1.0
+    assert params["precharge_settle_ns"] == 200.0
+    assert params["precharge_error_high_mv"] == 1.5
+
+
+def test_closure_error_follows_the_sign_and_size_of_the_vctrl_error():
+    figures = plan_figures()
+    base = plant_params.from_figures(figures, CORNER)["regulator_closure_error_mv"]
+    swapped = plant_params.from_figures(dict(figures, wake_vctrl_error_mv=-2.0), CORNER)
+    doubled = plant_params.from_figures(dict(figures, wake_vreg_error_mv=2.8,
+                                             wake_vctrl_error_mv=4.0), CORNER)
+    assert swapped["regulator_closure_error_mv"] == pytest.approx(2.4, rel=1e-12, abs=0)
+    assert doubled["regulator_closure_error_mv"] == pytest.approx(2 * base, rel=1e-12, abs=0)
+
+
+def test_slower_precharge_on_the_wake_bench_lowers_the_buffer_gm():
+    figures = plan_figures()
+    fast = plant_params.from_figures(figures, CORNER)["buffer_gm_ms"]
+    slow = plant_params.from_figures(dict(figures, wake_precharge_settle_ns=400.0),
+                                     CORNER)["buffer_gm_ms"]
+    assert slow < fast
+
+
+@pytest.mark.parametrize("name", ["wake_pump_ready_ns", "wake_refclk_first_ns",
+                                  "wake_precharge_settle_ns"])
+def test_a_wake_time_that_is_not_positive_is_an_error(name):
+    with pytest.raises(ValueError, match=name):
+        plant_params.from_figures(dict(plan_figures(), **{name: 0.0}), CORNER)
 
 
 def test_buffer_fit_returns_the_transconductance_that_made_its_settle_time():
@@ -553,10 +589,11 @@ def lock_point(params, target_mhz):
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt_025C_1v80", marks=pytest.mark.xfail(strict=True, reason=(
-        "the loop's slow pole of about 730 ns carries part of the 3.3 ns start error, and "
-        "3.4 us after release 2.1 ps of it is still to come, against 2 ps"))),
-    "ss_105C_1v71",
+    "tt_025C_1v80",
+    pytest.param("ss_105C_1v71", marks=pytest.mark.xfail(strict=True, reason=(
+        "the wake bench from VINT at 0 V leaves the extracted regulator's VR0 13.4 mV and "
+        "VMID 11.6 mV low at closure, so the plant holds VREG 7.2 mV low and 22.8 ps of "
+        "the start error is still to come 3 us after release, against 2 ps"))),
     "ff_n40C_1v89",
 ])
 def test_closed_loop_settles_within_three_microseconds(corner):

@@ -94,3 +94,21 @@ def cycle_counts(marks, out_edges, ratio):
     nearest = out[np.argmin(np.abs(out - marks[0]))]
     shift = (nearest - marks[0] + 0.5 * step) % step - step
     return measure.cycles_between(out, marks + shift)
+
+
+def detector_lock(ref_edges, fb_edges, window, start, warmup=4, run=32):
+    """The reference edge at which kirlock_ctrl's lock detector would assert lock
+    after `start`: past `warmup` edges, the last of `run` consecutive reference
+    edges that each have one FB edge within `window` of them. None if no such run."""
+    ref = np.asarray(ref_edges, dtype=float)
+    ref = ref[ref >= start][warmup:]
+    if ref.size < run:
+        return None
+    fb = np.sort(np.asarray(fb_edges, dtype=float))
+    count = 0
+    for edge in ref:
+        near = np.count_nonzero(np.abs(fb - edge) <= window)
+        count = count + 1 if near == 1 else 0
+        if count == run:
+            return float(edge)
+    return None

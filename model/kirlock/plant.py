@@ -11,17 +11,25 @@ MAX_STEP = 0.5e-9
 
 
 class Plant:
-    """pump_scale multiplies every pump current, and mapping_offset (V) is added to
-    VREG's static mapping, so that the plant can be set against a transistor run."""
+    """pump_scale, resistor_scale and c1_scale multiply the pump currents, the
+    filter resistor and C1, and mapping_offset (V) is added to VREG's static
+    mapping, so that the plant can be set against a transistor run."""
 
-    def __init__(self, params, temperature_c=None, pump_scale=1.0, mapping_offset=0.0):
+    def __init__(self, params, temperature_c=None, pump_scale=1.0, mapping_offset=0.0,
+                 resistor_scale=1.0, c1_scale=1.0):
         try:
             self._load(params)
         except KeyError as exc:
             raise ValueError(f"plant parameters have no {exc.args[0]}") from exc
-        if not pump_scale > 0:
-            raise ValueError(f"pump scale must be positive, not {pump_scale}")
+        for name, scale in (("pump", pump_scale), ("resistor", resistor_scale),
+                            ("C1", c1_scale)):
+            if not scale > 0:
+                raise ValueError(f"{name} scale must be positive, not {scale}")
         self._bias_scale *= pump_scale
+        self._r *= resistor_scale
+        self._c1 *= c1_scale
+        self._c = self._c1 + self._c2
+        self._tau_filter = self._r * self._c1 * self._c2 / self._c
         self.mapping_offset = float(mapping_offset)
         self.temperature_c = (self.corner_temperature_c if temperature_c is None
                               else float(temperature_c))

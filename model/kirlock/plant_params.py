@@ -23,10 +23,8 @@ CORNERS = {
     "ff_n40C_1v89": {"name": "ff_n40C_1v89", "process": "ff", "vdd": 1.89, "temp": -40.0},
 }
 
-# ideal sink of the chargepump, pump_transfer, monitor and monitor_precharge decks
+# ideal sink of the chargepump and pump_transfer decks
 BENCH_BIAS_UA = 10.0
-# pump mirrors reaching their current after rx_en rises, scratch run at tt outside CI (0.6 to 0.8 us)
-PUMP_MIRROR_SETTLE_NS = 700.0
 # floor of the band curves' linear extension, a model limit rather than a circuit figure
 RING_FLOOR_MHZ = 10.0
 
@@ -40,9 +38,9 @@ FIGURES = (
     [f"vco_f_b{band}_{point}_mhz" for band in range(BANDS) for point in ("vwl", "mid", "vwh")]
     + [f"monitor_bias_{point}_mv" for point in ("vwl", "vmid", "vwh")]
     + [f"vco_vreg_{point}_mv" for point in ("vwl", "mid", "vwh")]
-    + ["vco_reg_bw_mhz", "vco_reg_peaking_db", "vco_drift_pct", "vco_wake_vreg_error_mv"]
+    + ["vco_reg_bw_mhz", "vco_reg_peaking_db", "vco_drift_pct"]
     + [f"chargepump_{way}_{code}_1050_ua" for code in PUMP_CODES for way in ("iup", "idn")]
-    + ["chargepump_leak_off_na", "bias_ibcp_ua", "bias_ibmon_ua"]
+    + ["chargepump_leak_off_na", "bias_ibcp_ua"]
     + [f"pump_q_{name}_fc" for name in TRANSFER_NAMES]
     + ["vco_pump_code", "pfd_reset_pulse_ps"]
     + ["loopfilter_r_kohm", "loopfilter_c1_pf", "loopfilter_c2_pf"]
@@ -50,9 +48,10 @@ FIGURES = (
     + ["monitor_tap0_mv", "monitor_lsb_mv", "monitor_vwh_mv"]
     + ["monitor_hi_offset_mv", "monitor_lo_offset_mv", "monitor_sar_offset_mv"]
     + ["monitor_hi_delay_ns", "monitor_lo_delay_ns"]
-    + ["monitor_precharge_target_mv", "monitor_precharge_err_mv", "monitor_precharge_settle_ns",
-       "monitor_precharge_peak_ua", "monitor_release_step_mv"]
-    + ["bias_start_ns", "refrx_start_ns", "refrx_first_high_ns"]
+    + ["monitor_precharge_peak_ua", "monitor_release_step_mv", "refrx_first_high_ns"]
+    + ["wake_refclk_first_ns", "wake_pump_ready_ns", "wake_precharge_target_mv",
+       "wake_precharge_settle_ns", "wake_vint_error_mv", "wake_vwh_vint_error_mv",
+       "wake_vreg_error_mv", "wake_vctrl_error_mv"]
 )
 
 # samples of the mismatch runs may replace only figures of these benches
@@ -92,7 +91,7 @@ def from_figures(figures, corner, overrides=None):
     params.update(_mapping(figure))
     params["regulator_bandwidth_mhz"] = _positive("vco_reg_bw_mhz", figure("vco_reg_bw_mhz"))
     params["regulator_peaking_db"] = max(0.0, figure("vco_reg_peaking_db"))
-    params["regulator_closure_error_mv"] = figure("vco_wake_vreg_error_mv")
+    params["regulator_closure_error_mv"] = _closure_error(figure, params, window)
 
     # pump
     up = [figure(f"chargepump_iup_{code}_1050_ua") for code in PUMP_CODES]
@@ -110,7 +109,7 @@ def from_figures(figures, corner, overrides=None):
                                     / _positive("down current", down_line[0] * code + down_line[1]))
     # the pump benches mirror an ideal 10 uA, and the loop mirrors the bias cell's IBCP
     params["pump_bias_scale"] = _positive("bias_ibcp_ua", figure("bias_ibcp_ua")) / BENCH_BIAS_UA
-    params["pump_mirror_settle_ns"] = PUMP_MIRROR_SETTLE_NS
+    params["pump_mirror_settle_ns"] = _positive("wake_pump_ready_ns", figure("wake_pump_ready_ns"))
     params["pump_leak_na"] = abs(figure("chargepump_leak_off_na"))
     params["transfer_code"] = code
     params["transfer_delay_ps"] = list(TRANSFER_DELAYS_PS)
@@ -128,8 +127,7 @@ def from_figures(figures, corner, overrides=None):
     params["divider_delay_ps"] = _positive("divider_delay_ps", figure("divider_delay_ps"))
     params["divider_clear_ps"] = _positive("divider_reset_clear_ps", figure("divider_reset_clear_ps"))
 
-    # The monitor bench feeds the string from an ideal 10 uA sink, so its steps are
-    # rescaled onto the window that the bias cell gives, where the bands were read.
+    # the string's steps are rescaled onto the window where the bands were read
     span = figure("monitor_vwh_mv") - figure("monitor_tap0_mv")
     _positive("monitor string span", span)
     params["dac_tap0_mv"] = window[0]
@@ -140,24 +138,25 @@ def from_figures(figures, corner, overrides=None):
     params["compare_hi_delay_ns"] = _positive("monitor_hi_delay_ns", figure("monitor_hi_delay_ns"))
     params["compare_lo_delay_ns"] = _positive("monitor_lo_delay_ns", figure("monitor_lo_delay_ns"))
 
-    # dac buffer
+    # dac buffer, from the wake bench's precharge from 0 V
     capacitance_pf = params["filter_c1_pf"] + params["filter_c2_pf"]
     limit = _positive("monitor_precharge_peak_ua", figure("monitor_precharge_peak_ua"))
     params["buffer_gm_ms"] = buffer_gm_ms(
-        settle_ns=_positive("monitor_precharge_settle_ns", figure("monitor_precharge_settle_ns")),
+        settle_ns=_positive("wake_precharge_settle_ns", figure("wake_precharge_settle_ns")),
         limit_ua=limit,
-        target_mv=figure("monitor_precharge_target_mv"),
-        error_mv=figure("monitor_precharge_err_mv"),
+        target_mv=figure("wake_precharge_target_mv"),
+        error_mv=figure("wake_vint_error_mv"),
         capacitance_pf=capacitance_pf)
     params["buffer_limit_ua"] = limit
-    params["buffer_bias_scale"] = _positive("bias_ibmon_ua", figure("bias_ibmon_ua")) / BENCH_BIAS_UA
-    params["buffer_error_mv"] = figure("monitor_precharge_err_mv")
+    params["buffer_bias_scale"] = 1.0
+    params["buffer_error_mv"] = figure("wake_vint_error_mv")
     params["buffer_release_mv"] = figure("monitor_release_step_mv")
-    params["precharge_target_mv"] = figure("monitor_precharge_target_mv")
-    params["precharge_settle_ns"] = figure("monitor_precharge_settle_ns")
+    params["precharge_target_mv"] = figure("wake_precharge_target_mv")
+    params["precharge_settle_ns"] = figure("wake_precharge_settle_ns")
+    params["precharge_error_high_mv"] = figure("wake_vwh_vint_error_mv")
 
     # reference
-    params["refclk_delay_ns"] = round(figure("bias_start_ns") + figure("refrx_start_ns"), 9)
+    params["refclk_delay_ns"] = _positive("wake_refclk_first_ns", figure("wake_refclk_first_ns"))
     params["refclk_first_high_ns"] = figure("refrx_first_high_ns")
     return params
 
@@ -214,6 +213,15 @@ def _filter(figure):
     return {"filter_r_kohm": _positive("loopfilter_r_kohm", figure("loopfilter_r_kohm")),
             "filter_c1_pf": _positive("loopfilter_c1_pf", figure("loopfilter_c1_pf")),
             "filter_c2_pf": _positive("loopfilter_c2_pf", figure("loopfilter_c2_pf"))}
+
+
+def _closure_error(figure, params, window):
+    """VREG's error at closure from the references alone. The wake bench reads VREG
+    with VCTRL wherever the precharge left it, so VCTRL's own error is taken out
+    through the regulator's slope over the window."""
+    slope = ((params["regulator_vwh_mv"] - params["regulator_vwl_mv"])
+             / _positive("window span", window[2] - window[0]))
+    return figure("wake_vreg_error_mv") - slope * figure("wake_vctrl_error_mv")
 
 
 def buffer_gm_ms(settle_ns, limit_ua, target_mv, error_mv, capacitance_pf):
