@@ -3,7 +3,7 @@ Continuous integration
 
 .ci/run installs make, Icarus Verilog where the machine lacks it and the Python packages of requirements.txt, runs the tests of the measurement code and the plant (`make check`), draws the vco (`make layout`), and runs `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` side by side, then prints signoff/pending and its own wall time.
 
-Every simulation of the project takes a core token before it starts and gives it back when it ends: each ngspice run of a bench, each Icarus run of kirlock_ctrl (logic bench, reset test, the model's cold starts and ramp, the VCD of the locked case), each OpenSTA and OpenROAD run of the flow bench and the logic's power, and the stock flow itself. The tokens are nproc lock files in /tmp/kirlock-cores-UID, held with flock (benches/cores.py), so a run that crashes gives its token back with its process, and signoff's copies of the project for its fault runs draw on the same tokens. No more simulations therefore run at once than the machine has cores, whatever signoff's worker count, and a bench may run decks side by side. The macro's configuration runs with two workers more than the machine has cores, so that no bench waits for a worker while a core is idle and each of its three fault runs gets three workers, and the vco's with one worker inside one token, which also covers signoff's own DRC, LVS and extraction of the vco. The stock flow routes kirlock_ctrl beside them from the start, because the flow bench comes last in the macro's queue. The loop bench's runs up to the end of its settling run, and the stock flow, wait for tokens ahead of the other runs, because they are the longest chains. The loop bench runs its probes and ten-cycle run beside its settling run, and a mismatch sample of the blocks bench runs its pump and monitor decks side by side. The route is made once into build/flow under a lock (flow/build.tcl, with a stamp of the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files), and the flow bench and the loop bench's logic power read that route.
+Every simulation of the project takes a core token before it starts and gives it back when it ends: each ngspice run of a bench, each Icarus run of kirlock_ctrl (logic bench, reset test, the model's cold starts and ramp, the VCD of the locked case), each OpenSTA and OpenROAD run of the flow bench and the logic's power, and the stock flow itself. The tokens are nproc lock files in /tmp/kirlock-cores-UID, held with flock (benches/cores.py), so a run that crashes gives its token back with its process, and signoff's copies of the project for its fault runs draw on the same tokens. No more simulations therefore run at once than the machine has cores, whatever signoff's worker count, and a bench may run decks side by side. The macro's configuration runs with two workers more than the machine has cores, so that no bench waits for a worker while a core is idle and each of its three fault runs gets three workers, and the vco's with one worker inside one token, which also covers signoff's own DRC, LVS and extraction of the vco. The stock flow routes kirlock_ctrl beside them from the start, because the flow bench comes last in the macro's queue. The loop bench's runs up to the end of its settling run, and the stock flow, wait for tokens ahead of the other runs, because they are the longest chains. The loop bench runs its probes, its two ten-cycle runs and its pump decks beside its settling run. The blocks bench starts each deck of a corner as soon as the decks whose figures it takes have ended (the vco deck after the monitor-bias deck, the ring, regulator and pump-transfer decks after the vco deck, and the noise decks after the ring deck), so a corner's independent decks run side by side on tokens, and a mismatch sample runs its pump and monitor decks side by side. The route is made once into build/flow under a lock (flow/build.tcl, a Tcl script that make runs under flock, with a stamp of the RTL, the constraints, the flow's configuration, the tools' versions and the platform's files), and the flow bench and the loop bench's logic power read that route.
 
 The extracted regulator holds 935 transistor fingers, and a simulation of the extracted vco took about ten times as long as one of the first drawing. The bench runner therefore joins the fingers of each extracted transistor that share model, size and all four nets into one device with m, adding up their junction areas and perimeters on the same nets, before it simulates a signoff netlist. The circuit is the same: a trim run of the ripple bench at tt_025C_1v80 on both netlists gave ring edges within 0.003 ps of each other over 119 edges, in 70 s of CPU against 715 s. Mismatch samples keep the fingers apart, because each finger draws its own mismatch.
 

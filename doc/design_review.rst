@@ -300,3 +300,93 @@ CI took 50.4 minutes on eight cores with the settling run of 3.0 us, against the
      - serious
      - None in this revision. The two-core figure is recorded and stands in signoff/pending.
      - ci_two_cores in signoff/pending.
+
+Review of the built loop and of its revised plan
+------------------------------------------------
+
+The landed loop was read and run again: its analog netlists and benches, the judges of the loop bench and of the model, the specification against what was built, and a clean CI run. The plan was then revised for standby and wake, the model comparison and CI's CPU budget, and the revision was reviewed (R51 to R55). A cover marked "to come" belongs to a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R41
+     - Woken from standby at the logic's own timing, the monitor's bias line settled about 0.45 us after WAKE and its taps about 1 us after it, while the precharge ran from 0.24 to 0.54 us, so VINT was left about 1.1 V short of its code at closure at every corner.
+     - serious
+     - The bias cell's core and IBMON, the monitor's string, its buffer's bias and its comparators' tails run in standby, inside the 0.2 mW standby stretch. IBCP and IBREG are switched in their drains, and IBMON comes from its own filtered branch, so their switching does not reach the string.
+     - The wake bench at every corner in CI, and make wake.
+   * - R42
+     - The bias cell's start was measured against toy loads, and no bench started the bias cell and the monitor together.
+     - serious
+     - The bias bench loads each output with its consumers' input devices, and the wake bench starts the bias cell, receiver, monitor, regulator and pump mirrors together from standby.
+     - The bias bench and the wake bench.
+   * - R43
+     - The worst of five mismatch samples relocked one lock window from the limit, only tt was sampled, and the DAC buffer was never mismatched.
+     - serious
+     - An offset loop-back at standby entry, a closure trim of the wake's precharge, a pump code raised by half for 32 cycles after closure, and lock windows that restart at a phase miss. The samples now relock in at most 1.14 us at tt. The buffer's mismatch in the samples and the worst sample's offsets at ss are to come.
+     - relock_mismatch, and the logic bench cases relock_closure_error, boost_false_lock and standby_loopback. To come for the buffer and for ss.
+   * - R44
+     - The monitor's benches fed IB from an ideal 10 uA, which put the code-40 target at 1285 mV at ss where the bias-fed string has it near 1081 mV.
+     - serious
+     - The monitor's benches take IB from the bias cell and wake the monitor from standby.
+     - The monitor and precharge benches.
+   * - R45
+     - The model comparison passed a plant with the filter resistor 20 % high, and its first measure alone passed the pump at 0.8 and 1.25 times.
+     - serious
+     - The error is the largest of the largest gap, the ratio of decay rates and the ratio of the slow tails' time constants, and an undecided fit fails its measure. Each of the pump, the resistor and C1 at 0.8 and 1.25 times fails.
+     - The six scaled-plant tests of the model comparison. On the transistor runs the tail cannot be decided yet, so model_agreement stands in signoff/pending.
+   * - R46
+     - The ten cycles always started with FB late and judged no charge size, so a pump at half its current or with a dead down half passed.
+     - serious
+     - Two ten-cycle runs, from FB 300 ps late and 300 ps early, and in every cycle a charge within 25 % of Icp times the error less the static offset wherever the error exceeds 30 ps.
+     - The loop bench's ten-cycle figures at every corner, and tests with a half-current pump and a dead down half.
+   * - R47
+     - The all-transistor loop settled some 25 ps from the settling run at tt and ss and undershot far more after the start.
+     - serious
+     - Traced to the bank's floating bottom plates, which make the ring speed up for microseconds after it starts (Design failures). The bank of switched MOS capacitors must give every plate a defined voltage. To come.
+     - make loop-full at every corner, recorded in the loop document. To come with the bank.
+   * - R48
+     - The temperature row was judged on a 200 us ramp, described as a bound although the 10 ms run at tt gave the larger error.
+     - serious
+     - make ramp runs the specification's 10 ms ramp at every corner. It costs about 11.5 CPU-minutes a corner, so CI keeps the 200 us ramp, no comment calls it a bound, and the substitution stands in signoff/pending.
+     - make ramp on the tree of commit b2c35a4 (9.0, 33.0 and 2.0 ps at tt, ss and ff, no drop, no band change), and ramp_substitution in signoff/pending.
+   * - R49
+     - In the settling run the output-cycle count is the phase integrator's own, so it holds by construction.
+     - minor
+     - The count is judged on the transistor divider in both ten-cycle runs and in make loop-full, and the documents do not call the settling run's count a check.
+     - The ten-cycle runs' counts.
+   * - R50
+     - The bank is built from cap_mim_m3_1 capacitors behind NMOS switches, not the specification's switched MOS capacitors.
+     - serious
+     - To come: a bank of MOS capacitors, drawn again, with range, overlap and drift measured again on the extraction.
+     - To come.
+   * - R51
+     - The relock budget allowed 0.1 to 0.3 us for a tail that stays outside the phase window for about 0.6 us, and the lock windows' fixed boundaries added one more window.
+     - serious
+     - Lock windows restart at a phase miss, and the closure error is cut by the loop-back and the trim. A raised loop gain does not shorten the filter zero's tail, and a closure error of 2.4 % still needs 1.86 to 2.5 us on the tt plant (Design failures), so the budget's settling line stands in signoff/pending.
+     - relock and relock_mismatch, and relock_closure_budget in signoff/pending.
+   * - R52
+     - The first three-part measure rested on a tail fitted over ten cycles, where there is none.
+     - serious
+     - Decay rates fitted cycle by cycle over the ten cycles, and the tail fitted from 0.4 us to the end of the settling run, each failing above 1 % of standard error.
+     - The scaled-plant tests of the model comparison.
+   * - R53
+     - Forcing the monitor's bias line at wake is not enough, because its taps lag the line by over 0.5 us.
+     - serious
+     - The bias and the string run in standby (R41).
+     - The wake bench's tap errors at the start of the precharge.
+   * - R54
+     - The ten cycles started with VCTRL from the probe and VINT from the settling run, so C2 moved the tenth cycle's error by up to 100 ps.
+     - minor
+     - Both ten-cycle runs start with VINT at the probed VCTRL, and their difference is printed and held within 0.1 mV.
+     - The loop bench's loop_step_late_vint_offset_mv and loop_step_early_vint_offset_mv.
+   * - R55
+     - The CPU budget in one-core minutes of an unnamed machine did not fit two cores.
+     - serious
+     - Budgets in CPU-minutes of the slower machine, 200 in all. The blocks bench runs a corner's decks side by side as soon as the figures that each takes are in. Every CI time is recorded with its ngspice CPU-minutes and the tt settling run's CPU.
+     - The continuous integration document, and ci_cpu_budget and ci_two_cores in signoff/pending.

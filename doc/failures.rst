@@ -473,3 +473,98 @@ These failures were met while the logic's power was measured on its routed netli
    * - The first plan for the CI time left the monitor's tap decoder out of the settling run, which saved a fifth of each step and changed no edge by more than 0.01 ps over 300 ns.
      - The specification lets the settling run make only the oscillator and the dividers behavioural.
      - The decoder stays on transistors, and the time comes from running the two runs side by side (design review, R31).
+
+Wake from standby
+-----------------
+
+These failures were met while the blocks that start at wake were made ready before the steps that need them. Figures come from the wake bench (bias cell, receiver, monitor with its DAC buffer on the loop filter, regulator with the ring's load and the pump's mirrors, from the standby state at the logic's own timing) on schematics with the kit's corner models, outside signoff, unless a signoff run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Woken from standby, the monitor's bias line settled 436 ns after WAKE and its taps not within the run, so VINT was 1099 mV short of its code at closure from 0 V and 516 mV short from VWH at tt, and the pump's sink was 97 % short.
+     - The bias cell followed RX_EN, and the monitor's bias line (about 770 um2 of gate on 10 uA) and its resistor string started from zero at every wake.
+     - The bias cell's core and IBMON, the string, the buffer's bias and the comparators' tails run in standby, and one tenth of IBCP keeps the pump's bias gates near their level. Standby power rose to 0.17 mW at tt.
+   * - With the bias kept alive, the taps were still 10.1 mV off at the start of the precharge.
+     - IBCP and IBREG left triode when they were switched on at wake, and their gate charge kicked the shared gate line, which IBMON carried onto the string.
+     - IBCP and IBREG are switched in their drains, and IBMON has its own diode branch off the reference with a 1.8 MOhm and 1.5 pF filter (taps within 0.02 mV at every corner).
+   * - A quarter-width diode branch for IBMON ran about 30 % high, which put tap 40 at 1.45 V, beyond the DAC buffer's reach (VINT 3.4 to 8.6 mV short at closure).
+     - The branch's devices did not match the mirror that sets the other outputs.
+     - The branch is a full copy of the reference's output mirror.
+   * - The comparators' tails, switched on at wake, pulled VWH and VWL about 6 mV down, and the string took over 200 ns to recover.
+     - The input pairs' gate charge came from the string.
+     - The tails mirror the buffer's bias and stay on in standby with the comparators' clock stopped.
+   * - At ff_n40C_1v89 DRIVE rose only to 0.65 V in the wake bench.
+     - The monitor named the internal AND of DRIVE and EN drive, and ngspice names are case-blind, so that net was the DRIVE port itself. Its inverter fought the logic's driver, which the first cut's benches never showed because they drove DRIVE from a source.
+     - The internal net is named driveon.
+   * - The wake bench's operating point with every enable high did not converge at ff_n40C_1v89.
+     - The references' 7.2 MOhm filters and the kit cells on the enables.
+     - That operating point alone is solved with the enables and VCTRL held and the filters bypassed, and the transient starts from the standby state.
+
+
+Relock margin
+-------------
+
+These failures were met while relock was given margin at the worst mismatch sample. Figures come from kirlock_ctrl in Icarus around the committed plant parameter sets (model), and from plants made from them with the SAR comparator's offset set to +13.4 or -13.4 mV and the DAC buffer's error to +4 or -4 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The worst of five mismatch samples relocked in 1.97 us, one lock window from the limit (CI run of commit d4a085d).
+     - The conversion at standby entry and the precharge at wake both pass through the SAR comparator and the DAC buffer, whose offsets added 13 to 17 mV (two to three DAC steps) to the closure error. The divider's first FB edge, about 3.3 ring periods after its release, raised VINT by half a step to a step more.
+     - An offset loop-back at entry cancels the comparator's and the buffer's offsets, a closure trim starts the precharge 0 to 2 steps low, and a phase miss restarts the lock windows. The worst sample of the blocks bench at tt then relocked in 1.14 us, and the hand-made tt plants in 1.10 to 1.13 us.
+   * - The pump code raised by half for the first half microsecond after closure gave no relock margin on its own (1.95 us on the tt plant with a -13.4 mV SAR offset, 1.97 us without it).
+     - After the first transient VINT decays toward its lock value with R C1 = 0.72 us whatever the pump current, and when the code steps back the phase error returns to its unraised value (-402 ps before and -500 ps after the step back in one trace).
+     - The raised code is kept to 32 cycles, where it still shortens a typical relock by 0.05 to 0.2 us, and the closure error is cut instead.
+   * - With the raised code held for 50 cycles, lock rose while the code was still raised, and the blocks bench's linear loop read the raised pump code.
+     - Two lock windows after four warm-up edges take 36 edges.
+     - 32 raised cycles, which end before the earliest lock.
+   * - A closure error of 2.4 %, the plan's budget, relocked in 1.86 and 2.50 us on the tt plant, and one hand-made ss plant (+13.4 mV SAR offset, 10 C cooler, N = 8) in 1.75 us.
+     - The slow tail of the filter's zero, as above. Both signs relock within 1.68 us only up to about 0.6 % at tt, 0.8 % at ss and 1.2 % at ff.
+     - None yet. The closure error is held under those figures by the loop-back and the trim, and the gap stands in signoff/pending.
+
+Judges of the closed loop
+-------------------------
+
+These failures were met while the model comparison was given the three measures of the plan and the ten-cycle run its second start and its charge size. Figures come from the loop bench at each corner (`signoff sim`, extracted vco, other blocks schematic) on the tree of commit b113a2d with those changes, and from the committed tt plant against itself with one parameter scaled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A decay rate fitted as one geometric ratio over the first ten cycles is never a decided fit on this loop (6.7 % standard error on the noiseless plant).
+     - The phase-step response is second order, with a per-cycle rate rising from 0.07 to 0.31 over the ten cycles.
+     - The run is fitted as the plant's own trajectory raised to a power, so the fitted power is the ratio of the two decay rates cycle by cycle (0.14 to 0.43 % standard error with 0.5 ps rms of noise).
+   * - The ten-cycle run's charge read 16 % low in its first cycle and up to 38 % high in its last against Icp times the error.
+     - The charge was weighed with the filter's C2 (1.20 pF), but VCTRL also carries the regulator's inputs, the pump's output and wire, 1.57 to 1.76 pF in all as its relaxation toward VINT between pulses shows.
+     - The bench weighs the charge with the capacitance that the relaxation gives, which does not depend on the pump current, so a weak pump still fails.
+   * - The plan's model comparison could not be decided on the transistor runs: the slow tail's time constant has a standard error of 3.1 % at tt and 4.8 % at ss against 1 %, and the ten cycles' decay ratios 1.7 to 3.9 %, so model_error_pct is not printed. Decided parts: largest gap 4.9 and 6.6 %, settling run's decay 12.2 and 19.2 % at tt and ss.
+     - The run's tail is not one exponential. Its time constant was 540 ns from a 226 ps start and 798 ns from 426 ps, against 642 ns in the plant, with steps of 1 to 5 ps and a creep of about 4 ps over the last 1.5 us. The ring speeds up for microseconds after it starts (next table).
+     - Tried three times. A settling run from 400 ps did not pass the lock test within 3 us and left the tail undecided (2.75 %). The plant's C2 taken as VCTRL's measured capacitance brought the gap to 2.7 % and the decay to 5.1 % at tt but left the tail at 18.8 % and undecided. The fitted offset of a larger start would need 0.7 to 1.2 ns. The row stands in signoff/pending until the ring's drift is removed.
+
+Static phase offset of the all-transistor loop
+----------------------------------------------
+
+These failures were met while the difference between the settling run and make loop-full was traced. Figures come from short decks on the extracted vco at held VCTRL with the pump off (ring, divider and their loads, started as make loop-full starts them), outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - make loop-full settled to -21.0 ps at tt and about -22 ps with a tail still running at ss, where the settling run held +3.66 and +5.36 ps, and it undershot to -71 and -150 ps against -17 and -10 ps.
+     - The bank leaves the bottom plate of every capacitor whose switch is off floating. After the ring starts, those plates swing below ground and recharge through the off switch's drain junction over microseconds, so the ring speeds up at fixed VCTRL by 2211, 4039 and 1174 ppm/us at tt, ss and ff in the first half microsecond, and the loop follows with FB early. The settling run's integrator is a static fit and cannot show it. The shape of FB's edge into the PFD moves the offset by only 1.4 ps.
+     - None in this drawing. In a copy of the extracted netlist with a 1 MOhm res_high_po from each plate to its ring node, the drift fell to 133 ppm/us at tt, the rest being VREG's own creep, and the settling run and the all-transistor run settled to +0.85 and +1.17 ps, within 0.32 ps of each other. The resistors' own capacitance slowed the ring by about 10 %, so they are not the fix as drawn. The bank of switched MOS capacitors that replaces this one must give every plate a defined voltage.

@@ -117,11 +117,11 @@ Sequencer
      - 38
    * - 5
      - PRECHARGE
-     - DAC drives VINT to the stored code, divider held in reset, pump off
+     - DAC drives VINT to the lock code, or after a wake to the stored code less the closure trim, divider held in reset, pump off
      - 30
    * - 6
      - CLOSE
-     - DAC released, divider released, cp_en raised
+     - DAC released, divider released, cp_en raised, pump code raised by half for 32 cycles
      - 1
    * - 7
      - RUN
@@ -135,6 +135,10 @@ Sequencer
      - CONVERT
      - standby conversion, six bits
      - 36
+   * - 15
+     - LOOPBACK
+     - pump off, DAC drives the converted code onto VINT, released, converted again
+     - 68
    * - 10
      - OFF
      - pump, vco and monitor off, divider held
@@ -166,7 +170,7 @@ A write of N or of the recalibrate bit sets a pending request. The request start
 Lock detection
 --------------
 
-The lock detector starts four cycles after closure, when its synchronised inputs reach the first closed-loop edges, and works in windows of 16 reference cycles. A window passes when its FB count is 15 to 17, REF and FB agree within the phase window at every reference edge, and neither comparator reads outside the control window. Lock is asserted at the end of the second passing window in a row. It drops at a failing window, at any reference edge outside the phase window, or on two out-of-window samples in a row. oow follows the comparators while the loop is closed. The detector is held off while a recalibration request is pending and while the phase window is being calibrated. The band is written only by calibration, so it never changes while locked.
+The lock detector starts four cycles after closure, when its synchronised inputs reach the first closed-loop edges, and works in windows of 16 reference cycles. A window passes when its FB count is 15 to 17, REF and FB agree within the phase window at every reference edge, and neither comparator reads outside the control window. Lock is asserted at the end of the second passing window in a row. A reference edge outside the phase window restarts the window count on that edge, so the first window starts at the first edge back inside the phase window and lock comes exactly 32 edges after the last miss. Lock drops at a failing window, at any reference edge outside the phase window, or on two out-of-window samples in a row. oow follows the comparators while the loop is closed. The detector is held off while a recalibration request is pending and while the phase window is being calibrated. The band is written only by calibration, so it never changes while locked.
 
 The phase window has two limits. A 0.3 ns phase transient must not drop lock, so each side must be wider than 0.3 ns with some margin. A free-running ring 0.3 % off frequency walks 30 ps a reference cycle and must not stay inside the window for the 32 edges of two windows, so each side must stay below about 0.48 ns. A fixed chain of library cells cannot meet both, because its delay at ss_100C_1v60 is about 2.7 times that at ff_n40C_1v95. The window is therefore a number of taps of an inverter line, and that number is counted against REFCLK at every calibration and every wake.
 
@@ -201,9 +205,9 @@ A watchdog in FB's domain arms while cp_en is high. It samples a REFCLK toggle o
 Standby and wake
 ----------------
 
-A rising edge on standby sets a request that is kept until it is taken. It is taken once the loop is closed. A request that arrives during calibration therefore waits for closure, or for cal_fail. From closure, the lock detector is frozen, sar_sel points the low comparator at the DAC, and six trials of six cycles each find the highest code whose tap lies below VCTRL. That code is stored with the band and pump codes, which stay on the outputs, and then the pump, vco and monitor are turned off and the divider is held. The receiver is turned off one cycle later, which stops REFCLK. After cal_fail there is no conversion, and the blocks are turned off at once.
+A rising edge on standby sets a request that is kept until it is taken. It is taken once the loop is closed. A request that arrives during calibration therefore waits for closure, or for cal_fail. From closure, the lock detector is frozen, sar_sel points the low comparator at the DAC, and six trials of six cycles each find the highest code whose tap lies below VCTRL. The loop is then opened for an offset loop-back. The DAC drives the converted code onto VINT for 30 cycles and is released, and a second conversion reads it back through the same buffer, release step and comparator that the wake's precharge and the first conversion pass through. The stored code is the first code less the difference of the two, with the correction held within 8 steps, so the comparator's and the buffer's offsets cancel and only the two conversions' quantisation remains. Lock and cp_en fall at the start of the loop-back, and entry to OFF takes about 105 cycles. The code is stored with the band and pump codes, which stay on the outputs, and then the pump, vco and monitor are turned off and the divider is held. The receiver is turned off one cycle later, which stops REFCLK. After cal_fail there is no conversion, and the blocks are turned off at once.
 
-WAKE sets the wake latch asynchronously. The latch forces rx_en, vco_en and mon_en at once, and the pump's mirrors start with the bias while cp_en still holds its switches off. The phase window is calibrated again during the clean cycles. After 16 clean cycles, codes that are valid with no request pending are restored: the DAC drives VINT to the stored code for 300 ns with the divider held, and the loop closes as after calibration. Otherwise the wake runs a full calibration with lock low. The latch is cleared only when the closure or the calibration is reached. A standby entry that finds the latch set at the end of its conversion, or one cycle later, goes straight to the wake sequence, so a WAKE pulse during entry is never lost. A reset during standby starts the receiver through rx_en's asynchronous set and runs a cold start.
+WAKE sets the wake latch asynchronously. The latch forces rx_en, vco_en and mon_en at once, and the pump's mirrors start with the bias while cp_en still holds its switches off. The phase window is calibrated again during the clean cycles. After 16 clean cycles, codes that are valid with no request pending are restored: the DAC drives VINT for 300 ns with the divider held, and the loop closes as after calibration. The precharge code is the stored code less a closure trim of 0 to 2 steps. The divider's first FB edge comes about 3.3 ring periods after its release while UP has been set since the precharge, so the first cycles after closure raise VINT by about 250 / (spread N) steps, where spread is the calibration's FB count difference over its segment. The trim is that figure rounded: one step below a spread of 83, 62 and 50 and two below 28, 21 and 17 at N = 6, 8 and 10. At every closure the pump code is raised by half (at most 31) for 32 reference cycles and then stepped back on a reference edge. The 32 cycles end before the earliest lock (4 warm-up edges and two windows), so lock never rises on the raised code. Otherwise the wake runs a full calibration with lock low. The latch is cleared only when the closure or the calibration is reached. A standby entry that finds the latch set at the end of its conversion, or one cycle later, goes straight to the wake sequence, so a WAKE pulse during entry is never lost. A reset during standby starts the receiver through rx_en's asynchronous set and runs a cold start.
 
 The register block runs on REFCLK, so a write presented while REFCLK is stopped is taken only at the first REFCLK edge after WAKE, and a change of N then sends the wake to calibration.
 
