@@ -99,7 +99,7 @@ loop-full:
 		SIGNOFF_DIR=$(CURDIR)/$(FULL) $(PYTHON) benches/blocks.py full --corner $(CORNER) > $(FULL).txt
 
 # the loop on transistors from standby through WAKE to lock at every corner, from VINT at
-# 0 V and at VWH, on the netlists of the last signoff run; about 35 minutes of CPU a start
+# 0 V, on the netlists of the last signoff run; about 35 minutes of CPU a corner
 WAKE_CORNERS = tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89
 wake: $(addprefix wake-,$(WAKE_CORNERS))
 

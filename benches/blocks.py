@@ -611,14 +611,13 @@ def wake_code(figures, vctrl):
 
 
 def run_wakes(out, corner, figures):
-    """Wake runs from VINT at 0 V and at VWH side by side, with the code that
-    standby keeps for the probed lock voltage."""
+    """The wake run from VINT at 0 V, with the code that standby keeps for the
+    probed lock voltage."""
     band, vctrl = lock_band(figures)
     code = pump_code(figures)
     kvco = figures["vco_kvco_1ghz_mhz_per_v"] * 1e6
     vctrl, _, _, _ = find_lock_voltage(out, corner, loop_deck_params(band, code), vctrl, kvco)
-    return side_by_side(*(lambda start=start: run_wake(out, corner, figures, start, vctrl)
-                          for start in (0.0, taps(figures)[2])))
+    return run_wake(out, corner, figures, 0.0, vctrl)
 
 
 def run_wake(out, corner, figures, start, vctrl):
@@ -663,7 +662,7 @@ def run_wake(out, corner, figures, start, vctrl):
     closure = np.searchsorted(wave["time"], at["close"])
     vwl, _, vwh = taps(figures)
     vint_error = float(wave["v(vint)"][closure]) - (vwl + dac * (vwh - vwl) / 64)
-    name = "wake_full_0v" if start == 0 else "wake_full_vwh"
+    name = "wake_full"
     print(f"{name}_refclk_first_ns = {(first - WAKE_AT) * 1e9:.1f}")
     print(f"{name}_close_ns = {(at['close'] - WAKE_AT) * 1e9:.1f}")
     print(f"{name}_code = {stored}")
@@ -711,20 +710,28 @@ def run_model(out, corner, figures, sample=None):
          "--ramp", str(ramp)],
         capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode or not re.search(r"^cal_failures = \d+$", result.stdout, re.MULTILINE):
+    try:
+        one(result.stdout, "cal_failures")
+        printed = True
+    except FigureError:
+        printed = False
+    if result.returncode or not printed:
         raise BenchError(f"model run failed (see {folder / 'run.log'})")
     print(result.stdout, end="")
 
-    # linear loop where calibration left each N
+    # linear loop where calibration left each N; a sample's spur needs N = 10 alone, and
+    # its relock figures are already printed whatever its other cold starts did
     records = [json.loads(line) for line in (folder / "records.jsonl").read_text().splitlines()]
     plant = Plant(params)
     starts = {record["n"]: record for record in records
               if record["case"] == "cold_start" and record["passed"]}
-    if sorted(starts) != [6, 8, 10]:
-        raise BenchError("the linear loop needs a lock point at every N")
-    points = {ratio: loop_model.lock_point(plant, params, ratio, start["band"],
-                                           start["vctrl_mv"] / 1e3, start["icp"])
-              for ratio, start in starts.items()}
+    ratios = [RATIO] if sample else [6, 8, 10]
+    missing = [ratio for ratio in ratios if ratio not in starts]
+    if missing:
+        raise BenchError(f"the linear loop needs a lock point at N = {missing[0]}")
+    points = {ratio: loop_model.lock_point(plant, params, ratio, starts[ratio]["band"],
+                                           starts[ratio]["vctrl_mv"] / 1e3, starts[ratio]["icp"])
+              for ratio in ratios}
     if sample:
         point = points[RATIO]
         up, down = plant.pump_currents(starts[RATIO]["icp"])

@@ -197,11 +197,11 @@ REFCLK stops in standby, so a write presented while it is stopped is not taken u
    * - 6
      - PUMP
      - read
-     - [4:0] pump code in use
+     - [4:0] pump code in use, raised by half (at most 31) for 32 REFCLK cycles after each closure
    * - 7
      - CODE
      - read
-     - [5:0] stored DAC code, from calibration or from the last standby conversion
+     - [5:0] stored DAC code, from calibration or from the last standby conversion corrected by its loop-back
 
 Calibration and lock timing
 ---------------------------

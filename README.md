@@ -14,7 +14,7 @@ REFP,REFN -> refrx --REFCLK--+------------------------------------------------->
                              |                         (window, DAC,      |
                              |                          comparators)      |
                              +---------- FB <--------------- divider <----+
-bias (enabled with RX_EN): IBCP to chargepump, IBREG to vco, IBMON to monitor
+bias (core and IBMON always on, IBCP and IBREG with RX_EN): IBCP to chargepump, IBREG to vco, IBMON to monitor
 ```
 
 The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block a file (the vco as its two halves, `vco_reg.spice` and `vco_core.spice`, under `vco.spice`), connected by `spice/kirlock.spice`. The vco is drawn in Magic from the kit's device generators by `layout/vco.tcl`, and signoff simulates its extraction in place of its schematic. Their testbenches are in `benches/`. The control logic kirlock_ctrl is SystemVerilog in `rtl/`, and its cocotb testbench, which closes the loop around a reference-cycle plant of the macro, is in `tests/logic/`. The transistor loop benches still hold the codes, enables and RSTB with sources. The measurement code and the plant, the first part of the loop model, are the Python package in `model/kirlock`. The design is described in `doc/`.
@@ -73,10 +73,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff`:
 | Closed loop at tt_025C_1v80 on the schematics (vco, ring and receiver benches, then the settling run and the ten cycles on transistors; signoff runs the same bench on the extracted vco) | `python3 -m pip install -r requirements.txt && make loop` |
 | Control logic bench alone (kirlock_ctrl in Icarus around the loop's plant, about a minute) | `python3 -m pip install -r requirements.txt && python3 benches/logic.py logic` |
 | Reset test of the control logic | `python3 benches/logic.py reset` |
-| Cold starts, relock and the full 10 ms temperature ramp around one corner's plant (about 20 minutes) | `make ramp CORNER=tt_025C_1v80` |
+| Cold starts, relock and the specification's 10 ms temperature ramp around each corner's committed plant (about 12 minutes of CPU a corner) | `make -j3 ramp` |
 | The vco's layout, as Magic cells and GDS in build/layout | `make layout` |
 | Tests and sign-off, as CI runs them | `bash .ci/run` |
 
-Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models, on schematics), `make loop-full CORNER=...` the all-transistor settling run on the netlist of the last signoff run, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make ramp` the full temperature ramp, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, `make layout-plot` the layout picture in `doc/`, `make flow` the route of kirlock_ctrl through the stock OpenROAD flow into build/flow (about 20 minutes on one thread, once for every change of the RTL or the flow's configuration) with the flow bench's figures, `make logic-power CORNER=...` the logic's power on that route, and `make check` the tests of the measurement code. Every simulation takes a core token from one pool for the machine (`benches/cores.py`), so runs started by hand beside CI share its cores instead of adding to them.
+Other targets: `make blocks CORNER=ss_105C_1v71` runs the block benches at one corner (with the corner's own resistor and capacitor models, on schematics), `make loop-full CORNER=...` the all-transistor settling run on the netlist of the last signoff run, `make wake` the loop on transistors from standby through WAKE to lock at every corner on the same netlists, `make supply` the supply-ripple bench, `make tuning` the tuning-curve sweep, `make loop-behavioural` the loop on behavioural blocks, `make loop-swaps` the behavioural loop with one block at a time on transistors, `make crossings` the shortest bench of each block at the crossings of the specification's ranges, `make plots` the plots in `doc/` from the results of `make tuning`, `make loop` and `make loop-full`, `make layout-plot` the layout picture in `doc/`, `make flow` the route of kirlock_ctrl through the stock OpenROAD flow into build/flow (about 20 minutes on one thread, once for every change of the RTL or the flow's configuration) with the flow bench's figures, `make logic-power CORNER=...` the logic's power on that route, and `make check` the tests of the measurement code. Every simulation takes a core token from one pool for the machine (`benches/cores.py`), so runs started by hand beside CI share its cores instead of adding to them.
 
 Python packages come from PyPI (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow under /opt/orfs, Yosys, OpenSTA, the sky130A PDK and `signoff` are taken from the machine, and .ci/run installs Icarus from Debian's packages where the machine lacks it.
