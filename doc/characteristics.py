@@ -168,7 +168,7 @@ def source_text(spec, bench, lines, config, commit):
     """Model, schematic or extracted, then the bench and the run."""
     run = f"CI run of commit {commit}"
     if not lines:
-        return f"no {bench} bench in the {run}"
+        return f"no value from the {bench} bench in the {run}"
     about = spec.get("about", "")
     model = re.search(r"\bmodel\b", about) is not None
     netlists = {line["netlist"] for line in lines}

@@ -67,6 +67,10 @@ The extracted regulator holds 935 transistor fingers, and a simulation of the ex
      - 8 cores, nothing else running
      - 50.0 minutes (2997 s), commit 4512153, of which 4.4 for the three faults of signoff/kirlock.toml, over the limit of 45, every figure as in the run of d4a085d
      - vco: SIGNOFF PASS; kirlock: SIGNOFF PASS; exit 0
+   * - Blocks bench's decks side by side, wake bench, bias cell and monitor string alive in standby, two ten-cycle runs with charge size, the model comparison's three measures, relock loop-back and trim
+     - 8 cores, nothing else running, a machine about 2.7 times as fast as the one of the runs above
+     - 26.8 minutes (1606 s), commit 9260546, of which 2.9 for the three faults of signoff/kirlock.toml; 155.5 ngspice CPU-minutes, 183.3 CPU-minutes for .ci/run in all, 11.74 CPU-minutes for the settling run at tt
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN (model_agreement, on signoff/pending); exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
 
@@ -77,6 +81,8 @@ The ngspice runs of the CI run of commit 13fca89 took 238.5 minutes of CPU in it
 The ngspice runs of the CI run of commit d4a085d took 277 minutes of CPU: 81.7 for the blocks bench (three corners and five samples), 118.6 for the loop bench (39.5, 37.1 and 42.0 a corner), 31.2 for the supply bench, 2.9 for the divider recovery bench, 26.6 for the vco's ripple bench and 15.7 for the faults, and the route of the logic took about 26 minutes of wall time on its own token. The same runs took 10 to 20 % more CPU than in the run of commit 13fca89 (the settling run 27.8 to 28.4 minutes with its preset run, against 23.5 to 25.5), because eight simulations now ran at once nearly all the time. The three settling runs started 8 to 11 minutes into the run, after the blocks bench's first four samples and each loop bench's ring, receiver and preset runs, and ended at about minute 37. The blocks bench's corners, which waited behind the settling runs for tokens, ended at minutes 33 to 40, and the supply bench at the fast corner, which waited for a worker until the blocks bench at tt ended, at minute 42. The pump fault then ran its five samples two at a time for six minutes. About 300 CPU-minutes on eight cores need at least 38 minutes, so the limit of 45 leaves little for the chain of samples, loop bench and faults. On two cores the same work needs about 150 minutes, over CI's 120, so CI needs four cores or more (ci_two_cores in signoff/pending).
 
 With ten workers for the macro's configuration (commit 4512153) its ngspice runs took 267 minutes of CPU, the loop benches started in the first five minutes and the faults took 4.4 minutes with three workers each, but the run took 50.0 minutes. The loop benches ended at minutes 32 to 37. The blocks bench's corners, whose twenty or so decks each wait for a token at the normal rank, ended at minutes 41 to 46, and two mismatch samples, whose two decks wait likewise, took 15 and 30 minutes. A bench's serial chain of short decks therefore loses its turn to the other waiters at every deck, so the next step is a rank between the settling runs and the rest for the blocks bench's corners, or a token that a serial chain keeps from one deck to the next.
+
+The ngspice runs of the CI run of commit 9260546 took 155.5 minutes of CPU: 56.1 for the blocks bench (17.0, 15.0 and 17.2 a corner and 1.1 to 1.5 a mismatch sample), 64.8 for the loop bench (23.0, 20.3 and 21.5 a corner), 12.9 for the supply bench, 1.6 for the divider recovery bench, 11.1 for the vco's ripple bench and 9.0 for the faults, and .ci/run used 183.3 minutes of CPU in all. The settling run with its preset run took 11.74 minutes at tt (11.81 and 10.76 at ss and ff). That machine ran the tree of commit 11d9480 in 20.9 minutes with 98 ngspice CPU-minutes, where the machine of the runs above needed 50 minutes and 267, so its figures are about 2.7 times smaller than those above. The work grew by the wake bench (11.6 minutes over three corners), the bias bench on its consumers' real input stages (8.6), the second ten-cycle run and the pump decks of the loop bench (about 3 a corner), and the monitor benches started from standby. The blocks bench now starts each deck once its inputs are in, but its decks still wait behind the loop bench's settling chains for tokens, so the pump-transfer decks at two corners ended at about minute 22, and the last benches ended at about minute 24 before the faults. The budget of about 75 ngspice CPU-minutes on this machine (200 on the slower one) is missed and stands in signoff/pending (ci_cpu_budget). On two cores of this machine the 183 CPU-minutes would need at least 92 minutes, and on two cores of the slower machine about 250, over CI's 120 (ci_two_cores).
 
 Release run
 -----------

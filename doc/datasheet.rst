@@ -1,7 +1,7 @@
 kirlock datasheet
 =================
 
-kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 4512153). The vco is drawn and its extraction is simulated in place of its schematic. The logic is routed by the kit's stock OpenROAD flow in CI (see the control logic chapter), and the other blocks' layouts are not built yet.
+kirlock is a supply-regulated ring PLL for SKY130 at 1.8 V that multiplies a 100 MHz LVDS-level reference by 6, 8 or 10. This edition covers the analog macro with its compressed supply mapping, VREG = VR0 + 0.5 (VCTRL - VMID), which runs the ring from 1.15 to 1.35 V over the control window. The control logic kirlock_ctrl calibrates the band, the pump current and the DAC code, detects lock and runs standby and wake. Its register map and timing are given below, with figures from kirlock_ctrl around the plant fitted to each corner's blocks figures (model, logic and blocks benches of the CI run of commit 9260546). The vco is drawn and its extraction is simulated in place of its schematic. The logic is routed by the kit's stock OpenROAD flow in CI (see the control logic chapter), and the other blocks' layouts are not built yet.
 
 Operating conditions
 --------------------
@@ -206,7 +206,7 @@ REFCLK stops in standby, so a write presented while it is stopped is not taken u
 Calibration and lock timing
 ---------------------------
 
-The cycle counts below and under Standby and wake timing are those of the RTL, and the times follow from REFCLK at 100 MHz. Reset to lock comes from the logic bench of the CI run of commit 4512153 (model, kirlock_ctrl in Icarus around the committed tt, ss and ff plants).
+The cycle counts below and under Standby and wake timing are those of the RTL, and the times follow from REFCLK at 100 MHz. Reset to lock comes from the logic bench of the CI run of commit 9260546 (model, kirlock_ctrl in Icarus around the committed tt, ss and ff plants).
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +234,12 @@ The cycle counts below and under Standby and wake timing are those of the RTL, a
      - 0.36
    * - reset to lock, logic bench on the tt, ss and ff plants at N = 6, 8 and 10
      -
-     - 12.7 to 13.1 (21.7 at N = 10 on the ss plant, where the neighbouring band is counted too)
+     - 12.6 to 13.0 (21.5 at N = 10 on the ss plant, where the neighbouring band is counted too)
 
 Standby and wake timing
 -----------------------
 
-A rising edge on standby requests standby, and the request is kept until it is taken. It is taken once the loop is closed, so a request made during calibration waits for the loop to close (or for cal_fail). The logic then converts VCTRL through the DAC and the low comparator, stores the code with the band and pump codes, and turns off the pump, vco and monitor and then the receiver, which stops REFCLK. After cal_fail there is no conversion, and the blocks are turned off at once. WAKE turns the receiver, vco and monitor on at once with the pump's switches still off, and after the clean cycles the DAC precharges VINT to the stored code before the loop closes.
+A rising edge on standby requests standby, and the request is kept until it is taken. It is taken once the loop is closed, so a request made during calibration waits for the loop to close (or for cal_fail). The logic then converts VCTRL through the DAC and the low comparator, opens the loop, drives the converted code back onto VINT and converts it again, and stores the first code less the difference with the band and pump codes. The loop-back cancels the comparator's and the DAC buffer's offsets. It then turns off the pump, vco and monitor and then the receiver, which stops REFCLK. After cal_fail there is no conversion, and the blocks are turned off at once. The bias cell's core, the monitor's string and its buffer and comparator bias stay on in standby, so the monitor is ready when it is next needed. WAKE turns the receiver, vco and monitor on at once with the pump's switches still off, and after the clean cycles the DAC precharges VINT to the stored code less a closure trim of 0 to 2 steps before the loop closes. At closure the pump code is raised by half for 32 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -253,40 +253,46 @@ A rising edge on standby requests standby, and the request is kept until it is t
    * - conversion of VCTRL, six trials of six cycles
      - 36
      - 0.36
+   * - loop-back, the code driven onto VINT and released
+     - 32
+     - 0.32
+   * - second conversion
+     - 36
+     - 0.36
    * - pump, vco and monitor off, then the receiver
      - 2
      - 0.02
    * - entry, standby request to REFCLK stopped
-     - 41
-     - 0.41
-   * - WAKE to REFCLK, bias and receiver start
+     - about 109
+     - about 1.09
+   * - WAKE to the first clean REFCLK edge
      -
-     - 0.14 at tt_025C_1v80, 0.18 at ss_105C_1v71, 0.12 at ff_n40C_1v89
-   * - wake latch through its synchroniser, 16 clean cycles
+     - 0.043 at every corner
+   * - wake latch through its synchroniser, 16 clean cycles, to DRIVE
      - 19
-     - 0.19
-   * - precharge of VINT to the stored code
-     - 30
-     - 0.30
-   * - loop settling and two lock windows
-     - at least 36
-     - at least 0.36
-   * - wake to lock, tt plant at N = 10
+     - 0.18 after the first clean edge
+   * - precharge of VINT
+     - 31
+     - 0.31
+   * - closure, WAKE to cp_en
      -
-     - 1.17
+     - 0.533 at every corner
+   * - wake to lock, plants of tt, ss and ff at N = 10, 10 C either way
+     -
+     - 0.99 to 1.01, 0.97 to 1.00, 1.00 to 1.01
 
-WAKE to REFCLK is the start of the bias cell and the receiver in the blocks bench of the CI run of commit 4512153 (schematic). In the same bench the DAC buffer brings VINT to its code in 209 ns at tt_025C_1v80, 270 ns at ss_105C_1v71 and 196 ns at ff_n40C_1v89, ending within 1.2 mV of it (schematic monitor), inside the 300 ns precharge. Wake to lock at tt comes from the logic bench of that run (model), and the relock and relock_mismatch rows of the characteristics give it at every corner and N with the die 10 C warmer or cooler than at entry. The plant takes the regulator's VREG error at closure from the regulator_wake bench of the same blocks bench (-0.49, -0.17 and -0.85 mV at tt, ss and ff, extracted vco).
+The wake figures come from the wake bench of the CI run of commit 9260546, which wakes the bias cell, receiver, monitor on the loop filter, regulator with the ring's load and the pump's mirrors together from the standby state at the logic's own timing (schematic blocks, extracted regulator). At the start of the precharge the monitor's taps lie within 0.02 mV of their settled values at every corner. From VINT at 0 V the DAC buffer brings VINT to its code in 214, 297 and 155 ns at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89, and VINT lies 0.88, 1.63 and 0.49 mV below the code's tap at closure (3.13, 4.25 and 1.92 mV from VINT at VWH). The pump's mirrors are within 2 % of their current 493, 565 and 436 ns after WAKE. The regulator's references lie 4.5, 13.4 and 1.4 mV below their settled values at closure from VINT at 0 V, which the plant carries into the relock rows. The figures that miss the plan's targets are listed in signoff/pending. Wake to lock comes from the blocks bench of the same run (model, kirlock_ctrl around the plant fitted at each corner), and the relock and relock_mismatch rows of the characteristics give it at every corner and N.
 
 In standby the band, pump and DAC codes are held in the logic's flops and stay on the outputs, while rx_en, vco_en, cp_en and mon_en are low. The codes are kept for as long as VDD is present, so standby has no time limit. VCTRL is not held, and the precharge restores it from the stored code. The relock rows hold for a die within 10 C of its entry temperature, and no run covers a larger change. Standby power is the standby_power row of the characteristics.
 
-The retained codes carry a valid flag. Only a calibration that reaches closure at the current N sets it, and a write of N or of the recalibrate bit, the start of a calibration and cal_fail clear it. A wake whose codes are not valid, or with a request pending, runs a full calibration with lock low instead of the restore. Wake to lock is then that of a cold start (13.0 to 13.3 us on the tt plant at N = 8 and 10, logic bench of the CI run of commit 4512153). The phase window of the lock detector is measured again during the wake's clean cycles.
+The retained codes carry a valid flag. Only a calibration that reaches closure at the current N sets it, and a write of N or of the recalibrate bit, the start of a calibration and cal_fail clear it. A wake whose codes are not valid, or with a request pending, runs a full calibration with lock low instead of the restore. Wake to lock is then that of a cold start (12.7 us on the tt plant at N = 10, blocks bench of the CI run of commit 9260546). The phase window of the lock detector is measured again during the wake's clean cycles.
 
-A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping (lock 126 REFCLK cycles after the pulse in the same logic bench).
+A WAKE pulse at any time during entry is kept, and the loop wakes instead of sleeping (lock 187 REFCLK cycles after the pulse in the logic bench of the CI run of commit 9260546, model).
 
 Loss of lock
 ------------
 
-When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (60 REFCLK cycles in the logic bench of the CI run of commit 4512153, model). STATUS bit 3 records the event until the next calibration.
+When REFCLK stops while the loop runs, lock and CP_EN fall at the fourth FB edge after the missing reference edge, with no REFCLK edge needed, and VCTRL is held on C1. When REFCLK returns the divider is held for four cycles, the loop closes again with the same codes and lock returns through two new windows (52 REFCLK cycles in the logic bench of the CI run of commit 9260546, model). STATUS bit 3 records the event until the next calibration.
 
 Lock also drops on a window whose FB count is off by more than one, on a REF-to-FB phase error beyond the phase window at any reference edge, or on two samples in a row outside the control window. The loop then stays closed with its band, pump and DAC codes, and lock returns by itself once two windows pass. The logic never recalibrates on its own. If lock does not return, or oow stays set, the host writes the recalibrate bit. The phase window is 0.38 to 0.45 ns either side at the library corners (logic bench of the same run, with the window's cell delays from the Liberty tables). In the routed block REF reaches its tap line 43 ps after FB at ss_100C_1v60, which narrows the early side of the window to 0.338 ns there (stock flow outside CI on the RTL of commit 3459350, Control logic chapter, section Timing closure). That skew is not in the logic bench, and the shortfall against the plan's 0.35 ns floor stands on the pending list.
 

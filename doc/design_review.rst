@@ -328,7 +328,7 @@ The landed loop was read and run again: its analog netlists and benches, the jud
    * - R43
      - The worst of five mismatch samples relocked one lock window from the limit, only tt was sampled, and the DAC buffer was never mismatched.
      - serious
-     - An offset loop-back at standby entry, a closure trim of the wake's precharge, a pump code raised by half for 32 cycles after closure, and lock windows that restart at a phase miss. The samples now relock in at most 1.14 us at tt. The buffer's mismatch in the samples and the worst sample's offsets at ss are to come.
+     - An offset loop-back at standby entry, a closure trim of the wake's precharge, a pump code raised by half for 32 cycles after closure, and lock windows that restart at a phase miss. The samples relock in at most 1.02 us at tt in the CI run of commit 9260546. The buffer's mismatch in the samples and the worst sample's offsets at ss are to come.
      - relock_mismatch, and the logic bench cases relock_closure_error, boost_false_lock and standby_loopback. To come for the buffer and for ss.
    * - R44
      - The monitor's benches fed IB from an ideal 10 uA, which put the code-40 target at 1285 mV at ss where the bias-fed string has it near 1081 mV.

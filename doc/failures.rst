@@ -520,7 +520,7 @@ These failures were met while relock was given margin at the worst mismatch samp
      - Fix
    * - The worst of five mismatch samples relocked in 1.97 us, one lock window from the limit (CI run of commit d4a085d).
      - The conversion at standby entry and the precharge at wake both pass through the SAR comparator and the DAC buffer, whose offsets added 13 to 17 mV (two to three DAC steps) to the closure error. The divider's first FB edge, about 3.3 ring periods after its release, raised VINT by half a step to a step more.
-     - An offset loop-back at entry cancels the comparator's and the buffer's offsets, a closure trim starts the precharge 0 to 2 steps low, and a phase miss restarts the lock windows. The worst sample of the blocks bench at tt then relocked in 1.14 us, and the hand-made tt plants in 1.10 to 1.13 us.
+     - An offset loop-back at entry cancels the comparator's and the buffer's offsets, a closure trim starts the precharge 0 to 2 steps low, and a phase miss restarts the lock windows. The worst sample of the blocks bench at tt then relocked in 1.02 us (CI run of commit 9260546), and the hand-made tt plants in 1.10 to 1.13 us.
    * - The pump code raised by half for the first half microsecond after closure gave no relock margin on its own (1.95 us on the tt plant with a -13.4 mV SAR offset, 1.97 us without it).
      - After the first transient VINT decays toward its lock value with R C1 = 0.72 us whatever the pump current, and when the code steps back the phase error returns to its unraised value (-402 ps before and -500 ps after the step back in one trace).
      - The raised code is kept to 32 cycles, where it still shortens a typical relock by 0.05 to 0.2 us, and the closure error is cut instead.
@@ -551,7 +551,7 @@ These failures were met while the model comparison was given the three measures 
      - The bench weighs the charge with the capacitance that the relaxation gives, which does not depend on the pump current, so a weak pump still fails.
    * - The plan's model comparison could not be decided on the transistor runs: the slow tail's time constant has a standard error of 3.1 % at tt and 4.8 % at ss against 1 %, and the ten cycles' decay ratios 1.7 to 3.9 %, so model_error_pct is not printed. Decided parts: largest gap 4.9 and 6.6 %, settling run's decay 12.2 and 19.2 % at tt and ss.
      - The run's tail is not one exponential. Its time constant was 540 ns from a 226 ps start and 798 ns from 426 ps, against 642 ns in the plant, with steps of 1 to 5 ps and a creep of about 4 ps over the last 1.5 us. The ring speeds up for microseconds after it starts (next table).
-     - Tried three times. A settling run from 400 ps did not pass the lock test within 3 us and left the tail undecided (2.75 %). The plant's C2 taken as VCTRL's measured capacitance brought the gap to 2.7 % and the decay to 5.1 % at tt but left the tail at 18.8 % and undecided. The fitted offset of a larger start would need 0.7 to 1.2 ns. The row stands in signoff/pending until the ring's drift is removed.
+     - Tried three times. A settling run from 400 ps did not pass the lock test within 3 us and left the tail undecided (2.75 %). The plant's C2 taken as VCTRL's measured capacitance, which the loop bench now does, brought the gap to 2.34 % and the decay to 1.54 % at tt in the CI run of commit 9260546, but left the tail's time constant 17.4, 33.0 and 37.4 % from the plant's at tt, ss and ff with standard errors of 2.4 to 3.3 %. The fitted offset of a larger start would need 0.7 to 1.2 ns. The row stands in signoff/pending until the ring's drift is removed.
 
 Static phase offset of the all-transistor loop
 ----------------------------------------------

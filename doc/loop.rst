@@ -16,7 +16,7 @@ locked is 1 only when the settling run and both ten-cycle runs hold. The referen
 Results
 -------
 
-With the PFD and pump that remove the static phase offset, the loop bench of the CI run of commit d4a085d (extracted vco, other blocks schematic, settling run of 3.0 us from 200 ps, ten-cycle run beside it from VINT at VCTRL) gave these figures. Every corner is locked under the fitted test. The settling runs are those of the CI run of commit 13fca89 edge for edge, and the ten-cycle runs differ from that run's, which started VINT from the settling run's offset, by at most 7.3 ps at their last cycle.
+The loop bench of the CI run of commit 9260546 (extracted vco, other blocks schematic, settling run of 3.0 us from 200 ps, two ten-cycle runs beside it from VINT at VCTRL) gave these figures. Every corner is locked under the fitted test, and both ten-cycle runs at every corner show 10 output cycles and a charge of the right sign and size in every cycle. The model comparison's slow-tail fit and the ten cycles' decay fits are not decided (standard errors above 1 %), so model_error_pct is not printed, and the row stands in signoff/pending (Design failures, judges of the closed loop).
 
 .. list-table::
    :header-rows: 1
@@ -28,57 +28,69 @@ With the PFD and pump that remove the static phase offset, the loop bench of the
    * - Band, pump code, Kvco at 1 GHz (MHz/V)
      - 1, 12, 1041
      - 0, 13, 946
-     - 2, 11, 1201
+     - 2, 11, 1200
+   * - Pump's up and down current at the code (uA)
+     - 11.70, 11.68
+     - 10.28, 10.41
+     - 13.08, 13.05
    * - Settling run from (ps), held within 5 ps from (ns), held cycles
-     - 225.7, 1181, 182
-     - 219.3, 871, 213
-     - 223.7, 821, 218
+     - 225.7, 1101, 190
+     - 219.2, 821, 218
+     - 223.7, 871, 213
    * - Static phase offset, remaining tail, time constant of the fit
-     - 3.66 ps, -1.53 ps, 1180 ns
-     - 5.36 ps, 0.00 ps, 10 ns
-     - -3.63 ps, 0.04 ps, 302 ns
-   * - Ten-cycle run, from and to (ps)
-     - 306.4 to 52.4
-     - 301.7 to 61.4
-     - 306.0 to 42.7
+     - 2.71 ps, -0.11 ps, 488 ns
+     - 5.57 ps, -0.07 ps, 1180 ns
+     - -3.58 ps, 0.00 ps, 68 ns
+   * - Ten-cycle run from FB late, from and to (ps), worst charge size error (%)
+     - 306.5 to 52.9, 13.4
+     - 301.6 to 66.5, 6.0
+     - 306.3 to 43.6, 10.9
+   * - Ten-cycle run from FB early, from and to (ps), worst charge size error (%)
+     - -292.4 to -76.8, 16.7
+     - -298.4 to -96.5, 5.9
+     - -294.2 to -54.2, 11.9
+   * - Capacitance at VCTRL from its relaxation, late and early runs (pF)
+     - 1.616, 1.571
+     - 1.733, 1.757
+     - 1.494, 1.405
    * - Probed ring frequency (MHz)
-     - 1000.0239
-     - 999.9938
-     - 1000.0128
+     - 1000.0238
+     - 999.9936
+     - 999.9745
    * - Plant's mapping offset, settling run and ten cycles (%)
-     - -0.023, -0.115
-     - 0.112, -0.047
-     - -0.022, -0.057
-   * - Decay per cycle, settling run (transistors, plant)
-     - 0.1378, 0.1485
-     - 0.1206, 0.1381
-     - 0.1622, 0.1651
-   * - Decay per cycle, ten cycles (transistors, plant)
-     - 0.1431, 0.1514
-     - 0.1276, 0.1366
-     - 0.1635, 0.1679
-   * - model_error_pct
-     - 7.78
-     - 14.51
-     - 2.75
+     - -0.028, -0.120
+     - 0.108, -0.052
+     - -0.016, -0.055
+   * - Model comparison on the settling run: largest gap, decay ratio, slow tail (%)
+     - 2.34, 1.54, 17.4 (undecided)
+     - 7.20, 10.28 (undecided), 33.0 (undecided)
+     - 2.61, 4.46, 37.4 (undecided)
+   * - Slow tail's time constant, transistors and plant (ns)
+     - 532, 625
+     - 633, 842
+     - 325, 446
+   * - Model comparison on the ten cycles, late and early runs, decay ratio (%)
+     - 2.79, 3.54 (both undecided)
+     - 1.93, 6.85 (both undecided)
+     - 2.90, 7.17 (both undecided)
    * - VINT less VCTRL at the end of the settling run (mV), gap of the settling run's VCTRL to the probes' (%)
-     - 0.023, -0.095
-     - 0.046, -0.160
-     - 0.019, -0.037
+     - 0.022, -0.094
+     - 0.049, -0.159
+     - 0.018, -0.036
    * - Reference spur of the held cycles (dBc)
      - -72.3
-     - -80.1
+     - -80.0
      - -65.8
-   * - Power of the blocks in the ten-cycle run, of the logic on its route, and power_mw (mW)
-     - 8.74, 1.34, 10.08
-     - 7.09, 1.07, 8.16
-     - 10.79, 1.55, 12.34
-   * - CPU of the settling run with its preset run, and of the ten-cycle run (min)
-     - 28.4, 5.4
-     - 28.0, 4.3
-     - 27.8, 6.1
+   * - Power of the blocks in the late ten-cycle run, of the logic on its route, and power_mw (mW)
+     - 8.74, 1.32, 10.06
+     - 7.08, 1.05, 8.13
+     - 10.78, 1.53, 12.31
+   * - CPU of the settling run with its preset run, and of the late and early ten-cycle runs (min)
+     - 10.8, 1.8, 2.4
+     - 11.7, 1.9, 1.8
+     - 10.0, 2.6, 2.6
 
-The tail at tt_025C_1v80 is fitted at the longest time constant that the window can show, and its 1.53 ps is the part of that slow ramp still to come, under the limit of 2 ps.
+The transistors' slow tail is 15 to 27 % shorter than the plant's at every corner, and its fit does not settle on one exponential, because the ring speeds up for microseconds after it starts (Design failures, static phase offset of the all-transistor loop).
 
 In the CI run of commit 2686045, with the PFD and pump before the offset was removed and a settling run of 2.1 us from 1 ns, the mean of the last 20 cycles was 14.48, 15.22 and 11.64 ps at tt, ss and ff, and an offset fitted afterwards to those runs gave 21.2, about 28 and 12.3 ps.
 
@@ -204,29 +216,7 @@ With the drawn vco, `make loop-full` takes its netlist from the last signoff run
 CPU time
 --------
 
-CPU time of the loop bench in the same CI run, each run on one core while up to eleven simulations shared the machine's eight cores:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part of the loop bench
-     - tt_025C_1v80
-     - ss_105C_1v71
-     - ff_n40C_1v89
-   * - Settling run, 2.4 us
-     - 16.7 min
-     - 16.4 min
-     - 16.5 min
-   * - Probes and ten-cycle run
-     - 4.0 min
-     - 3.4 min
-     - 4.6 min
-   * - Whole loop bench, every ngspice run
-     - 29.5 min
-     - 28.0 min
-     - 30.5 min
-
-The loop bench misses the plan's 15 minutes a corner, and the miss is listed in signoff/pending. About half of every settling step goes to the monitor, whose 128 tap switches are evaluated at every iteration although they do not move in the run, and the vco bench ahead of the loop takes about 4.4 minutes. The first cut's all-transistor settling run of 3.2 us took 57 to 60 minutes with device bypass.
+The loop bench of the CI run of commit 9260546 took 20.3, 20.0 and 20.8 minutes of ngspice CPU at tt, ss and ff, with eight simulations sharing the machine's eight cores for most of the run. The settling run with its preset run took 10.0 to 11.7 of them, the two ten-cycle runs 3.6 to 5.2, and the decks ahead of them (receiver, filter, monitor bias, the vco bench up to the lock band, the ring bench, and the pump and bias decks for Icp) the rest. The bench misses the plan's 15 minutes a corner, and the miss is listed in signoff/pending. About two fifths of every settling step goes to the monitor. The first cut's all-transistor settling run of 3.2 us took 57 to 60 minutes with device bypass.
 
 Behavioural loop
 ----------------

@@ -60,7 +60,7 @@ def test_a_row_of_one_corner_shows_that_value_alone():
 def test_a_row_without_values_is_not_measured():
     row = table()["flow_routed"]
     assert (row["minimum"], row["typical"], row["maximum"]) == ("not measured",) * 3
-    assert "no flow bench" in row["source"]
+    assert "no value from the flow bench" in row["source"]
 
 
 def test_a_bench_without_drawn_cells_is_schematic():

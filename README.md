@@ -21,44 +21,44 @@ The nine analog blocks are hand-written SPICE subcircuits in `spice/`, one block
 
 ## Results
 
-The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from a run of .ci/run on a clean clone of commit d4a085d, in which `signoff run signoff/kirlock.toml` and `signoff run signoff/vco.toml` both ended SIGNOFF PASS, and the run of commit 4512153 gave every figure the same (see Continuous integration in doc/). CI took 50.0 minutes on eight cores, over its limit of 45, and that stands in signoff/pending. The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from the route of kirlock_ctrl through the stock OpenROAD flow that CI makes, timed by OpenSTA at the library's slow and fast corners.
+The vco is drawn, and every figure of its two halves comes from their extractions with capacitance only. The other blocks are still schematics with estimated wire loads. The figures were taken from the run of .ci/run on a clean clone of commit 9260546, in which `signoff run signoff/vco.toml` ended SIGNOFF PASS and `signoff run signoff/kirlock.toml` ended SIGNOFF OPEN, with only model_agreement failing, which stands in signoff/pending (see Continuous integration in doc/). The model rows come from kirlock_ctrl in Icarus around a plant fitted to each corner's block figures, and from the linear loop and noise model at the lock point that it reaches. The flow rows come from the route of kirlock_ctrl through the stock OpenROAD flow that CI makes, timed by OpenSTA at the library's slow and fast corners.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Source, run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ring_low | at most 570 MHz | 325.2 | 261.1 | 408.4 | extracted vco, blocks | met |
-| ring_high | at least 1030 MHz | 1405.7 | 1152.9 | 1741.3 | extracted vco, blocks | met |
-| band_overlap | at least 10 % | 56.0 | 48.0 | 63.0 | extracted vco, blocks | met |
+| ring_low | at most 570 MHz | 325.0 | 261.1 | 408.3 | extracted vco, blocks | met |
+| ring_high | at least 1030 MHz | 1405.6 | 1152.9 | 1741.4 | extracted vco, blocks | met |
+| band_overlap | at least 10 % | 56.0 | 48.1 | 63.0 | extracted vco, blocks | met |
 | calibration | 0 failures | 0 | 0 | 0 | model (kirlock_ctrl around the plant fitted at the corner), blocks | met |
-| loop_bandwidth | 2 to 6 MHz | 3.72 to 3.96 | 3.67 to 3.92 | 3.57 to 3.74 | model, blocks (N = 6, 8, 10) | met |
-| loop_peaking | at most 1.5 dB | 0.66 | 0.56 | 0.83 | model, blocks (largest of N = 6, 8, 10) | met |
-| jitter | at most 10 ps rms (tt) | 6.75 | | | model, blocks (estimate from device noise on the extracted vco, 5.91 ps from the regulator) | met |
-| jitter_stretch | 7 ps rms (tt, stretch) | 6.75 | | | model, blocks | stretch, met |
-| ramp_tie | at most 100 ps | 9 | 33 | 2 | model, blocks (200 us ramp) | met |
+| loop_bandwidth | 2 to 6 MHz | 3.49 to 3.68 | 3.56 to 3.86 | 3.49 to 3.66 | model, blocks (N = 6, 8, 10) | met |
+| loop_peaking | at most 1.5 dB | 0.69 | 0.57 | 0.84 | model, blocks (largest of N = 6, 8, 10) | met |
+| jitter | at most 10 ps rms (tt) | 7.07 | | | model, blocks (estimate from device noise on the extracted vco, 6.19 ps from the regulator) | met |
+| jitter_stretch | 7 ps rms (tt, stretch) | 7.07 | | | model, blocks | stretch, missed |
+| ramp_tie | at most 100 ps | 11 | 29 | 3 | model, blocks (200 us ramp; the 10 ms ramp of make ramp is in doc/model.rst) | met |
 | ramp_lock_drops | 0 | 0 | 0 | 0 | model, blocks | met |
 | ramp_band_changes | 0 | 0 | 0 | 0 | model, blocks | met |
-| relock | at most 2 us | 1.17 | 1.53 | 1.14 | model, blocks (largest of N = 6, 8, 10 and 10 C either way) | met |
-| relock_mismatch | at most 2 us, 5 samples | 1.97 | | | model, blocks (largest of five samples) | met |
-| spur_mismatch | at most -32 dBc, 5 samples | -94.8 | | | model, blocks (largest of five samples) | met |
-| standby_power | 0.2 mW (stretch) | 0.00004 | 0.00037 | 0.00001 | schematic and extracted vco, blocks (standby bench) | stretch, met |
-| lock_typical | locked (tt) | 1 | | | extracted vco, loop (two runs, fitted offset 3.66 ps and tail -1.53 ps) | met |
-| lock_corners | locked | 1 | 1 | 1 | extracted vco, loop (two runs, fitted offsets 3.66, 5.36 and -3.63 ps) | met |
-| reference_spur | at most -32 dBc (ss) | | -80.1 | | extracted vco, loop (settling run, held cycles) | met |
-| active_power | at most 12 mW (tt) | 10.08 | | | extracted vco, loop (ten-cycle run, 8.74 mW) plus the logic's 1.34 mW, a Liberty estimate on its routed netlist with the locked case's activity | met |
-| model_agreement | at most 20 % | 7.78 | 14.51 | 2.75 | model against extracted vco, loop (decay per cycle, settling run and ten cycles) | met |
-| supply_ripple | at most 30 ps | 21.36 | 21.60 | 21.76 | extracted vco, supply (vco and clkbuf) | met |
-| logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic, with ratio_change and feedback_at_reference listed misses | met |
+| relock | at most 2 us | 1.02 | 1.07 | 1.01 | model, blocks (largest of N = 6, 8, 10 and 10 C either way, wake figures from the wake bench) | met |
+| relock_mismatch | at most 2 us, 5 samples | 1.02 | | | model, blocks (largest of five samples) | met |
+| spur_mismatch | at most -32 dBc, 5 samples | -95.7 | | | model, blocks (largest of five samples) | met |
+| standby_power | 0.2 mW (stretch) | 0.174 | 0.136 | 0.224 | schematic and extracted vco, blocks (standby bench, bias cell and monitor string kept alive) | stretch, missed at ff |
+| lock_typical | locked (tt) | 1 | | | extracted vco, loop (settling run with fitted offset 2.71 ps and tail -0.11 ps, and two ten-cycle runs) | met |
+| lock_corners | locked | 1 | 1 | 1 | extracted vco, loop (fitted offsets 2.71, 5.57 and -3.58 ps) | met |
+| reference_spur | at most -32 dBc (ss) | | -80.0 | | extracted vco, loop (settling run, held cycles) | met |
+| active_power | at most 12 mW (tt) | 10.06 | | | extracted vco, loop (ten-cycle run, 8.74 mW) plus the logic's 1.32 mW, a Liberty estimate on its routed netlist with the locked case's activity | met |
+| model_agreement | at most 20 % | not printed | not printed | not printed | model against extracted vco, loop (largest gap 2.34, 7.20 and 2.61 %; slow tail 17.4, 33.0 and 37.4 % with undecided fits) | pending |
+| supply_ripple | at most 30 ps | 21.37 | 21.58 | 21.77 | extracted vco, supply (vco and clkbuf) | met |
+| logic_bench | 0 failures | 0 | | | model (kirlock_ctrl around the committed plants), logic, with feedback_at_reference a listed miss | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, reset | met |
 | flow_routed | 0 violations | 0 | | | routed kirlock_ctrl, flow (routing and antenna checks) | met |
-| flow_setup_slack | at least 0 ns | 0.59 (ss_100C_1v60), 1.41 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
-| flow_hold_slack | at least 0 ns | 0.22 (ss_100C_1v60), 0.13 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
+| flow_setup_slack | at least 0 ns | 0.67 (ss_100C_1v60), 1.40 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
+| flow_hold_slack | at least 0 ns | 0.20 (ss_100C_1v60), 0.12 (ff_n40C_1v95) | | | routed kirlock_ctrl and its parasitics, flow (OpenSTA, 5 % derate) | met |
 | divider_recovery (own row) | 0 unrecovered states | 0 | 0 | 0 | schematic, divider_recovery | met |
-| vco_supply_ripple (signoff/vco.toml) | at most 30 ps | 9.91 | 12.26 | 7.95 | extracted vco alone, ripple | met |
+| vco_supply_ripple (signoff/vco.toml) | at most 30 ps | 9.89 | 12.25 | 7.95 | extracted vco alone, ripple | met |
 
 The drawn vco passes Magic's full design rules and the kit's KLayout deck and matches its schematic in netgen. It covers 169,290 um2 (1070.9 by 158.1 um), most of it the regulator with its 80 pF of decoupling, of which about 22 pF are MOS capacitors under the MiM beside the ring core. The supply path measures 0.94, 2.42 and 0.57 Ohm from the VDD port to the pass device, from the pass device to the ring and from the ring to the VSS port (resistance extraction outside CI, described in doc/layout.rst), and the planted layout fault (a missing via on one bank switch) is caught by LVS.
 
-kirlock_ctrl is routed by the kit's stock OpenROAD flow in CI: 2,578 cells after synthesis (24,844 um2) and 27,797 um2 of cells at 46 % of a 251.2 um square die after routing, with no routing or antenna violation (CI run of commit d4a085d). Five register groups that hold still while the loop is locked run on REFCLK through library clock gates, and the clock trees use buffers no larger than clkbuf_8, so the logic takes 1.34 mW while locked at tt_025C_1v80 (1.07 and 1.55 mW at ss and ff, Liberty estimates on the routed netlist with its parasitics and the activity of the logic bench's locked case). The stock flow repairs the slow and fast library corners, and OpenSTA times the route at each on its own with a 5 % derate.
+kirlock_ctrl is routed by the kit's stock OpenROAD flow in CI: 2,945 cells after synthesis (27,375 um2) and 30,566 um2 of cells at 45 % utilisation after routing, with no routing or antenna violation (CI run of commit 9260546). Five register groups that hold still while the loop is locked run on REFCLK through library clock gates, and the clock trees use buffers no larger than clkbuf_8, so the logic takes 1.32 mW while locked at tt_025C_1v80 (1.05 and 1.53 mW at ss and ff, Liberty estimates on the routed netlist with its parasitics and the activity of the logic bench's locked case). The stock flow repairs the slow and fast library corners, and OpenSTA times the route at each on its own with a 5 % derate.
 
-locked is 1 when both runs of the loop bench hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 200 ps, holds within 5 ps of its own mean for 20 reference cycles, and ends within 10 ps of static phase offset with under 2 ps of tail still to come in an exponential fitted to its last 60 cycles, and the ten-cycle run on transistors alone shows exactly 10 output cycles and a correcting pump charge in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (the regulator's peaking at ss and ff, its rejection with VCTRL on the loop filter, its references at closure on the extraction, its step and power, the pump's transfer error at 5 ps, the ring drift at the slow corner), are listed in signoff/pending, with the parts not built yet. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
+locked is 1 when the loop bench's runs hold: the settling run, with the ring and divider replaced by a phase integrator fitted at the corner, settles from about 200 ps, holds within 5 ps of its own mean for 20 reference cycles, and ends within 10 ps of static phase offset with under 2 ps of tail still to come in an exponential fitted to its last 60 cycles, and two ten-cycle runs on transistors alone, from FB 300 ps late and 300 ps early, show exactly 10 output cycles and a correcting pump charge within 25 % of Icp times the error in every cycle. The runs, the all-transistor settling runs of `make loop-full` and the CPU times are in doc/loop.rst. Figures of the plan that are not rows of the specification, and that the design does not meet yet (the regulator's peaking at ss and ff, its rejection with VCTRL on the loop filter, its references at closure on the extraction, its step and power, the pump's transfer error at 5 ps, the ring drift at the slow corner), are listed in signoff/pending, with the parts not built yet. The vco's layout is described in doc/layout.rst, the model and its figures in doc/model.rst, and the blocks' runs at the crossings of the specification's ranges in doc/crossings.rst. Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
 
 ## Sign-off
 
