@@ -318,7 +318,7 @@ The landed loop was read and run again: its analog netlists and benches, the jud
    * - R41
      - Woken from standby at the logic's own timing, the monitor's bias line settled about 0.45 us after WAKE and its taps about 1 us after it, while the precharge ran from 0.24 to 0.54 us, so VINT was left about 1.1 V short of its code at closure at every corner.
      - serious
-     - The bias cell's core and IBMON, the monitor's string, its buffer's bias and its comparators' tails run in standby, inside the 0.2 mW standby stretch. IBCP and IBREG are switched in their drains, and IBMON comes from its own filtered branch, so their switching does not reach the string.
+     - The bias cell's core and IBMON, the monitor's string, its buffer's bias and its comparators' tails run in standby, for 0.174 mW at tt and 0.224 mW at ff, over the 0.2 mW stretch there. IBCP and IBREG are switched in their drains, and IBMON comes from its own filtered branch, so their switching does not reach the string.
      - The wake bench at every corner in CI, and make wake.
    * - R42
      - The bias cell's start was measured against toy loads, and no bench started the bias cell and the monitor together.

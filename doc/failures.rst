@@ -568,3 +568,17 @@ These failures were met while the difference between the settling run and make l
    * - make loop-full settled to -21.0 ps at tt and about -22 ps with a tail still running at ss, where the settling run held +3.66 and +5.36 ps, and it undershot to -71 and -150 ps against -17 and -10 ps.
      - The bank leaves the bottom plate of every capacitor whose switch is off floating. After the ring starts, those plates swing below ground and recharge through the off switch's drain junction over microseconds, so the ring speeds up at fixed VCTRL by 2211, 4039 and 1174 ppm/us at tt, ss and ff in the first half microsecond, and the loop follows with FB early. The settling run's integrator is a static fit and cannot show it. The shape of FB's edge into the PFD moves the offset by only 1.4 ps.
      - None in this drawing. In a copy of the extracted netlist with a 1 MOhm res_high_po from each plate to its ring node, the drift fell to 133 ppm/us at tt, the rest being VREG's own creep, and the settling run and the all-transistor run settled to +0.85 and +1.17 ps, within 0.32 ps of each other. The resistors' own capacitance slowed the ring by about 10 %, so they are not the fix as drawn. The bank of switched MOS capacitors that replaces this one must give every plate a defined voltage.
+
+Runs outside CI
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - make loop-full at three corners beside make wake at three corners ran the machine out of memory, and the kernel stopped the all-transistor run at ss_105C_1v71 after 32 minutes.
+     - Each all-transistor deck keeps every node's waveform in memory, about 4 GB after 30 minutes of a 3.2 us run.
+     - The runs at tt and ff were stopped so that the wake runs could finish. The loop decks should save only the vectors that they write, and no more than five such runs may share the machine until then.

@@ -161,9 +161,12 @@ No loop deck uses device bypass. The chargepump swap into the behavioural loop (
 All-transistor settling run
 ---------------------------
 
-`make loop-full CORNER=...` runs every block on transistors from the settling run's phase error (1 ns in the runs below, 200 ps since) for 3.2 us with a 20 ps step, after the same probes. It is not part of CI.
+`make loop-full CORNER=...` runs every block on transistors from the settling run's phase error for 3.2 us with a 20 ps step, after the same probes, and judges it by the settling run's lock test. It is not part of CI. At the tree of commit 11d9480 it settled to -21.0 ps at tt_025C_1v80 and to about -22 ps with a tail still running at ss_105C_1v71, against +3.66 and +5.36 ps in the settling runs, and agreed within 0.2 ps at ff_n40C_1v89. The cause, the bank's floating bottom plates, is described in the design failures document, and the gap stands in signoff/pending. Run at the three corners on the netlists of the CI run of commit 9260546 beside the three wake runs, the six simulations of about 4 GB each exhausted the machine's 24 GB, the kernel stopped the run at ss after 32 minutes, and the runs at tt and ff were stopped so that the wake runs could finish, so this tree has no record of its own yet.
 
-Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (schematic, run outside CI while the CI run shared the machine).
+Wake on transistors
+-------------------
+
+`make wake` runs the whole loop on transistors (the deck benches/wake_loop.sp, with the extracted vco and every other block's schematic from the last signoff run) from the standby state through WAKE to lock at every corner. The enables, the codes, DRIVE and the pump code's raised first 32 cycles come from sources through kit cells at the logic's own timing, counted from the first clean REFCLK edge that a first short run finds. VINT and VCTRL start at 0 V, the band and pump code are those of the 1 GHz lock point, and the precharge code is the code nearest the probed lock voltage less the logic's closure trim. Lock is taken where the lock detector's rule would assert it on the transistor edges, 32 consecutive reference edges with one FB edge each within a phase window of 0.35 ns, the narrowest the logic's taps may give, after four warm-up edges. The results below come from the netlists of the CI run of commit 9260546, run on eight cores after it.
 
 .. list-table::
    :header-rows: 1
@@ -172,46 +175,32 @@ Results of `make loop-full` at each corner on the circuits of commit ba27bc4 (sc
      - tt_025C_1v80
      - ss_105C_1v71
      - ff_n40C_1v89
-   * - Band and pump code
-     - 1, code 12
-     - 0, code 13
-     - 2, code 10
-   * - Ring at the probed VCTRL
-     - 1000.002 MHz
-     - 999.994 MHz
-     - 1000.006 MHz
-   * - Initial error
-     - 1007 ps
-     - 1000 ps
-     - 1005 ps
-   * - Held within 5 ps of its mean from
-     - 2752 ns
-     - 2642 ns
-     - 2012 ns
-   * - Static phase error (mean of the last 20 cycles)
-     - -2.1 ps
-     - -24.3 ps
-     - -0.1 ps
-   * - Cycles held by 3.2 us
-     - 45
-     - 56
-     - 119
-   * - N output edges in every held cycle
-     - yes
-     - yes
-     - yes
-   * - locked
-     - 1
-     - 1
-     - 1
-   * - CPU time of the 3.2 us run
-     - 82.5 min
-     - 75.9 min
-     - 91.2 min
+   * - First clean REFCLK edge, closure after WAKE (ns)
+     - 43.6, 534.1
+     - 43.8, 534.3
+     - 43.5, 534.0
+   * - Stored code, precharge code, pump code
+     - 38, 38, 12
+     - 37, 36, 13
+     - 33, 33, 11
+   * - VINT less the precharge code's tap at closure (mV)
+     - -0.90
+     - -1.63
+     - -0.52
+   * - Wake to lock, transistors (us)
+     - 1.714
+     - 1.714
+     - 1.594
+   * - Relock at N = 10 on the plant of the same CI run (us)
+     - 1.01
+     - 1.00
+     - 1.01
+   * - CPU (min)
+     - 40.4
+     - 38.3
+     - 41.7
 
-Every corner locked on transistors alone with its own output cycles counted, so the all-transistor loop settles from 1 ns without the integrator, though 0.1 to 0.7 us later than the settling run and with the static error moved by up to 63 ps, since the error still creeps by a few tenths of a picosecond a cycle in both.
-
-With the drawn vco, `make loop-full` takes its netlist from the last signoff run, so the vco's two halves come in as their extractions. At tt_025C_1v80, on the netlists of the signoff run of commit fd36f5d's tree (extracted vco, other blocks schematic, run outside CI while other runs shared the machine), it locked on band 1 with pump code 12 and the ring probed to 1000.0003 MHz. From 1006 ps it held within 5 ps of its mean from 2491 ns, with a static error of -3.9 ps over the last 20 cycles and 71 cycles held by 3.2 us, in 81.9 minutes of CPU.
+Every corner locks within the relock limit on transistors alone, with the monitor ready for the precharge and VINT within 1.7 mV of its code at closure. The transistor loop takes 0.58 to 0.71 us longer than the plant, which is more than the plan's 0.16 us and stands in signoff/pending. At tt the first FB edge after closure came 3.3 ns after its reference edge, as the divider's synchroniser puts it, and the error swung through -4.5 ns and slipped a cycle before it pulled in from about 1.3 us after WAKE, where the plant pulls in without a slip.
 
 CPU time
 --------
