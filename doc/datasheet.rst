@@ -77,7 +77,7 @@ Pins of the analog macro
 Characteristics
 ---------------
 
-The table below is generated from the signoff values of the CI run of commit d4a085d, in which the vco was simulated as its capacitance-only extraction and every other block as its schematic with estimated wire loads. The model rows come from kirlock_ctrl in Icarus around a plant fitted at each corner to the blocks bench's figures, and from the linear loop and noise model at the lock point that it reaches. Min and max are taken over the corners, or over the mismatch samples where a row has them, and Typ is at tt_025C_1v80. A row judged at one corner gives that corner's value under Typ.
+The table below is generated from the signoff values of the CI run of commit 9260546, in which the vco was simulated as its capacitance-only extraction and every other block as its schematic with estimated wire loads. The model rows come from kirlock_ctrl in Icarus around a plant fitted at each corner to the blocks bench's figures, and from the linear loop and noise model at the lock point that it reaches. Min and max are taken over the corners, or over the mismatch samples where a row has them, and Typ is at tt_025C_1v80. A row judged at one corner gives that corner's value under Typ.
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The lock rows come from the loop bench's two runs at each corner. In the settling run a phase integrator fitted to the ring bench at that corner stands in for the ring and divider, and the ten-cycle run has every block on transistors and starts 300 ps from lock. The reference spur is taken from the settling run's held cycles. Active power is the ten-cycle run's supply power plus the logic's power on its routed netlist (1.34 mW at tt_025C_1v80, a Liberty estimate with the activity of the logic bench's locked case). The row is judged at tt_025C_1v80, and the same sum is 8.16 mW at ss_105C_1v71 and 12.34 mW at ff_n40C_1v89 (loop bench of the same run). The flow rows come from the route of kirlock_ctrl that CI makes, timed at the library's slow and fast corners.
 
@@ -86,7 +86,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 Tuning curves
 ~~~~~~~~~~~~~
 
-The tuning curves below at tt_025C_1v80 come from the schematic (make tuning on the tree of commit 13fca89, nine points a band, the whole vco with its regulator and the bias cell). The drawn ring runs slower than they show. On its extraction, band 0 at VWH and band 7 at VWL give the ring_high and ring_low rows of the table, against 1891.6 and 365.6 MHz here, and band 1 runs at 965.3 MHz mid-window against 1230.1 MHz (blocks bench of the CI run of commit 13fca89).
+The tuning curves below at tt_025C_1v80 come from the schematic (make tuning on the tree of commit c5e93b8, nine points a band, the whole vco with its regulator and the bias cell). The drawn ring runs slower than they show. On its extraction, band 0 at VWH and band 7 at VWL give the ring_high and ring_low rows of the table, against 1890.6 and 365.3 MHz here, and band 1 runs at 965.3 MHz mid-window against 1230.1 MHz (blocks bench of the CI run of commit 13fca89).
 
 .. image:: tuning_curves.png
 
@@ -144,7 +144,7 @@ The window taps move by up to 80 mV between these crossings, because the string 
 Lock transient
 ~~~~~~~~~~~~~~
 
-The plot shows the loop bench of the CI run of commit 4512153 at tt_025C_1v80 and N = 10 (extracted vco, other blocks schematic): the settling run from 200 ps with the tail that the lock test fits, and the ten reference cycles on transistors from 300 ps with the pump's charge in each cycle. Its fourth panel is empty, because the all-transistor settling run of make loop-full was not made on that tree.
+The plot shows the loop bench of the CI run of commit 9260546 at tt_025C_1v80 and N = 10 (extracted vco, other blocks schematic): the settling run from 200 ps with the tail that the lock test fits, and the ten reference cycles on transistors from FB 300 ps late with the pump's charge in each cycle. Its fourth panel is empty, because make loop-full on that run's netlists was stopped for lack of memory.
 
 .. image:: lock_transient.png
    :width: 100 %
@@ -152,7 +152,7 @@ The plot shows the loop bench of the CI run of commit 4512153 at tt_025C_1v80 an
 Phase noise
 ~~~~~~~~~~~
 
-The plot gives L(f) at 1.0 GHz by source at tt_025C_1v80 and N = 10, estimated by the loop model from the device noise of the extracted vco and the other blocks' schematics, with the noise decks and the N = 10 cold start of the blocks bench of the CI run of commit 4512153.
+The plot gives L(f) at 1.0 GHz by source at tt_025C_1v80 and N = 10, estimated by the loop model from the device noise of the extracted vco and the other blocks' schematics, with the noise decks and the N = 10 cold start of the blocks bench of the CI run of commit 9260546.
 
 .. image:: phase_noise.png
 
@@ -299,7 +299,7 @@ Lock also drops on a window whose FB count is off by more than one, on a REF-to-
 Physical design
 ---------------
 
-The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The logic kirlock_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd in CI (make flow-build, CI run of commit d4a085d). The other analog blocks are not drawn yet.
+The vco (regulator, ring, bank and level restorer) is drawn in Magic from the kit's device generators and extracted with capacitance only. The logic kirlock_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd in CI (make flow-build, CI run of commit 9260546). The other analog blocks are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - Source
    * - vco area (outline of the top cell)
      - 169,290 um2, 1070.9 by 158.1 um
-     - drawn layout, signoff/vco.toml in the CI run of commit 4512153
+     - drawn layout, signoff/vco.toml in the CI run of commit 9260546
    * - of which the regulator (vco_reg)
      - the whole outline but a notch at its foot that holds the ring core, with 80 pF of decoupling (32 MiM units over four MOS capacitors) beside the core
      - drawn layout
@@ -323,22 +323,19 @@ The vco (regulator, ring, bank and level restorer) is drawn in Magic from the ki
      - 21.5 to 23.7 fF a node
      - extracted vco_core alone, tt_025C_1v80 (Magic outside signoff, on the same drawing)
    * - Added time-interval error from 20 mV peak-to-peak at 10 MHz on the vco's supply alone (vco_supply_ripple, at most 30 ps)
-     - 9.91 ps at tt_025C_1v80, 12.26 ps at ss_105C_1v71, 7.95 ps at ff_n40C_1v89
-     - extracted layout, ripple bench of the CI run of commit 4512153
-   * - kirlock_ctrl die
-     - 63,109 um2, 251.2 by 251.2 um
-     - routed layout, stock flow in the CI run of commit d4a085d
-   * - kirlock_ctrl core and its utilisation
-     - 60,808 um2, 46 % taken by standard cells (floorplan set for 40 %)
-     - routed layout, the same run
+     - 9.89 ps at tt_025C_1v80, 12.25 ps at ss_105C_1v71, 7.95 ps at ff_n40C_1v89
+     - extracted layout, ripple bench of the CI run of commit 9260546
+   * - kirlock_ctrl core
+     - 67,396 um2 (floorplan set for 40 % utilisation)
+     - routed layout, stock flow in the CI run of commit 9260546
    * - kirlock_ctrl standard-cell area
-     - 27,797 um2 in 3,468 cells (501 flops, 5 clock gates, 118 clock buffers and inverters, 782 tap cells), besides 5,625 fill cells
-     - routed layout, the same run
+     - 27,375 um2 in 2,945 cells after synthesis, 30,566 um2 at 45 % utilisation after routing
+     - synthesis and routed layout, the same run
    * - kirlock_ctrl power while locked, N = 10
-     - 1.34 mW at tt_025C_1v80, 1.07 mW at ss_105C_1v71, 1.55 mW at ff_n40C_1v89
+     - 1.32 mW at tt_025C_1v80, 1.05 mW at ss_105C_1v71, 1.53 mW at ff_n40C_1v89
      - routed netlist with its parasitics and the logic bench's locked case, Liberty estimate (loop bench of the same run)
 
-The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 4512153). Its floorplan, ports and node capacitances are described in the vco layout chapter.
+The vco's layout passes Magic's full design rules and the kit's KLayout deck, and netgen matches it to its schematic (signoff/vco.toml in the CI run of commit 9260546). Its floorplan, ports and node capacitances are described in the vco layout chapter.
 
 The route in the table ended detailed routing with no routing or antenna violation, and the flow rows of the characteristics give its slacks at the slow and fast library corners. The constraints and their exceptions are described in the Control logic chapter, section Timing closure.
 

@@ -238,7 +238,7 @@ A short configuration runs kirlock_ctrl through the stock OpenROAD flow on sky13
 
 The heads take REF and FB at the ports because the two clock trees differ. In a run with the window's sampling flops inside the trees, REF reached its line and its sampling flops 1.27 ns after the port at ss_100C_1v60 and FB 0.71 ns after, which moves the window by 0.56 ns to one side. With the heads cut from the timing graph the sampling flops are unclocked in STA. Their picks are one and-or level into their synchronisers.
 
-The figures below come from the route that CI makes, in the CI run of commit d4a085d (OpenROAD 26Q2, one thread, with the clock gating below), read back by OpenSTA on the routed netlist and its extracted parasitics, one library corner at a time, with propagated clocks (the flow bench's logs).
+The figures below come from the route that CI makes, in the CI run of commit 9260546 (OpenROAD 26Q2, one thread, with the clock gating below), read back by OpenSTA on the routed netlist and its extracted parasitics, one library corner at a time, with propagated clocks (the flow bench's logs).
 
 .. list-table::
    :header-rows: 1
@@ -247,22 +247,19 @@ The figures below come from the route that CI makes, in the CI run of commit d4a
      - ss_100C_1v60
      - ff_n40C_1v95
    * - worst setup slack, REFCLK at 10 ns (ns)
-     - 1.81
-     - 4.75
+     - 1.06
+     - 4.83
    * - worst setup slack, FB at 3.4 ns (ns)
-     - 0.59
-     - 1.41
+     - 0.67
+     - 1.40
    * - worst slack of the crossing bounds (ns)
-     - 1.79
+     - 1.80
      - 2.65
    * - worst hold slack (ns)
-     - 0.22
-     - 0.13
-   * - slew, capacitance and fanout violations
-     - 0
-     - 0
+     - 0.20
+     - 0.12
 
-Detailed routing ended with no violation, and the antenna check found no pin or net violation. Synthesis gave 2,578 cells (24,844 um2) with none unmapped. The routed block has 27,797 um2 of cells at 46 % of a 60,808 um2 core, among them 501 flops, 5 clock gates and 118 clock buffers and inverters, besides 782 tap and 5,625 fill cells. OpenSTA lists the ripple counter as unclocked, rst_n and wake with no input delay, and the ring as a loop cut at its gate.
+Detailed routing ended with no violation, and the antenna check found no pin or net violation. Synthesis gave 2,945 cells (27,375 um2). The routed block has 30,566 um2 of cells at 45 % of a 67,396 um2 core. The REFCLK paths' worst setup now ends at the DAC code and the stored code, the loop-back's arithmetic. OpenSTA lists the ripple counter as unclocked, rst_n and wake with no input delay, and the ring as a loop cut at its gate.
 
 In the run of the flow outside CI on the RTL of commit 3459350, before the clock gating, REF and FB reached the window's lines and sampling flops 1.010 and 0.967 ns after the ports at ss_100C_1v60 and 0.397 and 0.383 ns at ff_n40C_1v95. The 43 ps between REF and FB at ss_100C_1v60 comes from the placement of the two heads and the buffers that clock tree synthesis puts before them. It narrows the early side of the window to 0.338 ns and widens the late side to 0.424 ns, so the early side misses the 0.35 ns floor by 12 ps in the routed block at that corner (0.398 and 0.426 ns at ff_n40C_1v95). The logic bench does not see this skew.
 
@@ -339,7 +336,7 @@ The figures below come from ``make logic-power`` on runs of the flow outside CI 
      - 1.41 and 0.12
      - 1.41 and 0.13
 
-The last run routed with no violation and no antenna violation. Its worst setup path is still the FB counter's Gray register at FB's 3.4 ns. The same run gives 1.07 mW at ss_105C_1v71 and 1.55 mW at ff_n40C_1v89, read at the Liberty corners that ``make logic-power`` takes for them. The loop bench of the CI run of commit d4a085d, on the route that CI made from the same RTL, printed the same 1.34, 1.07 and 1.55 mW.
+The last run routed with no violation and no antenna violation. Its worst setup path is still the FB counter's Gray register at FB's 3.4 ns. The same run gives 1.07 mW at ss_105C_1v71 and 1.55 mW at ff_n40C_1v89, read at the Liberty corners that ``make logic-power`` takes for them. The loop bench of the CI run of commit 9260546, on the route that CI made from the RTL with the standby loop-back and the raised pump code, printed 1.32, 1.05 and 1.53 mW.
 
 Verification
 ------------

@@ -11,7 +11,7 @@ The all-transistor settling run took 57 to 60 minutes a corner on one core in th
 1. The settling run (benches/loop_settle.sp) keeps bias, refrx, pfd, chargepump, loopfilter, the vco's regulator (vco_reg) and monitor on transistors. The ring with its restorer and the divider are replaced by one phase integrator fitted to the ring bench at the corner: a cubic of frequency and a quadratic of current in VREG, from nine points of the lock band with VREG forced from 1.15 to 1.35 V. It draws that current from VREG and emits only FB, through 500 Ohm and the FB wire. VCTRL is preset where the fit runs at 1 GHz, through the regulator's measured mapping, and the preset is then corrected once by the VREG that a 60 ns run of the same deck with the pump off holds. The extracted regulator on the fit's steady current sits 0.3 to 7.4 mV of VREG away from the vco bench's mapping, which is read with the ring's pulsed current, and a preset that far off left a slow tail that had not settled by 2.4 us at ss_105C_1v71. The first FB edge comes 200 ps after the first REFCLK edge, which is enough to show the loop's response while the slow pole of the filter's zero, which carries part of the start error with the opposite sign, decays within the run. The run lasts 3.0 us with trtol = 1 and a 200 ps step ceiling. Shorter runs were judged on their first 2.1, 2.6 and 2.8 us outside CI (schematic runs at the three corners, and the loop bench of signoff sim on the extracted vco at ss_105C_1v71), and in each of them the fit of one corner or another still saw the error move 1.5 to 1.8 ps over its last 60 cycles. The error wanders by about 1 ps over a few hundred nanoseconds even once it has settled, so the fit needs the slow pole well decayed to tell its tail from that wander. It holds when the REF-to-FB error has stayed within 5 ps of its own mean for 20 reference cycles, with exactly N of the integrator's cycles in each. A slow tail can pass that test while the phase still creeps, so an offset plus one exponential is also fitted to the last 60 reference cycles. The fitted offset is the static phase offset, which must be within 10 ps, and the part of the exponential still to come after the last cycle must be under 2 ps (loop_settle_static_offset_ps, loop_settle_tail_ps, and the time constant as loop_settle_tail_ns). The time constant may lie between one reference cycle and twice the window's span (1.18 us). A fit that does not converge, a run shorter than the window, or a fit held at the longest time constant while the error still moves by more than twice the fit's residual noise leaves the run unlocked, and the bench prints the reason.
 2. The ten-cycle runs (benches/loop.sp) have every block on transistors. Probe runs of the loaded vco and divider with VCTRL held on the filter (benches/loop_probe.sp) move VCTRL by secant steps from the vco bench's 1 GHz point until the ring runs at 1 GHz within 0.01 %, at most five probes. The vco bench that the loop bench runs first stops its band sweep at the first band whose mid-window frequency is below 1 GHz, since the lock band is that band or the one before it, and the plant of the model comparison takes the slower bands' curves from the committed parameter set. The whole loop then starts there twice, with VINT at VCTRL, once with the first REFCLK edge 300 ps ahead of the first FB edge after the divider's reset and once 300 ps behind it, so that each half of the pump corrects on transistors. VINT less VCTRL 1 ns before the first reference edge is printed and must be within 0.1 mV. Each run must show exactly N output edges in each of ten reference cycles, and after each reference edge a net charge into the filter whose sign reduces the error measured at that edge and, wherever the error exceeds 30 ps, whose size lies within 25 % of Icp times the error less the settling run's static offset. The charge is C1 times the change of VINT plus the capacitance at VCTRL times the change of VCTRL, read 1 ns ahead of successive edges. VCTRL carries the regulator's inputs, the pump's output and wire besides C2 (1.57 to 1.76 pF in all), so that capacitance is taken from VCTRL's relaxation toward VINT between the pump's pulses in the same run. Icp is the pump bench's current at the code, scaled by the bias cell's IBCP at the corner, and the pump and bias decks run beside the settling run for it. The probes, both ten-cycle runs and those decks go beside the settling run, each on a core token of its own.
 
-locked is 1 only when the settling run and both ten-cycle runs hold. The reference spur comes from the settling run's held cycles, as the periodic part of the integrator's phase, and power from the supply current of the ten-cycle run that starts with FB late, plus the logic's power (loop_logic_power_mw), which `make logic-power` measures on the routed kirlock_ctrl with its parasitics, at the Liberty corner nearest the loop's corner, with the activity of five microseconds of the logic bench's locked case at N = 10. That figure is a Liberty estimate on the routed netlist, and power_mw is the sum of the two. The bench also prints loop_vctrl_gap_pct, the gap between the settling run's final VCTRL and the probes' VCTRL, through the ring's gain, as a check of the fitted integrator against the loaded transistor ring (it was -0.094, -0.158 and -0.035 % at tt, ss and ff in the CI run of commit 13fca89). Like the plant's mapping offset, it is printed and not judged.
+locked is 1 only when the settling run and both ten-cycle runs hold. The reference spur comes from the settling run's held cycles, as the periodic part of the integrator's phase, and power from the supply current of the ten-cycle run that starts with FB late, plus the logic's power (loop_logic_power_mw), which `make logic-power` measures on the routed kirlock_ctrl with its parasitics, at the Liberty corner nearest the loop's corner, with the activity of five microseconds of the logic bench's locked case at N = 10. That figure is a Liberty estimate on the routed netlist, and power_mw is the sum of the two. The bench also prints loop_vctrl_gap_pct, the gap between the settling run's final VCTRL and the probes' VCTRL, through the ring's gain, as a check of the fitted integrator against the loaded transistor ring (-0.094, -0.159 and -0.036 % at tt, ss and ff in the CI run of commit 9260546). Like the plant's mapping offset, it is printed and not judged.
 
 Results
 -------
@@ -212,6 +212,6 @@ Behavioural loop
 
 benches/loop_behavioural.sp closes the loop on ideal blocks with the plan's values: an XSPICE tristate PFD with a 150 ps reset, an ideal pump, the filter, a 30 MHz regulator pole and a ring whose phase is integrated from its control voltage. It starts with FB 1 ns behind REF and VCTRL at the lock point. It is a design aid and is never part of sign-off. From 995 ps it settled within 5 ps of its final value after 2.02 us, at -3.5 ps, and held for 98 reference cycles. The phase error falls through zero within 300 ns and undershoots to about -100 ps. The rest is the slow tail of the filter zero at 221 kHz, whose 720 ns time constant sets the settling time to 5 ps.
 
-The lock transient below is drawn from the loop bench of the CI run of commit 4512153 at tt_025C_1v80 (extracted vco, other blocks schematic): the settling run with the tail that the lock test fits, and the ten cycles on transistors. Its all-transistor panel is empty, because make loop-full was not run on this netlist.
+The lock transient below is drawn from the loop bench of the CI run of commit 9260546 at tt_025C_1v80 (extracted vco, other blocks schematic): the settling run with the tail that the lock test fits, and the ten cycles on transistors. Its all-transistor panel is empty, because make loop-full was not run on this netlist.
 
 .. image:: lock_transient.png

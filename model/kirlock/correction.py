@@ -8,12 +8,10 @@ from scipy.optimize import least_squares
 
 from . import lock, measure
 from .figures import FigureError, need
+from .plant_params import BENCH_BIAS_UA, PUMP_CODES
 
 SIZE_FLOOR = 30e-12
 SIZE_TOLERANCE = 0.25
-PUMP_CODES = (7, 11, 31)
-# the chargepump deck's ideal sink, which the loop replaces by the bias cell's IBCP
-BENCH_BIAS_UA = 10.0
 RELAXATION_LIMIT = 0.01
 
 
