@@ -71,6 +71,10 @@ The extracted regulator holds 935 transistor fingers, and a simulation of the ex
      - 8 cores, nothing else running, a machine about 2.7 times as fast as the one of the runs above
      - 26.8 minutes (1606 s), commit 9260546, of which 2.9 for the three faults of signoff/kirlock.toml; 155.5 ngspice CPU-minutes, 183.3 CPU-minutes for .ci/run in all, 11.74 CPU-minutes for the settling run at tt
      - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN (model_agreement, on signoff/pending); exit 0
+   * - The same with documents and plots from that run
+     - 8 cores, nothing else running, the same machine
+     - 23.8 minutes (1426 s), commit 880e0e6, every figure as in the run of commit 9260546; 135.3 ngspice CPU-minutes, 160.6 CPU-minutes for .ci/run in all, 8.71 CPU-minutes for the settling run at tt; at most 8 simulation processes at once, sampled every second
+     - vco: SIGNOFF PASS; kirlock: SIGNOFF OPEN (model_agreement, on signoff/pending); exit 0
 
 The ngspice runs of the CI run of commit ba27bc4 took 204 minutes of CPU in all: 83 for the blocks bench (three corners and five mismatch samples), 88 for the loop bench and 33 for the supply bench. Those of commit d90e59d took 181 minutes (blocks 68, loop 84, supply 28), leaving out the divider recovery bench, which signoff runs as a deck. The blocks bench lost the divider recovery deck to its own bench and a third of its fmax search, and gained the noise decks (about half a minute at tt), the standby deck, and the logic's cold starts, relock and 200 us ramp around the plant (about 40 s a corner). The faults add 8 minutes after the benches, most of it the pump fault, which reruns the five mismatch samples. The run came back in 41.4 minutes, and that of commit 58c4da1 in 40.5, under the limit of 45 but above the aim of 30, which stands in signoff/pending. On a machine with two cores the same runs queue behind one another and would need about 100 minutes, close to CI's limit of 120.
 
